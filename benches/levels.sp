@@ -1,0 +1,104 @@
+* levels: headroom of every stack at the settled idle point, at every corner
+* Each figure is the least saturation margin |V_DS| - |V_DSsat| - 50 mV (in mV) of the
+* devices named beside it, at the end of a 25 us transient with no input (architecture,
+* headroom table: each rule holds with 50 mV to spare when the figure is >= 0).
+*   i1_mv       I1 (drain at x = 0.5 V, over its 20 kOhm)
+*   k_mv        K sink: a K unit and its cascode
+*   m4_mv       the input cascode M4 (x to d)
+*   ea_tail_mv  the error amplifier's tail
+*   ea_out_mv   the error amplifier's output stacks at g (NMOS cascode, PMOS load)
+*   pmirror_mv  pmirror input unit and cascode, an output unit and its cascode
+*   pg_sink_mv  the sink under the pmirror's follower (the PMOS gate line's floor)
+*   nmirror_mv  nmirror input unit and cascode, an output unit and its cascode
+*   fvf_mv      the nmirror's flipped follower and its PMOS source (b)
+* residual_ua: the second mirror's input bias at rest (id of its input unit), which the
+* residual M I1 - K Iref moves (design review R3).
+.include cells/tobresonread.spice
+Vdd vdd 0 {vdd}
+Iref vdd ibias 10u
+Vy y 0 0.5
+Vzr vdd zret 0
+X1 vdd 0 ibias y x z zret tobresonread
+Cpad x 0 1p
+Cl z 0 2p
+.save @m.x1.xbias.xmi1.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xbias.xmi1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xbias.xmk1.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xbias.xmk1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xbias.xmkc.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xbias.xmkc.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xin.xm4.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xin.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xea.xmt.msky130_fd_pr__pfet_01v8[vds]
+.save @m.x1.xea.xmt.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.x1.xea.xm6.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xea.xm6.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xea.xm8.msky130_fd_pr__pfet_01v8[vds]
+.save @m.x1.xea.xm8.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.x1.xpm.xm5.msky130_fd_pr__pfet_01v8[vds]
+.save @m.x1.xpm.xm5.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.x1.xpm.xm6.msky130_fd_pr__pfet_01v8[vds]
+.save @m.x1.xpm.xm6.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.x1.xpm.xm7_1.msky130_fd_pr__pfet_01v8[vds]
+.save @m.x1.xpm.xm7_1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.x1.xpm.xm8_1.msky130_fd_pr__pfet_01v8[vds]
+.save @m.x1.xpm.xm8_1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.x1.xpm.xmfs.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xpm.xmfs.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xnm.xm9.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xnm.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xnm.xm10.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xnm.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xnm.xm11_1.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xnm.xm11_1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xnm.xm12_1.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xnm.xm12_1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xnm.xmas.msky130_fd_pr__pfet_01v8[vds]
+.save @m.x1.xnm.xmas.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.x1.xnm.xma.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xnm.xma.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xnm.xm9.msky130_fd_pr__nfet_01v8[id]
+.control
+set num_threads=1
+tran 10n 25u
+let i1_mv_0 = abs(@m.x1.xbias.xmi1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xbias.xmi1.msky130_fd_pr__nfet_01v8[vdsat])
+let i1_mv = 1000*(i1_mv_0[length(i1_mv_0)-1]) - 50
+echo "i1_mv = $&i1_mv"
+let k_mv_0 = abs(@m.x1.xbias.xmk1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xbias.xmk1.msky130_fd_pr__nfet_01v8[vdsat])
+let k_mv_1 = abs(@m.x1.xbias.xmkc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xbias.xmkc.msky130_fd_pr__nfet_01v8[vdsat])
+let k_mv = 1000*(min(k_mv_0[length(k_mv_0)-1], k_mv_1[length(k_mv_1)-1])) - 50
+echo "k_mv = $&k_mv"
+let m4_mv_0 = abs(@m.x1.xin.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xin.xm4.msky130_fd_pr__nfet_01v8[vdsat])
+let m4_mv = 1000*(m4_mv_0[length(m4_mv_0)-1]) - 50
+echo "m4_mv = $&m4_mv"
+let ea_tail_mv_0 = abs(@m.x1.xea.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xea.xmt.msky130_fd_pr__pfet_01v8[vdsat])
+let ea_tail_mv = 1000*(ea_tail_mv_0[length(ea_tail_mv_0)-1]) - 50
+echo "ea_tail_mv = $&ea_tail_mv"
+let ea_out_mv_0 = abs(@m.x1.xea.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xea.xm6.msky130_fd_pr__nfet_01v8[vdsat])
+let ea_out_mv_1 = abs(@m.x1.xea.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xea.xm8.msky130_fd_pr__pfet_01v8[vdsat])
+let ea_out_mv = 1000*(min(ea_out_mv_0[length(ea_out_mv_0)-1], ea_out_mv_1[length(ea_out_mv_1)-1])) - 50
+echo "ea_out_mv = $&ea_out_mv"
+let pmirror_mv_0 = abs(@m.x1.xpm.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xpm.xm5.msky130_fd_pr__pfet_01v8[vdsat])
+let pmirror_mv_1 = abs(@m.x1.xpm.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xpm.xm6.msky130_fd_pr__pfet_01v8[vdsat])
+let pmirror_mv_2 = abs(@m.x1.xpm.xm7_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xpm.xm7_1.msky130_fd_pr__pfet_01v8[vdsat])
+let pmirror_mv_3 = abs(@m.x1.xpm.xm8_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xpm.xm8_1.msky130_fd_pr__pfet_01v8[vdsat])
+let pmirror_mv = 1000*(min(min(min(pmirror_mv_0[length(pmirror_mv_0)-1], pmirror_mv_1[length(pmirror_mv_1)-1]), pmirror_mv_2[length(pmirror_mv_2)-1]), pmirror_mv_3[length(pmirror_mv_3)-1])) - 50
+echo "pmirror_mv = $&pmirror_mv"
+let pg_sink_mv_0 = abs(@m.x1.xpm.xmfs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xpm.xmfs.msky130_fd_pr__nfet_01v8[vdsat])
+let pg_sink_mv = 1000*(pg_sink_mv_0[length(pg_sink_mv_0)-1]) - 50
+echo "pg_sink_mv = $&pg_sink_mv"
+let nmirror_mv_0 = abs(@m.x1.xnm.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xnm.xm9.msky130_fd_pr__nfet_01v8[vdsat])
+let nmirror_mv_1 = abs(@m.x1.xnm.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xnm.xm10.msky130_fd_pr__nfet_01v8[vdsat])
+let nmirror_mv_2 = abs(@m.x1.xnm.xm11_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xnm.xm11_1.msky130_fd_pr__nfet_01v8[vdsat])
+let nmirror_mv_3 = abs(@m.x1.xnm.xm12_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xnm.xm12_1.msky130_fd_pr__nfet_01v8[vdsat])
+let nmirror_mv = 1000*(min(min(min(nmirror_mv_0[length(nmirror_mv_0)-1], nmirror_mv_1[length(nmirror_mv_1)-1]), nmirror_mv_2[length(nmirror_mv_2)-1]), nmirror_mv_3[length(nmirror_mv_3)-1])) - 50
+echo "nmirror_mv = $&nmirror_mv"
+let fvf_mv_0 = abs(@m.x1.xnm.xmas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xnm.xmas.msky130_fd_pr__pfet_01v8[vdsat])
+let fvf_mv_1 = abs(@m.x1.xnm.xma.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xnm.xma.msky130_fd_pr__nfet_01v8[vdsat])
+let fvf_mv = 1000*(min(fvf_mv_0[length(fvf_mv_0)-1], fvf_mv_1[length(fvf_mv_1)-1])) - 50
+echo "fvf_mv = $&fvf_mv"
+let resv = @m.x1.xnm.xm9.msky130_fd_pr__nfet_01v8[id]
+let residual_ua = 1e6*resv[length(resv)-1]
+echo "residual_ua = $&residual_ua"
+.endc
+.end

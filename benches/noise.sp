@@ -1,0 +1,25 @@
+* noise: input-referred current noise at 1.5 MHz, from .noise (small-signal)
+* The input current source Iin drives x; the pad and the resonator (driver behind 50 Ohm
+* to ground, Vbias - Vref = 2 V) are attached, so their noise and loading count.
+* Output: v(z, zret), across the 700 Ohm load.
+.include benches/resonator.spice
+.include cells/tobresonread.spice
+Vdd vdd 0 {vdd}
+Iref vdd ibias 10u
+Vy y 0 0.5
+Vzr vdd zret 0
+X1 vdd 0 ibias y x z zret tobresonread
+Iin 0 x dc 0 ac 1
+Vdrv vd 0 dc 2.5
+Rs vd drv 50
+Xres drv x 0 resonator vpol=2
+Cpad x 0 1p
+Cl z 0 2p
+.control
+set num_threads=1
+noise v(z,zret) Iin lin 1 1.5e6 1.5e6
+setplot noise1
+let in_pa = inoise_spectrum*1e12
+echo "in_pa = $&in_pa"
+.endc
+.end

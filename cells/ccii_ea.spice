@@ -1,0 +1,25 @@
+* ccii_ea: PMOS-input folded-cascode error amplifier of the x loop.
+* inp = y (0.5 V), inn = x; out = g, the gate of M4 (about 1.15 V). The pair sits in its
+* own n-well tied to its source (no body effect), short and wide in weak inversion, so its
+* sources stay near 1.4 V and the tail keeps 0.2 V even at 1.71 V and -20 C.
+* ports: vdd vss inp inn out pb nb ncas
+*   (no pcas: the top loads are plain PMOS, so out can reach vdd - 0.2 V, which the
+*    pmirror's cascode line would not allow; see docs/design-notes.md)
+.subckt ccii_ea vdd vss inp inn out pb nb ncas
+* tail 20 uA: two pb units
+XMT   tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=2
+* pair 70/0.35 at 10 uA each: gm/Id about 17, gm about 170 uS, e_n about 14 nV/rtHz;
+* 25 um^2 keeps its share of C_x near 0.05 pF
+XM1   fl inp tail tail sky130_fd_pr__pfet_01v8 w=70 l=0.35
+XM2   fr inn tail tail sky130_fd_pr__pfet_01v8 w=70 l=0.35
+* folding sinks 15 uA each (1.5 nb units), so 5 uA flows up each cascode branch
+XM3   fl nb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2
+XM4   fr nb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2
+XM5   ol ncas fl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5
+XM6   out ncas fr vss sky130_fd_pr__nfet_01v8 w=10 l=0.5
+* top mirror at 5 uA, 10/2: weak inversion (V_SDsat about 0.1 V), long for gain gm x ro
+XM7   ol ol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2
+XM8   out ol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2
+* compensation: the loop's dominant pole at out; MOS capacitor (nfet inverted at 1.15 V)
+XCC   vss out vss vss sky130_fd_pr__nfet_01v8 w=20 l=12
+.ends ccii_ea

@@ -1,0 +1,15 @@
+* tobresonread: CCII- read-out for a capacitive NEMS resonator (top cell, not a listed cell).
+* X holds the cantilever at V(y); Z gives 70 kOhm x Ix across the internal 700 Ohm load.
+* ports: vdd vss ibias y x z zret
+.include ccii_bias.spice
+.include ccii_ea.spice
+.include ccii_input.spice
+.include ccii_pmirror.spice
+.include ccii_nmirror.spice
+.subckt tobresonread vdd vss ibias y x z zret
+xbias vdd vss ibias x r nb ncas pb pcas rb ccii_bias
+xea   vdd vss y x g pb nb ncas ccii_ea
+xin   vss x g d ccii_input
+xpm   vdd vss d r pcas nb ccii_pmirror
+xnm   vdd vss r z zret ncas nb pb rb ccii_nmirror
+.ends tobresonread

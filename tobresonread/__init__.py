@@ -1,0 +1,1 @@
+"""Measurement code for the tobresonread CCII- NEMS read-out benches."""
