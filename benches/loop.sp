@@ -22,10 +22,10 @@ Vdd vdd 0 {vdd}
 Iref vdd ibias 10u
 Vy y 0 0.5
 Vzr vdd zret 0
-xbias vdd 0 ibias x r nb ncas pb pcas rb ccii_bias
+xbias vdd 0 ibias x r nb ncas pb rb ccii_bias
 xea   vdd 0 y x g pb nb ncas ccii_ea
 xin   0 x gl d ccii_input
-xpm   vdd 0 d r pcas nb ccii_pmirror
+xpm   vdd 0 d r nb ccii_pmirror
 xnm   vdd 0 r z zret ncas nb pb rb ccii_nmirror
 Vt gl g dc 0 ac 1
 It 0 gl dc 0 ac 0

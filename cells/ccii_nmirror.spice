@@ -32,7 +32,7 @@ XM12_9 z ncas a11_9 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6
 XM11_10 a11_10 ng vss vss sky130_fd_pr__nfet_01v8 w=6 l=2
 XM12_10 z ncas a11_10 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * flipped follower: MA 20/0.5 at 10 uA (gm about 0.2 mS: r's own pole gm/C_r near 80 MHz)
-XMAS b  pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1
+XMAS b  pb vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=2
 XMA  b  rb r  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5
 * b integrates: this MOS capacitor (nfet, gate at about 1.3 V, about 0.3 pF) sets the local
 * loop's unity gain near 40 MHz, and the 12 kOhm in series puts a zero near 45 MHz, under
@@ -41,7 +41,7 @@ XMA  b  rb r  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5
 XRZ  b bz vss sky130_fd_pr__res_high_po w=1 l=36
 XCB  vss bz vss vss sky130_fd_pr__nfet_01v8 w=6 l=6
 * follower MG onto ng at 30 uA (three nb units): gm about 0.5 mS against 0.7 pF
-XMG  vdd b ng vss sky130_fd_pr__nfet_01v8 w=80 l=0.5
+XMG  vdd b ng vss sky130_fd_pr__nfet_01v8 w=120 l=0.5
 XMGS ng nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4
 * load: res_high_po w=1.41 l=1.84, 700 Ohm with its head
 XRL zret z vss sky130_fd_pr__res_high_po w=1.41 l=1.84
