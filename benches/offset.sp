@@ -14,20 +14,17 @@ Cpad x 0 1p
 Ccant x 0 50f
 Cl z zl 2p
 Vcl zl 0 0
-.save v(x) v(y) @m.x1.xnm.xm9.msky130_fd_pr__nfet_01v8[id]
+.save v(x) v(y) i(Vzr) i(Vcl) @m.x1.xnm.xm9.msky130_fd_pr__nfet_01v8[id]
 .control
 set num_threads=1
 tran 10n 25u
-let vxy = v(x) - v(y)
-meas tran vos avg vxy from=23u to=25u
-let vos_mv = vos*1000
-echo "vos_mv = $&vos_mv"
+let vxy_mv = 1000*(v(x) - v(y))
+meas tran vos_mv avg vxy_mv from=23u to=25u
 let resv = @m.x1.xnm.xm9.msky130_fd_pr__nfet_01v8[id]
 let residual_ua = 1e6*resv[length(resv)-1]
 echo "residual_ua = $&residual_ua"
 ac lin 1 1.5e6 1.5e6
-let g = mag(i(Vzr) - i(Vcl))
-let gain_1m5 = g[0]
+let gain_1m5 = mag(i(Vzr) - i(Vcl))
 echo "gain_1m5 = $&gain_1m5"
 .endc
 .end

@@ -35,5 +35,6 @@ let f_peak_mhz = f_mhz[imax]
 echo "f_peak_mhz = $&f_peak_mhz"
 let rise_db = 20*log10(peak_uv/(1e6*ac1.v145))
 echo "rise_db = $&rise_db"
+wrdata resonance_z.dat v(z)
 .endc
 .end

@@ -8,7 +8,7 @@
 .subckt ccii_ea vdd vss inp inn out pb nb ncas
 * tail 20 uA: two pb units
 XMT   tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=2
-* pair 70/0.35 at 10 uA each: gm/Id about 17, gm about 170 uS, e_n about 14 nV/rtHz;
+* pair 70/0.35 at 10 uA each: gm/Id about 16, gm about 160 uS, e_n about 15 nV/rtHz;
 * 25 um^2 keeps its share of C_x near 0.05 pF
 XM1   fl inp tail tail sky130_fd_pr__pfet_01v8 w=70 l=0.35
 XM2   fr inn tail tail sky130_fd_pr__pfet_01v8 w=70 l=0.35

@@ -1,6 +1,6 @@
 * ccii_nmirror: active-input NMOS cascode mirror, 1:10 (N = 10), with the 700 Ohm load.
 * Input r: the pmirror's output less the K sink (the signal, 10 x Ix). The active input is a
-* flipped voltage follower: MA (gate rb, source r) holds r = rb - V_GS(MA), about 0.9 V,
+* flipped voltage follower: MA (gate rb, source r) holds r = rb - V_GS(MA), about 0.87 V,
 * inside the window between the K stack and the pmirror's output stack (design review R4),
 * and passes the 10 uA of its source MAS into the mirror input as the second mirror's bias.
 * MA's drain b drives the follower MG, which charges the gate line ng (design review R2).
@@ -8,7 +8,8 @@
 * ports: vdd vss r z zret ncas nb pb rb
 *   pb: the PMOS source of the flipped follower; rb: its gate line (both added)
 .subckt ccii_nmirror vdd vss r z zret ncas nb pb rb
-* input unit 6/2 at 10 uA, V_ov about 0.15 V; gate line of eleven units about 0.7 pF
+* input unit 6/2 at 10 uA, V_GS about 0.71 V (gm 0.12 mS); eleven units put about 0.7 pF
+* on the gate line; cascodes 20/0.5 at ncas leave the units V_DS of about 0.36 V
 XM9  a9 ng vss vss sky130_fd_pr__nfet_01v8 w=6 l=2
 XM10 r ncas a9 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XM11_1 a11_1 ng vss vss sky130_fd_pr__nfet_01v8 w=6 l=2
@@ -31,7 +32,9 @@ XM11_9 a11_9 ng vss vss sky130_fd_pr__nfet_01v8 w=6 l=2
 XM12_9 z ncas a11_9 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XM11_10 a11_10 ng vss vss sky130_fd_pr__nfet_01v8 w=6 l=2
 XM12_10 z ncas a11_10 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* flipped follower: MA 20/0.5 at 10 uA (gm about 0.2 mS: r's own pole gm/C_r near 80 MHz)
+* flipped follower: MA 40/0.5 at 10 uA in weak inversion (gm about 0.23 mS, so r's own
+* pole gm/C_r sits near 150 MHz). MAS 54/2 gives the 10 uA from pb and is long for the
+* resistance at b, the loop's DC gain (a 20/1 source left the gain 3 % low at ss_cold)
 XMAS b  pb vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=2
 XMA  b  rb r  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5
 * b integrates: this MOS capacitor (nfet, gate at about 1.3 V, about 0.3 pF) sets the local
@@ -40,7 +43,7 @@ XMA  b  rb r  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5
 * harmonics of V_GS(ng) into the mirror's input (design-notes: THD).
 XRZ  b bz vss sky130_fd_pr__res_high_po w=1 l=36
 XCB  vss bz vss vss sky130_fd_pr__nfet_01v8 w=6 l=6
-* follower MG onto ng at 30 uA (three nb units): gm about 0.5 mS against 0.7 pF
+* follower MG onto ng at 40 uA (four nb units), 120/0.5: gm about 0.9 mS against 0.7 pF
 XMG  vdd b ng vss sky130_fd_pr__nfet_01v8 w=120 l=0.5
 XMGS ng nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4
 * load: res_high_po w=1.41 l=1.84, 700 Ohm with its head

@@ -4,15 +4,15 @@
 * driven by an NMOS follower from d, so d = pg + V_GS(MF) sits about 1.05 V up, not a
 * V_SG below vdd, and the line is charged from 1/gm(MF), not from the 10 uA branch
 * (design review R1, R2).
-* The cascode line pc is taken 0.2 V under pg (4 uA through 50 kOhm), so both the units'
+* The cascode line pc is taken about 0.17 V under pg (4 uA through 50 kOhm), so both the units'
 * V_SD and the input cascode's margin track pg, and so d, over the corners; a line from
-* vdd (the planned pc) left M6 in triode at ff_hot (design-notes).
+* vdd (the planned pcas) left M6 in triode at ff_hot (design-notes).
 * ports: vdd vss d r nb
 .subckt ccii_pmirror vdd vss d r nb
 * input unit: w/l 8/3, V_ov about 0.35 V at 10 uA (noise about 0.8 pA/rtHz; 24 um^2 for
 * a ratio sigma about 0.5 %)
 XM5 a5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
-* input cascode 20/0.5, V_ov about 0.05 V; with pc common, input and outputs sit at one V_SD
+* input cascode 10/0.5 in weak inversion; with pc common, input and outputs sit at one V_SD
 XM6 d pc a5 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 * ten output units and their cascodes, separate instances (each its own mismatch draw)
 XM7_1 a7_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
@@ -35,13 +35,14 @@ XM7_9 a7_9 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
 XM8_9 r pc a7_9 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XM7_10 a7_10 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
 XM8_10 r pc a7_10 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-* follower MF at 40 uA (four nb units), weak inversion: gm about 0.9 mS against 1.5 pF
+* follower MF at 60 uA (six nb units, plus pc's 4 uA), weak inversion: gm about 1.3 mS
+* against the line's 1.5 pF puts its pole near 140 MHz
 XMF  vdd d pg vss sky130_fd_pr__nfet_01v8 w=120 l=0.5
 XMFS pg nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=6
 * cascode line: pc = pg - 4 uA x 50 kOhm (res_high_po w=1 l=153); sink nfet 2/2 (0.4 nb unit)
 XRPC pg pc vss sky130_fd_pr__res_high_po w=1 l=153
 XMPCS pc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
-* local loop: d integrates the error current; this MOS capacitor (nfet, gate d at about
-* 1.05 V, inverted) sets the loop's unity gain below the pg pole
+* local loop: d integrates the error current; this MOS capacitor (nfet 5/5, gate d at about
+* 1.1 V, inverted) sets the loop's unity gain near 25 MHz, under the pg pole
 XCD vss d vss vss sky130_fd_pr__nfet_01v8 w=5 l=5
 .ends ccii_pmirror
