@@ -1,0 +1,114 @@
+# tobresonread
+
+tobresonread is analog IP on SKY130 at 1.8 V: a CCII− current-conveyor read-out for a
+capacitive NEMS resonator in a wearable breath-monitoring chip. Its X terminal holds the
+cantilever electrode at V(Y) = 0.5 V and takes the resonator's nanoampere motional current
+Ix; its Z terminal turns 100·Ix into a voltage across an internal 700 Ω load, 70 kΩ of
+transimpedance at the 1.5 MHz resonance. It carries the published CCII− read-out ("NEMS
+resonator with built-in CMOS current-conveyor read-out") from a 5 V, 2.5 µm process to
+1.8 V: an error amplifier regulating a cascode input transistor, then two cascode current
+mirrors of gain M = N = 10 with a fixed share of the bias subtracted between them.
+
+This issue's state: the whole read-out is built from first-cut transistors (nfet_01v8,
+pfet_01v8, res_high_po) and meets every binding row that has a bench at all five corners,
+on the schematic. Not built yet: the layout and its extraction, the Python model and its
+bench (see `signoff/pending`).
+
+## Block diagram
+
+```
+                 ibias (10 uA in)
+                      |
+  +-------------------+----------------------+  nb ncas pb rb (gate and cascode lines)
+  | ccii_bias: reference + matched I1, K.I1  +----------------------------------+
+  +--------+---------------------+-----------+                                  |
+        i1 | 10 uA            ik | 10 x 10 uA                                   |
+ y --+     |                     |                                              |
+  +--+-----+--+ g  +------------+ d  +------------------+ r   +------------------+ z
+  | ccii_ea   +--->| ccii_input +--->| ccii_pmirror     +--+->| ccii_nmirror     +--> z
+x-+ (inn)     |    | M4         |    | 1:10, follower-  |  |  | 1:10, flipped    +--- zret
+| +-----------+    +-----+------+    | driven gate line |  |  | follower at r,   |
+|                        |           +------------------+  |  | 700 Ohm load     |
++------------------------+ x = M4 source = i1       ik ----+  +------------------+
+```
+
+- **ccii_ea**: PMOS-input folded-cascode error amplifier (pair 70/0.35 in its own n-well,
+  weak inversion), compensated at g; it regulates M4 so that V(x) = V(y).
+- **ccii_input**: M4, 80/0.5 in weak inversion (gm ≈ 240 µS); Zin ≈ 1/(gm4 |n + A(f)|).
+- **ccii_pmirror**: 1:10 PMOS cascode mirror (units 8/3, V_ov ≈ 0.35 V); an NMOS follower
+  from d drives the gate line, so d sits a V_GS above it and the line is charged by the
+  follower, not by the 10 µA branch; its cascode line is taken from the gate line.
+- **ccii_nmirror**: 1:10 NMOS cascode mirror; a flipped voltage follower holds r at
+  rb − V_GS ≈ 0.87 V, feeds the second mirror its 10 µA of bias and drives the gate line
+  through a second follower; the 700 Ω res_high_po load between zret and z.
+- **ccii_bias**: the reference, I1 and the ten K units in one matched array of degenerated
+  nfet 10/4 units at one V_DS (≈ 0.5 V), and the gate and cascode lines.
+
+The top cell `cells/tobresonread.spice` (ports vdd vss ibias y x z zret) instantiates the
+five leaves. Design choices and the failures met on the way are in `docs/design-notes.md`;
+the plan's review findings and what covers them are in `docs/review.md`.
+
+## Results
+
+All figures below are from one run, `signoff run signoff/tobresonread.toml` on
+2026-12-23 (last line `SIGNOFF OPEN`), on the schematic netlists (no layout exists yet);
+"worst" is the worst of the five corners (tt; ss at 1.71 V, −20 and 85 °C; ff at 1.89 V,
+−20 and 85 °C).
+
+| row | limit | tt | worst (corner) |
+|---|---|---|---|
+| resonance_freq | 1.49–1.52 MHz | 1.5025 MHz | (tt only) |
+| resonance_rise | ≥ 15 dB | 19.92 dB | (tt only) |
+| resonance_level | 25–31 µV | 28.05 µV | (tt only) |
+| current_gain at 1.5 MHz | 92–108 | 100.16 | 98.55 (ss_cold) |
+| bandwidth, v(z)/Ix into 2 pF | ≥ 10 MHz | 26.9 MHz | 22.8 MHz (ss_hot) |
+| input_impedance, 100 kHz–2 MHz | ≤ 2 kΩ | 0.75 kΩ | 0.94 kΩ (ss_hot) |
+| thd, 0.5 µA peak at 1.5 MHz | ≤ −40 dB | −42.7 dB | −42.1 dB (ss_hot) |
+| input_noise at 1.5 MHz | ≤ 2 pA/√Hz | 1.43 | 1.56 (ff_hot) |
+| loop_phase_margin | ≥ 55° | 65.5° | 64.8° (ss_cold) |
+| supply_current | ≤ 500 µA | 412.7 µA | (tt only) |
+| model_gain_agreement | ≤ 0.5 dB | not measured: the model is not built | |
+| offset (stretch), mean ± 3σ, 100 samples | ±10 mV | −7.35 to +6.74 mV | (tt only) |
+| dynamic_range (stretch) | ≥ 70 dB | not measured: the model is not built | |
+
+The project's own stretch rows in the same run: the second mirror's input bias ≥ 7 µA at
+3σ (7.26 µA, 100 samples at tt), the current gain at 3σ (97.5 to 103.0), and every
+headroom margin of the levels bench ≥ 0 at every corner (least: the K stack, 8.9 mV over
+its 50 mV allowance at ff_hot). The loop bench's local loops (Tian's method on opened
+copies of the mirrors) read 63.6–66.7° for the pmirror and 70.8–76.9° for the nmirror.
+
+![Resonance at the output](docs/resonance.png)
+![Transimpedance](docs/transimpedance.png)
+
+The two plots are generated by `make plots` (tobresonread/plots.py) from the resonance and
+ac benches at tt, and committed as its output.
+
+## Use
+
+It needs `signoff`, the project's sign-off tool, which comes with the machine, together
+with ngspice and the sky130A kit under `$PDK_ROOT`, and Python with numpy, scipy, pytest
+and matplotlib (`python3 -m pip install -r requirements.txt`).
+
+    make resonance     # the main job: the read-out at typical with the bench resonator
+    make test          # the tests: pytest, then signoff run (ends SIGNOFF OPEN or PASS)
+
+`make bench BENCH=thd CORNER=ss_hot` runs one bench at one corner while designing.
+
+Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means
+that everything that fails is on the pending list, `signoff/pending`, which `make test`
+prints before the run; today it holds the model row and the blocks not built yet.
+
+## Files
+
+- `cells/`: one hand-written SPICE subcircuit a block, and the top cell.
+- `benches/`: plain ngspice decks (resonance, ac, thd, noise, supply, levels, offset), the
+  bench resonator `resonator.spice` with its coupling scaled with Vbias − Vref, the loop
+  bench `loop.py` (it writes its deck from the netlist that signoff supplies) and the
+  post script `post.py`.
+- `signoff/`: the configuration, the locked limits (a copy of the lead's lock) and the
+  pending list.
+- `tobresonread/`: `measure.py` (bandwidth, THD, phase margin, value at a frequency) and
+  `plots.py`.
+- `tests/`: pytest; inputs the tests write themselves land in `tests/cases/`.
+- `docs/`: design notes, the review table, the plots. `doc/design_review.rst`: the cases
+  of the plan's second review and what became of them.

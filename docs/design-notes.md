@@ -1,0 +1,103 @@
+# Design notes
+
+Each design failure met while building the first-cut read-out, with its cause and fix, in
+the order met. Figures name the run that showed them: `signoff sim ... BENCH --corner C`
+on the schematic, or a scratch ngspice run where said. Scratch runs are not in the
+repository.
+
+## 1. PMOS V_SG read 0.6 V low in the first device table
+- Seen: a scratch characterisation table (plain ngspice, `.lib ... tt` and the corners)
+  gave pfet 40/1 at 10 µA a V_SG of 0.47 V, and the first plan of the mirrors' buffers
+  was built on it.
+- Cause: the script printed the gate voltage with the source at 0.6 V, not V_SG.
+- Fix: read again as V_SG = 0.6 V + |V_G|: pfet_01v8 needs about 1.0–1.1 V in weak
+  inversion and 1.36 V for the pmirror unit (8/3 at 10 µA), as design review R1 says. The
+  plan went back to one NMOS follower for the pmirror.
+
+## 2. The PMOS cascode line sat at 36 mV
+- Seen: first operating point (`signoff sim`, tt): pcas = 0.036 V.
+- Cause: its diode, pfet 1/6, cannot carry 10 µA even at V_SG = 1.76 V.
+- Fix: first a wider diode; then the line was dropped altogether (note 7).
+
+## 3. A follower cannot hold r in its window
+- Seen: hand figures from the device table: an NMOS follower from r onto the nmirror's
+  gate line puts r = V_GS(unit) + V_GS(follower) ≈ 1.36 V at tt and 1.45 V at ss_cold,
+  against at most about 1.21 V that the pmirror's output stack leaves at 1.71 V. PMOS
+  followers in either order put r near 0.2 V or their own source above vdd.
+- Cause: two V_GS in series between r and the rail, both rising at ss_cold (design
+  review R4's window).
+- Fix: a flipped voltage follower. MA (gate rb, source r) fixes r = rb − V_GS(MA)
+  ≈ 0.87 V, independent of the gate line, and its drain b drives the line through the
+  follower MG. MA passes the 10 µA of its source MAS into the mirror input, so the K sink
+  grew from nine units to ten (100 µA) and the second mirror's bias is the 10 µA from MAS
+  plus the residual M·I1 − K·Iref (about zero). The residual's sensitivity is the same as
+  the plan's: 1 % of I1:K moves the second mirror's bias by 1 µA. rb is a new line of
+  ccii_bias (10 µA through an MA replica over 90 kΩ).
+
+## 4. The error amplifier's output could not reach g through a PMOS cascode
+- Seen: hand figures: g = 0.5 V + V_GS(M4 with body effect) ≈ 1.15–1.2 V, while a PMOS
+  cascode on the pmirror's cascode line caps the output near pcas + |Vtp| ≈ 1.2 V.
+- Fix: plain PMOS top loads (10/2, 5 µA) in the folded cascode; the output can rise to
+  vdd − 0.2 V (levels bench ea_out_mv ≥ 301 mV at every corner). The amplifier has no pcas
+  port. Its gain, gm × ro of the loads, leaves the x loop a DC gain near 60 dB (loop
+  bench: |T| ≈ 950 at 1 Hz, tt).
+
+## 5. The nmirror's local loop had 27° of phase margin
+- Seen: Tian's method on scratch copies of the cells with the loop opened at MG's gate
+  (plain ngspice, tt): 27.4° at 61 MHz.
+- Cause: the integrating node b had only 0.13 pF, so the loop's unity gain sat above the
+  poles at r (about 0.5 pF of cascode drains) and at the gate line.
+- Fix: a larger capacitor at b, MA wider (40/0.5, gm 0.23 mS), and narrower cascodes on r
+  (pmirror outputs and the K cascode, 10/0.5). Later changes (notes 6 and 8) moved it again;
+  the loop bench now reads 70.8–76.9° over the five corners.
+
+## 6. THD −39.97 dB at tt
+- Seen: thd bench, tt, −39.97 dB against the −40 dB limit. A scratch split of the same
+  transient (`@m[id]` of each device, FFT by tobresonread.measure): M4 −74 dB, the pmirror's
+  input and output −61 dB, the nmirror's input −40.7 dB.
+- Cause: the current that charges b's capacitor is drawn through MA, so it enters the
+  second mirror's input; b follows the gate line, whose V_GS(I) carries the harmonics of
+  the ±50 % current swing, so s·C_b·v_b is a distortion current.
+- Fix: C_b cut to about 0.3 pF, with a 12 kΩ poly resistor in series for a zero near the
+  unity gain, and MG given 40 µA (120/0.5) for a faster gate line. thd bench: −42.1 dB at
+  ss_hot, the worst of five corners (target −46 dB: not reached).
+
+## 7. The pmirror's input cascode in triode at ff_hot
+- Seen: levels bench, ff_hot, pmirror_mv = −82 mV: M6 had V_SD = 0.12 V, under its
+  V_DSsat of 0.15 V.
+- Cause: pcas came from vdd through a PMOS diode, so it tracked V_SG of the units, while d
+  = pg + V_GS(MF) tracks the gate line: at ff_hot d rose to 1.27 V, above a5 − V_DSsat.
+- Fix: the cascode line pc is taken 4 µA × 50 kΩ (about 0.17 V) under the gate line pg
+  inside the pmirror, so the units' V_SD and M6's margin both follow d. levels bench:
+  pmirror_mv 19.7 mV (ff_cold) to 37.0 mV over the corners. ccii_bias lost its pcas line.
+
+## 8. Current gain 3 % low at ss_cold
+- Seen: ac bench, ss_cold: gain_1m5 = 96.9 (within 92–108, but outside the 100 ± 5 %
+  target with mismatch still to come).
+- Cause: b's integrator had a DC loop gain of only 27 at ss_cold (loop data of the bench
+  then in use): MAS, a 20/1 PMOS with 0.17 V across it, had little output resistance, so
+  3.6 % of the signal stayed in MA instead of reaching the mirror.
+- Fix: MAS 54/2 (longer, for its resistance; wider, to keep 10 µA) and MG 120/0.5, which
+  lowers b. ac bench: 98.55 at ss_cold, 100.16 at tt; levels bench fvf_mv ≥ 35 mV.
+
+## 9. The mirrors' local loops read wrong without Tian's method
+- Seen: a first loop bench estimated the local loops without opening them: a current
+  injected at d (pmirror) or two injections at b and the gate line (nmirror). On the final
+  circuit at tt they gave 70.0° and 54.8°, where Tian's method on opened copies gives
+  65.4° and 74.5°.
+- Cause: the followers' gate-source capacitance couples the gate line back onto d and b,
+  so neither estimate's assumption (a one-way link through the follower) holds.
+- Fix: the loop bench became a command (benches/loop.py) that opens each mirror's loop at
+  its follower's gate in a copy of the supplied netlist and runs Tian's method on all three
+  loops. tests/test_benches.py checks that only the follower's gate line is changed and
+  that the wiring is the top cell's.
+
+## Open against the architecture's targets (not rows of the specification)
+- THD −42.1 dB worst against the −46 dB target (note 6).
+- Supply: ccii_bias's own branches draw 50 µA (pb, nb, ncas, kcas, rb lines at 10 µA each)
+  against the 40 µA budget; the whole read-out draws 412.7 µA at tt, within the 450 µA
+  target.
+- The second mirror's bias at 3σ is 7.26 µA (offset bench, 100 samples), only just over
+  the 7 µA floor.
+- The loop bench's pmirror margin is 63.6° at ff_cold, within the 60° target but with
+  little to spare.
