@@ -37,12 +37,12 @@ XM12_10 z ncas a11_10 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20
 * resistance at b, the loop's DC gain (a 20/1 source left the gain 3 % low at ss_cold)
 XMAS b  pb vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=2
 XMA  b  rb r  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5
-* b integrates: this MOS capacitor (nfet, gate at about 1.3 V, about 0.3 pF) sets the local
-* loop's unity gain near 40 MHz, and the 12 kOhm in series puts a zero near 45 MHz, under
-* the poles at r and ng. It is kept small: its current, drawn through MA, carries the
-* harmonics of V_GS(ng) into the mirror's input (design-notes: THD).
-XRZ  b bz vss sky130_fd_pr__res_high_po w=1 l=36
-XCB  vss bz vss vss sky130_fd_pr__nfet_01v8 w=6 l=6
+* b integrates: this MOS capacitor (nfet 5.2/5.2, gate at about 1.4 V, about 0.22 pF) sets
+* the local loop's unity gain under the poles at r and ng, and 10 kOhm in series adds a
+* zero near it. It is kept small: its current, drawn through MA, carries the harmonics of
+* V_GS(ng) into the mirror's input (docs/design-notes.md, note 6).
+XRZ  b bz vss sky130_fd_pr__res_high_po w=1 l=30
+XCB  vss bz vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=5.2
 * follower MG onto ng at 40 uA (four nb units), 120/0.5: gm about 0.9 mS against 0.7 pF
 XMG  vdd b ng vss sky130_fd_pr__nfet_01v8 w=120 l=0.5
 XMGS ng nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4
