@@ -1,6 +1,6 @@
 * ccii_pmirror: active-input PMOS cascode mirror, 1:10 (M = 10).
 * Input d takes I_M4 (10 uA at rest) from the input cascode; output r gets 10 x I_M4, of
-* which the K sink takes 100 uA. The gate line pg (eleven 24 um^2 gates, about 1.5 pF) is
+* which the K sink takes 100 uA. The gate line pg (eleven 48 um^2 gates, about 3 pF) is
 * driven by an NMOS follower from d, so d = pg + V_GS(MF) sits about 1.05 V up, not a
 * V_SG below vdd, and the line is charged from 1/gm(MF), not from the 10 uA branch
 * (design review R1, R2).
@@ -9,40 +9,41 @@
 * vdd (the planned pcas) left M6 in triode at ff_hot (design-notes).
 * ports: vdd vss d r nb
 .subckt ccii_pmirror vdd vss d r nb
-* input unit: w/l 8/3, V_ov about 0.35 V at 10 uA (noise about 0.8 pA/rtHz; 24 um^2 for
-* a ratio sigma about 0.5 %)
-XM5 a5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
+* input unit: w/l 11.3/4.24, V_ov about 0.35 V at 10 uA (noise about 0.8 pA/rtHz); 48 um^2
+* for a ratio sigma near 0.5 %: at 24 um^2 the second mirror's bias was 7.26 uA at 3 sigma
+* (docs/design-notes.md, note 10)
+XM5 a5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=4.24
 * input cascode 10/0.5 in weak inversion; with pc common, input and outputs sit at one V_SD
 XM6 d pc a5 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 * ten output units and their cascodes, separate instances (each its own mismatch draw)
-XM7_1 a7_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
+XM7_1 a7_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=4.24
 XM8_1 r pc a7_1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_2 a7_2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
+XM7_2 a7_2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=4.24
 XM8_2 r pc a7_2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_3 a7_3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
+XM7_3 a7_3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=4.24
 XM8_3 r pc a7_3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_4 a7_4 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
+XM7_4 a7_4 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=4.24
 XM8_4 r pc a7_4 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_5 a7_5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
+XM7_5 a7_5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=4.24
 XM8_5 r pc a7_5 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_6 a7_6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
+XM7_6 a7_6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=4.24
 XM8_6 r pc a7_6 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_7 a7_7 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
+XM7_7 a7_7 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=4.24
 XM8_7 r pc a7_7 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_8 a7_8 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
+XM7_8 a7_8 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=4.24
 XM8_8 r pc a7_8 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_9 a7_9 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
+XM7_9 a7_9 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=4.24
 XM8_9 r pc a7_9 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_10 a7_10 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=3
+XM7_10 a7_10 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=4.24
 XM8_10 r pc a7_10 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 * follower MF at 60 uA (six nb units, plus pc's 4 uA), weak inversion: gm about 1.3 mS
-* against the line's 1.5 pF puts its pole near 140 MHz
+* against the line's 3 pF puts its pole near 70 MHz
 XMF  vdd d pg vss sky130_fd_pr__nfet_01v8 w=120 l=0.5
 XMFS pg nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=6
 * cascode line: pc = pg - 4 uA x 50 kOhm (res_high_po w=1 l=153); sink nfet 2/2 (0.4 nb unit)
 XRPC pg pc vss sky130_fd_pr__res_high_po w=1 l=153
 XMPCS pc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
-* local loop: d integrates the error current; this MOS capacitor (nfet 5/5, gate d at about
-* 1.1 V, inverted) sets the loop's unity gain near 25 MHz, under the pg pole
-XCD vss d vss vss sky130_fd_pr__nfet_01v8 w=5 l=5
+* local loop: d integrates the error current; this MOS capacitor (nfet 7/7, gate d at about
+* 1.1 V, inverted, about 0.4 pF) sets the loop's unity gain under the pg pole
+XCD vss d vss vss sky130_fd_pr__nfet_01v8 w=7 l=7
 .ends ccii_pmirror
