@@ -37,7 +37,7 @@ XM12_10 z ncas a11_10 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20
 * resistance at b, the loop's DC gain (a 20/1 source left the gain 3 % low at ss_cold)
 XMAS b  pb vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=2
 XMA  b  rb r  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5
-* b integrates: this MOS capacitor (nfet 5.2/5.2, gate at about 1.4 V, about 0.22 pF) sets
+* b integrates: this MOS capacitor (nfet 5.2/5.2, gate at about 1.4 V, about 0.23 pF) sets
 * the local loop's unity gain under the poles at r and ng, and 10 kOhm in series adds a
 * zero near it. It is kept small: its current, drawn through MA, carries the harmonics of
 * V_GS(ng) into the mirror's input (docs/design-notes.md, note 6).

@@ -1,7 +1,7 @@
 * ccii_pmirror: active-input PMOS cascode mirror, 1:10 (M = 10).
 * Input d takes I_M4 (10 uA at rest) from the input cascode; output r gets 10 x I_M4, of
 * which the K sink takes 100 uA. The gate line pg (eleven 48 um^2 gates, about 3 pF) is
-* driven by an NMOS follower from d, so d = pg + V_GS(MF) sits about 1.05 V up, not a
+* driven by an NMOS follower from d, so d = pg + V_GS(MF) sits about 0.7 V over pg, not a
 * V_SG below vdd, and the line is charged from 1/gm(MF), not from the 10 uA branch
 * (design review R1, R2).
 * The cascode line pc is taken about 0.17 V under pg (4 uA through 50 kOhm), so both the units'

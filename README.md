@@ -35,7 +35,7 @@ x-+ (inn)     |    | M4         |    | 1:10, follower-  |  |  | 1:10, flipped   
 - **ccii_ea**: PMOS-input folded-cascode error amplifier (pair 70/0.35 in its own n-well,
   weak inversion), compensated at g; it regulates M4 so that V(x) = V(y).
 - **ccii_input**: M4, 80/0.5 in weak inversion (gm ≈ 240 µS); Zin ≈ 1/(gm4 |n + A(f)|).
-- **ccii_pmirror**: 1:10 PMOS cascode mirror (units 8/3, V_ov ≈ 0.35 V); an NMOS follower
+- **ccii_pmirror**: 1:10 PMOS cascode mirror (units 11.3/4.24, V_ov ≈ 0.35 V); an NMOS follower
   from d drives the gate line, so d sits a V_GS above it and the line is charged by the
   follower, not by the 10 µA branch; its cascode line is taken from the gate line.
 - **ccii_nmirror**: 1:10 NMOS cascode mirror; a flipped voltage follower holds r at
@@ -59,23 +59,23 @@ All figures below are from one run, `signoff run signoff/tobresonread.toml` on
 |---|---|---|---|
 | resonance_freq | 1.49–1.52 MHz | 1.5025 MHz | (tt only) |
 | resonance_rise | ≥ 15 dB | 19.92 dB | (tt only) |
-| resonance_level | 25–31 µV | 28.05 µV | (tt only) |
-| current_gain at 1.5 MHz | 92–108 | 100.16 | 98.55 (ss_cold) |
-| bandwidth, v(z)/Ix into 2 pF | ≥ 10 MHz | 26.9 MHz | 22.8 MHz (ss_hot) |
+| resonance_level | 25–31 µV | 28.06 µV | (tt only) |
+| current_gain at 1.5 MHz | 92–108 | 100.18 | 98.60 (ss_cold) |
+| bandwidth, v(z)/Ix into 2 pF | ≥ 10 MHz | 24.9 MHz | 21.3 MHz (ss_hot) |
 | input_impedance, 100 kHz–2 MHz | ≤ 2 kΩ | 0.75 kΩ | 0.94 kΩ (ss_hot) |
-| thd, 0.5 µA peak at 1.5 MHz | ≤ −40 dB | −42.7 dB | −42.1 dB (ss_hot) |
-| input_noise at 1.5 MHz | ≤ 2 pA/√Hz | 1.43 | 1.56 (ff_hot) |
-| loop_phase_margin | ≥ 55° | 65.5° | 64.8° (ss_cold) |
-| supply_current | ≤ 500 µA | 412.7 µA | (tt only) |
+| thd, 0.5 µA peak at 1.5 MHz | ≤ −40 dB | −43.4 dB | −42.9 dB (ss_hot) |
+| input_noise at 1.5 MHz | ≤ 2 pA/√Hz | 1.42 | 1.56 (ff_hot) |
+| loop_phase_margin | ≥ 55° | 65.6° | 64.7° (ss_cold) |
+| supply_current | ≤ 500 µA | 412.6 µA | (tt only) |
 | model_gain_agreement | ≤ 0.5 dB | not measured: the model is not built | |
 | offset (stretch), mean ± 3σ, 100 samples | ±10 mV | −7.35 to +6.74 mV | (tt only) |
 | dynamic_range (stretch) | ≥ 70 dB | not measured: the model is not built | |
 
 The project's own stretch rows in the same run: the second mirror's input bias ≥ 7 µA at
-3σ (7.26 µA, 100 samples at tt), the current gain at 3σ (97.5 to 103.0), and every
+3σ (7.86 µA, 100 samples at tt), the current gain at 3σ (97.7 to 102.9), and every
 headroom margin of the levels bench ≥ 0 at every corner (least: the K stack, 8.9 mV over
 its 50 mV allowance at ff_hot). The loop bench's local loops (Tian's method on opened
-copies of the mirrors) read 63.6–66.7° for the pmirror and 70.8–76.9° for the nmirror.
+copies of the mirrors) read 62.8–64.4° for the pmirror and 60.3–64.5° for the nmirror.
 
 ![Resonance at the output](docs/resonance.png)
 ![Transimpedance](docs/transimpedance.png)

@@ -48,8 +48,8 @@ repository.
 - Cause: the integrating node b had only 0.13 pF, so the loop's unity gain sat above the
   poles at r (about 0.5 pF of cascode drains) and at the gate line.
 - Fix: a larger capacitor at b, MA wider (40/0.5, gm 0.23 mS), and narrower cascodes on r
-  (pmirror outputs and the K cascode, 10/0.5). Later changes (notes 6 and 8) moved it again;
-  the loop bench now reads 70.8–76.9° over the five corners.
+  (pmirror outputs and the K cascode, 10/0.5). Later changes (notes 6, 8 and 10) moved it
+  again; the loop bench now reads 60.3° (ff_cold) to 64.5° over the five corners.
 
 ## 6. THD −39.97 dB at tt
 - Seen: thd bench, tt, −39.97 dB against the −40 dB limit. A scratch split of the same
@@ -58,9 +58,11 @@ repository.
 - Cause: the current that charges b's capacitor is drawn through MA, so it enters the
   second mirror's input; b follows the gate line, whose V_GS(I) carries the harmonics of
   the ±50 % current swing, so s·C_b·v_b is a distortion current.
-- Fix: C_b cut to about 0.3 pF, with a 12 kΩ poly resistor in series for a zero near the
-  unity gain, and MG given 40 µA (120/0.5) for a faster gate line. thd bench: −42.1 dB at
-  ss_hot, the worst of five corners (target −46 dB: not reached).
+- Fix: C_b cut in two steps to about 0.23 pF (nfet 5.2/5.2), with 10 kΩ of poly in series
+  for a zero near the unity gain, and MG given 40 µA (120/0.5) for a faster gate line. A
+  larger series resistor lost margin instead (loop bench at tt: 36° with 36 kΩ and about
+  0.17 pF), so the capacitor's size is a trade between THD and the local loop's margin.
+  thd bench: −42.9 dB at ss_hot, the worst of five corners (target −46 dB: not reached).
 
 ## 7. The pmirror's input cascode in triode at ff_hot
 - Seen: levels bench, ff_hot, pmirror_mv = −82 mV: M6 had V_SD = 0.12 V, under its
@@ -92,12 +94,22 @@ repository.
   loops. tests/test_benches.py checks that only the follower's gate line is changed and
   that the wiring is the top cell's.
 
+## 10. The second mirror's bias only 0.26 µA over its floor at 3σ
+- Seen: the sign-off run's offset bench, 100 samples at tt: 7.26 µA at mean − 3σ against
+  the own row's 7 µA (σ about 0.9 µA).
+- Cause: the pmirror's 1:10 ratio (24 µm² units, σ about 0.65 % each by hand) moves the
+  residual by 100 µA times its error, more than the degenerated I1:K array does.
+- Fix: pmirror units of 48 µm² (11.3/4.24, the same W/L), which doubles the gate line to
+  about 3 pF; the capacitor at d grew from nfet 5/5 to 7/7 to keep the local loop's margin.
+  Offset bench: 7.86 µA at 3σ. Cost: bandwidth 21.3 MHz at ss_hot (24.6 before), THD
+  −42.9 dB there (−43.5 before).
+
 ## Open against the architecture's targets (not rows of the specification)
-- THD −42.1 dB worst against the −46 dB target (note 6).
+- THD −42.9 dB worst against the −46 dB target (notes 6 and 10).
 - Supply: ccii_bias's own branches draw 50 µA (pb, nb, ncas, kcas, rb lines at 10 µA each)
-  against the 40 µA budget; the whole read-out draws 412.7 µA at tt, within the 450 µA
+  against the 40 µA budget; the whole read-out draws 412.6 µA at tt, within the 450 µA
   target.
-- The second mirror's bias at 3σ is 7.26 µA (offset bench, 100 samples), only just over
-  the 7 µA floor.
-- The loop bench's pmirror margin is 63.6° at ff_cold, within the 60° target but with
-  little to spare.
+- The second mirror's bias at 3σ is 7.86 µA (offset bench, 100 samples): 0.86 µA over the
+  7 µA floor.
+- The local loops keep 62.8° (pmirror) and 60.3° (nmirror) at ff_cold, within the 60°
+  target with little to spare.
