@@ -1,6 +1,6 @@
 * ccii_nmirror: active-input NMOS cascode mirror, 1:10 (N = 10), with the 700 Ohm load.
 * Input r: the pmirror's output less the K sink (the signal, 10 x Ix). The active input is a
-* flipped voltage follower: MA (gate rb, source r) holds r = rb - V_GS(MA), about 0.87 V,
+* flipped voltage follower: MA (gate rb, source r) holds r = rb - V_GS(MA), about 0.85 V,
 * inside the window between the K stack and the pmirror's output stack (design review R4),
 * and passes the 10 uA of its source MAS into the mirror input as the second mirror's bias.
 * MA's drain b drives the follower MG, which charges the gate line ng (design review R2).

@@ -39,7 +39,7 @@ x-+ (inn)     |    | M4         |    | 1:10, follower-  |  |  | 1:10, flipped   
   from d drives the gate line, so d sits a V_GS above it and the line is charged by the
   follower, not by the 10 µA branch; its cascode line is taken from the gate line.
 - **ccii_nmirror**: 1:10 NMOS cascode mirror; a flipped voltage follower holds r at
-  rb − V_GS ≈ 0.87 V, feeds the second mirror its 10 µA of bias and drives the gate line
+  rb − V_GS ≈ 0.85 V, feeds the second mirror its 10 µA of bias and drives the gate line
   through a second follower; the 700 Ω res_high_po load between zret and z.
 - **ccii_bias**: the reference, I1 and the ten K units in one matched array of degenerated
   nfet 10/4 units at one V_DS (≈ 0.5 V), and the gate and cascode lines.
@@ -59,23 +59,23 @@ All figures below are from one run, `signoff run signoff/tobresonread.toml` on
 |---|---|---|---|
 | resonance_freq | 1.49–1.52 MHz | 1.5025 MHz | (tt only) |
 | resonance_rise | ≥ 15 dB | 19.92 dB | (tt only) |
-| resonance_level | 25–31 µV | 28.06 µV | (tt only) |
-| current_gain at 1.5 MHz | 92–108 | 100.18 | 98.60 (ss_cold) |
-| bandwidth, v(z)/Ix into 2 pF | ≥ 10 MHz | 24.9 MHz | 21.3 MHz (ss_hot) |
-| input_impedance, 100 kHz–2 MHz | ≤ 2 kΩ | 0.75 kΩ | 0.94 kΩ (ss_hot) |
+| resonance_level | 25–31 µV | 28.05 µV | (tt only) |
+| current_gain at 1.5 MHz | 92–108 | 100.15 | 98.59 (ss_cold) |
+| bandwidth, v(z)/Ix into 2 pF | ≥ 10 MHz | 24.6 MHz | 21.4 MHz (ss_hot) |
+| input_impedance, 100 kHz–2 MHz | ≤ 2 kΩ | 0.74 kΩ | 0.93 kΩ (ss_hot) |
 | thd, 0.5 µA peak at 1.5 MHz | ≤ −40 dB | −43.4 dB | −42.9 dB (ss_hot) |
 | input_noise at 1.5 MHz | ≤ 2 pA/√Hz | 1.42 | 1.56 (ff_hot) |
-| loop_phase_margin | ≥ 55° | 65.6° | 64.7° (ss_cold) |
-| supply_current | ≤ 500 µA | 412.6 µA | (tt only) |
+| loop_phase_margin | ≥ 55° | 65.2° | 63.5° (ss_cold) |
+| supply_current | ≤ 500 µA | 397.5 µA | (tt only) |
 | model_gain_agreement | ≤ 0.5 dB | not measured: the model is not built | |
-| offset (stretch), mean ± 3σ, 100 samples | ±10 mV | −7.35 to +6.74 mV | (tt only) |
+| offset (stretch), mean ± 3σ, 100 samples | ±10 mV | −7.36 to +6.75 mV | (tt only) |
 | dynamic_range (stretch) | ≥ 70 dB | not measured: the model is not built | |
 
 The project's own stretch rows in the same run: the second mirror's input bias ≥ 7 µA at
-3σ (7.86 µA, 100 samples at tt), the current gain at 3σ (97.7 to 102.9), and every
-headroom margin of the levels bench ≥ 0 at every corner (least: the K stack, 8.9 mV over
-its 50 mV allowance at ff_hot). The loop bench's local loops (Tian's method on opened
-copies of the mirrors) read 62.8–64.4° for the pmirror and 60.3–64.5° for the nmirror.
+3σ (7.78 µA, 100 samples at tt), the current gain at 3σ (97.7 to 102.9), and every
+headroom margin of the levels bench ≥ 0 at every corner (least: I1, 17.3 mV over its
+50 mV allowance at ss_hot). The loop bench's local loops (Tian's method on opened
+copies of the mirrors) read 60.5–62.3° for the pmirror and 61.6–65.5° for the nmirror.
 
 ![Resonance at the output](docs/resonance.png)
 ![Transimpedance](docs/transimpedance.png)

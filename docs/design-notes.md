@@ -27,12 +27,12 @@ repository.
 - Cause: two V_GS in series between r and the rail, both rising at ss_cold (design
   review R4's window).
 - Fix: a flipped voltage follower. MA (gate rb, source r) fixes r = rb − V_GS(MA)
-  ≈ 0.87 V, independent of the gate line, and its drain b drives the line through the
+  ≈ 0.85 V, independent of the gate line, and its drain b drives the line through the
   follower MG. MA passes the 10 µA of its source MAS into the mirror input, so the K sink
   grew from nine units to ten (100 µA) and the second mirror's bias is the 10 µA from MAS
   plus the residual M·I1 − K·Iref (about zero). The residual's sensitivity is the same as
   the plan's: 1 % of I1:K moves the second mirror's bias by 1 µA. rb is a new line of
-  ccii_bias (10 µA through an MA replica over 90 kΩ).
+  ccii_bias (now 5 µA through an MA replica over 173 kΩ, note 11).
 
 ## 4. The error amplifier's output could not reach g through a PMOS cascode
 - Seen: hand figures: g = 0.5 V + V_GS(M4 with body effect) ≈ 1.15–1.2 V, while a PMOS
@@ -49,7 +49,7 @@ repository.
   poles at r (about 0.5 pF of cascode drains) and at the gate line.
 - Fix: a larger capacitor at b, MA wider (40/0.5, gm 0.23 mS), and narrower cascodes on r
   (pmirror outputs and the K cascode, 10/0.5). Later changes (notes 6, 8 and 10) moved it
-  again; the loop bench now reads 60.3° (ff_cold) to 64.5° over the five corners.
+  again; the loop bench now reads 61.6° (ss_cold) to 65.5° over the five corners.
 
 ## 6. THD −39.97 dB at tt
 - Seen: thd bench, tt, −39.97 dB against the −40 dB limit. A scratch split of the same
@@ -104,12 +104,18 @@ repository.
   Offset bench: 7.86 µA at 3σ. Cost: bandwidth 21.3 MHz at ss_hot (24.6 before), THD
   −42.9 dB there (−43.5 before).
 
+## 11. ccii_bias over its current budget
+- Seen: its own branches drew 50 µA (pb, nb, ncas, kcas and rb lines at 10 µA each)
+  against the architecture's 40 µA.
+- Fix: the ncas, kcas and rb branches run at 5 µA, each replica at the current density of
+  the device it stands for (kcas: the K cascode unit; rb: MA, which the 10 µA replica had
+  run at twice MA's density) and its resistor doubled. Own branches now 35 µA; supply
+  bench 397.5 µA at tt (412.6 before). The K stack's least margin at rest rose from 8.9 to
+  24.9 mV (ff_hot); the pmirror's local loop lost about 2°.
+
 ## Open against the architecture's targets (not rows of the specification)
 - THD −42.9 dB worst against the −46 dB target (notes 6 and 10).
-- Supply: ccii_bias's own branches draw 50 µA (pb, nb, ncas, kcas, rb lines at 10 µA each)
-  against the 40 µA budget; the whole read-out draws 412.6 µA at tt, within the 450 µA
-  target.
-- The second mirror's bias at 3σ is 7.86 µA (offset bench, 100 samples): 0.86 µA over the
+- The second mirror's bias at 3σ is 7.78 µA (offset bench, 100 samples): 0.78 µA over the
   7 µA floor.
-- The local loops keep 62.8° (pmirror) and 60.3° (nmirror) at ff_cold, within the 60°
+- The pmirror's local loop keeps 60.5° at ss_cold, and the nmirror's 61.6°: within the 60°
   target with little to spare.
