@@ -110,5 +110,5 @@ prints before the run; today it holds the model row and the blocks not built yet
 - `tobresonread/`: `measure.py` (bandwidth, THD, phase margin, value at a frequency) and
   `plots.py`.
 - `tests/`: pytest; inputs the tests write themselves land in `tests/cases/`.
-- `docs/`: design notes, the review table, the plots. `doc/design_review.rst`: the cases
+- `docs/`: the datasheet with its porting note, design notes, the review table, the plots. `doc/design_review.rst`: the cases
   of the plan's second review and what became of them.

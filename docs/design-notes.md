@@ -38,7 +38,7 @@ repository.
 - Seen: hand figures: g = 0.5 V + V_GS(M4 with body effect) ≈ 1.15–1.2 V, while a PMOS
   cascode on the pmirror's cascode line caps the output near pcas + |Vtp| ≈ 1.2 V.
 - Fix: plain PMOS top loads (10/2, 5 µA) in the folded cascode; the output can rise to
-  vdd − 0.2 V (levels bench ea_out_mv ≥ 301 mV at every corner). The amplifier has no pcas
+  vdd − 0.2 V (levels bench ea_out_mv ≥ 300 mV at every corner). The amplifier has no pcas
   port. Its gain, gm × ro of the loads, leaves the x loop a DC gain near 60 dB (loop
   bench: |T| ≈ 950 at 1 Hz, tt).
 
@@ -71,7 +71,8 @@ repository.
   = pg + V_GS(MF) tracks the gate line: at ff_hot d rose to 1.27 V, above a5 − V_DSsat.
 - Fix: the cascode line pc is taken 4 µA × 50 kΩ (about 0.17 V) under the gate line pg
   inside the pmirror, so the units' V_SD and M6's margin both follow d. levels bench:
-  pmirror_mv 19.7 mV (ff_cold) to 37.0 mV over the corners. ccii_bias lost its pcas line.
+  pmirror_mv then 19.7 mV (ff_cold) to 37.0 mV over the corners. ccii_bias lost its pcas
+  line.
 
 ## 8. Current gain 3 % low at ss_cold
 - Seen: ac bench, ss_cold: gain_1m5 = 96.9 (within 92–108, but outside the 100 ± 5 %
