@@ -20,6 +20,8 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from tobresonread import measure  # noqa: E402
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
 # the top cell's wiring, vss = 0, with the three loops opened (kept alike with the top cell)
 WIRING = """\
 xbias vdd 0 ibias x r nb ncas pb rb ccii_bias
@@ -47,7 +49,9 @@ def open_loop(netlist, cell, device, gate, extra):
     return f".subckt {cell}_open {' '.join(ports + extra)}{body}.ends {cell}_open\n"
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist_path, vdd):
+    """The loop deck: the supplied netlist, the opened mirrors, the wiring and the probes."""
+    netlist = open(netlist_path).read()
     opened = open_loop(netlist, "ccii_pmirror", "XMF", "d", ["dl"])
     opened += open_loop(netlist, "ccii_nmirror", "XMG", "b", ["b", "bl"])
     probes, runs = [], []
@@ -65,7 +69,7 @@ def deck(header, netlist, vdd):
                  f"wrdata loop_{k}.dat t{k}"]
     return "\n".join([
         "* loop bench (written by benches/loop.py)",
-        f".include {header}", f".include {netlist_path()}", opened,
+        f".include {header}", f".include {netlist_path}", opened,
         f"Vdd vdd 0 {vdd}", "Iref vdd ibias 10u", "Vy y 0 0.5", "Vzr vdd zret 0",
         WIRING, *probes,
         f".include {os.path.join(ROOT, 'benches', 'resonator.spice')}",
@@ -74,17 +78,9 @@ def deck(header, netlist, vdd):
         ".control", "set num_threads=1", "set numdgt=12", *runs, *lets, ".endc", ".end", ""])
 
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def netlist_path():
-    return os.environ["SIGNOFF_NETLIST"]
-
-
 def main():
     work = os.environ["SIGNOFF_DIR"]
-    netlist = open(netlist_path()).read()
-    text = deck(os.environ["SIGNOFF_HEADER"], netlist, os.environ["SIGNOFF_VDD"])
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"])
     path = os.path.join(work, "loop.sp")
     with open(path, "w") as fh:
         fh.write(text)
