@@ -73,13 +73,17 @@ def test_loop_bench_opens_each_mirror_at_its_follower():
 def _resonance(vpol):
     """Series resonance and Q of the bench resonator's motional branch, from an ngspice
     sweep in 0.5 Hz steps across the peak (the cantilever held at AC ground)."""
+    # the deck is a self-made input (tests/cases/); its output goes under build/, which
+    # is not committed; both paths are relative to the project's root, where ngspice runs
     os.makedirs(CASES, exist_ok=True)
-    out = os.path.join(CASES, f"resonator_v{vpol}.dat")
+    os.makedirs(os.path.join(ROOT, "build", "tests"), exist_ok=True)
+    out_rel = f"build/tests/resonator_v{vpol}.dat"
+    out = os.path.join(ROOT, out_rel)
     deck = os.path.join(CASES, f"resonator_v{vpol}.sp")
     f0 = 1 / (2 * math.pi * math.sqrt(33e3 * 0.34e-18))
     with open(deck, "w") as fh:
         fh.write(f"""* bench resonator at Vbias - Vref = {vpol} V (written by tests/test_benches.py)
-.include {os.path.join(ROOT, "benches", "resonator.spice")}
+.include benches/resonator.spice
 Vd drv 0 dc 0 ac 1
 Vc cant 0 0
 Xr drv cant 0 resonator vpol={vpol}
@@ -87,13 +91,14 @@ Xr drv cant 0 resonator vpol={vpol}
 set num_threads=1
 set numdgt=12
 ac lin 6001 {f0 - 1500:.3f} {f0 + 1500:.3f}
-wrdata {out} i(Vc)
+wrdata {out_rel} i(Vc)
 .endc
 .end
 """)
     if os.path.exists(out):
         os.remove(out)
-    subprocess.run(["ngspice", "-b", deck], check=True, capture_output=True, timeout=120)
+    subprocess.run(["ngspice", "-b", deck], cwd=ROOT, check=True, capture_output=True,
+                   timeout=120)
     t = measure.read_table(out, 3)
     # the motional branch alone: the fixed 275 aF feed-through current jwC V (V = 1) is
     # taken off, since near 1 V its anti-resonance lies within a bandwidth of the peak
