@@ -9,7 +9,7 @@
 *   pb: the PMOS source of the flipped follower; rb: its gate line (both added)
 .subckt ccii_nmirror vdd vss r z zret ncas nb pb rb
 * input unit 6/2 at 10 uA, V_GS about 0.71 V (gm 0.12 mS); eleven units put about 0.7 pF
-* on the gate line; cascodes 20/0.5 at ncas leave the units V_DS of about 0.36 V
+* on the gate line; cascodes 20/0.5 at ncas leave the units V_DS of about 0.38 V
 XM9  a9 ng vss vss sky130_fd_pr__nfet_01v8 w=6 l=2
 XM10 r ncas a9 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XM11_1 a11_1 ng vss vss sky130_fd_pr__nfet_01v8 w=6 l=2
