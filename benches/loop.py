@@ -54,13 +54,11 @@ def deck(header, netlist_path, vdd):
     netlist = open(netlist_path).read()
     opened = open_loop(netlist, "ccii_pmirror", "XMF", "d", ["dl"])
     opened += open_loop(netlist, "ccii_nmirror", "XMG", "b", ["b", "bl"])
-    probes, runs = [], []
+    probes, runs, lets = [], [], []
     for k, (_, drv, load) in enumerate(PROBES):
         probes += [f"Vt{k} {load} {drv} dc 0 ac 0", f"It{k} 0 {load} dc 0 ac 0"]
         runs += [f"alter Vt{k} acmag=1", "ac dec 50 1 1e10", f"alter Vt{k} acmag=0",
                  f"alter It{k} acmag=1", "ac dec 50 1 1e10", f"alter It{k} acmag=0"]
-    lets = []
-    for k, (_, drv, load) in enumerate(PROBES):
         a, b = f"ac{2 * k + 1}", f"ac{2 * k + 2}"
         lets += [f"let tv{k} = -{a}.v({drv})/{a}.v({load})",
                  f"let iy{k} = {b}.i(Vt{k})",
@@ -90,8 +88,7 @@ def main():
     if run.returncode != 0 or re.search(r"(?im)^\s*error", run.stdout + run.stderr):
         raise RuntimeError("ngspice failed; see loop.log")
     for k, (fig, _, _) in enumerate(PROBES):
-        t = measure.read_table(os.path.join(work, f"loop_{k}.dat"), 3)
-        pm, ugf = measure.phase_margin(t[:, 0], t[:, 1] + 1j * t[:, 2])
+        pm, ugf = measure.phase_margin(*measure.read_complex(os.path.join(work, f"loop_{k}.dat")))
         print(f"{fig} = {pm:.6g}")
         if fig == "pm_deg":
             print(f"ugf_mhz = {ugf / 1e6:.6g}")

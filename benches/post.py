@@ -10,15 +10,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from tobresonread import measure  # noqa: E402
 
 
-def _complex(path, ncols):
-    t = measure.read_table(path, ncols)
-    return t[:, 0], t[:, 1::3] + 1j * t[:, 2::3]
-
-
 def ac(d):
     # bandwidth of the transimpedance v(z)/Ix against its value at 100 kHz
-    f, y = _complex(os.path.join(d, "ac_z.dat"), 3)
-    bw = measure.bandwidth_3db(f, y[:, 0], 1e5)
+    f, y = measure.read_complex(os.path.join(d, "ac_z.dat"))
+    bw = measure.bandwidth_3db(f, y, 1e5)
     print(f"bw_mhz = {bw / 1e6:.6g}")
 
 

@@ -19,6 +19,8 @@ from tobresonread import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loop  # noqa: E402  (benches/loop.py)
 
 
 def _instances(text, names):
@@ -35,8 +37,6 @@ def test_loop_bench_wiring_matches_top_cell():
     names = {"xbias", "xea", "xin", "xpm", "xnm"}
     top = open(os.path.join(ROOT, "cells", "tobresonread.spice")).read()
     body = re.search(r"^\.subckt tobresonread .*?^\.ends", top, re.S | re.M).group(0)
-    sys.path.insert(0, os.path.join(ROOT, "benches"))
-    import loop
     want = _instances(body, names)
     got = _instances(loop.WIRING, names)
     assert set(want) == names and set(got) == names
@@ -52,8 +52,6 @@ def test_loop_bench_wiring_matches_top_cell():
 
 
 def test_loop_bench_opens_each_mirror_at_its_follower():
-    sys.path.insert(0, os.path.join(ROOT, "benches"))
-    import loop
     text = "".join(open(os.path.join(ROOT, "cells", f"{c}.spice")).read()
                    for c in ("ccii_pmirror", "ccii_nmirror"))
     pm = loop.open_loop(text, "ccii_pmirror", "XMF", "d", ["dl"])
@@ -99,11 +97,10 @@ wrdata {out_rel} i(Vc)
         os.remove(out)
     subprocess.run(["ngspice", "-b", deck], cwd=ROOT, check=True, capture_output=True,
                    timeout=120)
-    t = measure.read_table(out, 3)
+    f, i = measure.read_complex(out)
     # the motional branch alone: the fixed 275 aF feed-through current jwC V (V = 1) is
     # taken off, since near 1 V its anti-resonance lies within a bandwidth of the peak
-    f = t[:, 0]
-    y = np.abs(t[:, 1] + 1j * t[:, 2] - 2j * math.pi * f * 275e-18)
+    y = np.abs(i - 2j * math.pi * f * 275e-18)
     k = int(np.argmax(y))
     half = y[k] / math.sqrt(2)
     lo = np.interp(half, y[:k + 1], f[:k + 1])            # rising side

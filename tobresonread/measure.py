@@ -96,6 +96,15 @@ def read_table(path, ncols=None):
     return table
 
 
+def read_complex(path):
+    """One complex vector from a wrdata table (columns x, re, im): (x, re + j im).
+
+    Raises MeasureError as read_table does, or if the table has not 3 columns.
+    """
+    table = read_table(path, 3)
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
 def _check_sweep(f, y):
     f = np.asarray(f, dtype=float)
     y = np.asarray(y)

@@ -19,9 +19,8 @@ SIM = os.path.join(ROOT, "build", "signoff")
 
 
 def _data(bench, name):
-    path = os.path.join(SIM, f"tobresonread.sim.{bench}", "spec", bench, "tt", name)
-    t = measure.read_table(path, 3)
-    return t[:, 0], t[:, 1] + 1j * t[:, 2]
+    return measure.read_complex(
+        os.path.join(SIM, f"tobresonread.sim.{bench}", "spec", bench, "tt", name))
 
 
 def main():
