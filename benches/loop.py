@@ -24,11 +24,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # the top cell's wiring, vss = 0, with the three loops opened (kept alike with the top cell)
 WIRING = """\
-xbias vdd 0 ibias x r nb ncas pb rb ccii_bias
+xbias vdd 0 ibias x r nb ncas pb rb ia ccii_bias
 xea   vdd 0 y x g pb nb ncas ccii_ea
 xin   0 x gl d ccii_input
 xpm   vdd 0 d r nb dl ccii_pmirror_open
-xnm   vdd 0 r z zret ncas nb pb rb b bl ccii_nmirror_open
+xnm   vdd 0 r z zret ncas nb ia rb b bl ccii_nmirror_open
 """
 
 # (figure, driver-side node, load-side node)

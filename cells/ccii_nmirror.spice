@@ -5,9 +5,10 @@
 * and passes the 10 uA of its source MAS into the mirror input as the second mirror's bias.
 * MA's drain b drives the follower MG, which charges the gate line ng (design review R2).
 * V(z) = V(zret) - 700 Ohm x 10 x (10 uA - 10 Ix) = V(zret) - 70 mV + 70 kOhm x Ix.
-* ports: vdd vss r z zret ncas nb pb rb
-*   pb: the PMOS source of the flipped follower; rb: its gate line (both added)
-.subckt ccii_nmirror vdd vss r z zret ncas nb pb rb
+* ports: vdd vss r z zret ncas nb ia rb
+*   ia: 10 uA drawn by one unit of the bias array from the local diode MAD, which sets
+*       MAS (design review L4); rb: the flipped follower's gate line
+.subckt ccii_nmirror vdd vss r z zret ncas nb ia rb
 * input unit 6/2 at 10 uA, V_GS about 0.71 V (gm 0.12 mS); eleven units put about 0.7 pF
 * on the gate line; cascodes 20/0.5 at ncas leave the units V_DS of about 0.38 V
 XM9  a9 ng vss vss sky130_fd_pr__nfet_01v8 w=6 l=2
@@ -33,9 +34,12 @@ XM12_9 z ncas a11_9 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6
 XM11_10 a11_10 ng vss vss sky130_fd_pr__nfet_01v8 w=6 l=2
 XM12_10 z ncas a11_10 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * flipped follower: MA 40/0.5 at 10 uA in weak inversion (gm about 0.23 mS, so r's own
-* pole gm/C_r sits near 150 MHz). MAS 54/2 gives the 10 uA from pb and is long for the
+* pole gm/C_r sits near 150 MHz). MAS 54/2 gives the 10 uA (a copy of MAD's) and is long for the
 * resistance at b, the loop's DC gain (a 20/1 source left the gain 3 % low at ss_cold)
-XMAS b  pb vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=2
+XMAS b  ia vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=2
+* MAS's reference is local: a diode of MAS's size beside it in its n-well, fed 10 uA by a
+* unit of the matched array through ia, so a current crosses between blocks (review L4)
+XMAD ia ia vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=2
 XMA  b  rb r  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5
 * b integrates: this MOS capacitor (nfet 5.2/5.2, gate at about 1.4 V, about 0.23 pF) sets
 * the local loop's unity gain under the poles at r and ng, and 10 kOhm in series adds a

@@ -1,0 +1,342 @@
+"""layout/draw.py: the drawn read-out, one klayout.db script (use case 3).
+
+`python3 layout/draw.py [OUTDIR]` (make gds) writes OUTDIR/CELL.gds (default build/gds)
+for the five leaves and the top cell tobresonread. The GDS is never committed.
+
+A few device functions for this core (MOS with fingers, res_high_po, MOS capacitor, taps
+and rings, contacts and vias), then one function a block and the top. Routes are straight
+metal drawn by hand in each block's function. Dimensions are in um; the rules are the
+kit's (KLayout deck and Magic's full rules judge them through signoff).
+
+Conventions inside a block: devices have their gates vertical (poly stripes), fingers
+side by side in x; source and drain columns carry li1 and met1; met2 runs in x, met3 in y.
+"""
+import os
+import sys
+
+import klayout.db as kdb
+
+# --- layers (sky130A.map: GDS layer, datatype) ---
+L = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "polyres": (66, 13),
+    "met1pin": (68, 16), "met1lbl": (68, 5), "met2pin": (69, 16), "met2lbl": (69, 5),
+    "met3pin": (70, 16), "met3lbl": (70, 5), "via3": (70, 44), "met4": (71, 20),
+    "met4pin": (71, 16), "met4lbl": (71, 5),
+}
+
+# --- a few rule values used below (um) ---
+CT = 0.17        # licon and mcon square
+CT_SP = 0.17     # licon spacing
+MC_SP = 0.19     # mcon spacing
+SD = 0.29        # source/drain length between gates: 0.06 + licon + 0.06
+PO_EXT = 0.13    # poly past the diffusion
+GATE_PAD = 0.30  # gate contact bar this far from the diffusion
+V1 = 0.15        # via (met1-met2) square
+V2 = 0.20        # via2 (met2-met3) square
+M1W = 0.26       # met1 column width: a via with 0.055 either side
+M2W = 0.30       # met2 strap width
+M3W = 0.40       # met3 wire width
+TAPW = 0.41      # tap strip width (licon 0.17 with 0.12 either side)
+
+
+def snap(v):
+    """Onto the 5 nm grid."""
+    return round(v * 200) / 200
+
+
+class Cell:
+    """A klayout cell with box drawing in um and a list of named pins."""
+
+    def __init__(self, layout, name):
+        self.ly = layout
+        self.c = layout.create_cell(name)
+        self.name = name
+        self.ports = {}            # port name -> [(x, y), ...] of its met3 pads
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        li = self.ly.layer(*L[layer])
+        self.c.shapes(li).insert(kdb.DBox(x1, y1, x2, y2))
+        return (x1, y1, x2, y2)
+
+    def label(self, metal, text, x, y, w=0.4):
+        """A port: pin shape and text on `metal` (met1/met2/met3), at (x, y)."""
+        self.box(metal + "pin", x - w / 2, y - w / 2, x + w / 2, y + w / 2)
+        li = self.ly.layer(*L[metal + "lbl"])
+        self.c.shapes(li).insert(kdb.DText(text, kdb.DTrans(kdb.DVector(snap(x), snap(y)))))
+
+    def place(self, child, x, y, mirror_x=False):
+        t = kdb.DCplxTrans(1, 0, mirror_x, kdb.DVector(snap(x), snap(y)))
+        self.c.insert(kdb.DCellInstArray(child.c.cell_index(), t))
+
+
+def ncontacts(length, size, space, margin):
+    """How many squares of `size` at `space` fit in `length` with `margin` at both ends,
+    and the offset of the first from the start."""
+    n = max(1, int((length - 2 * margin - size) // (size + space)) + 1)
+    used = n * size + (n - 1) * space
+    return n, (length - used) / 2
+
+
+def licon_row(c, x1, y1, x2, y2, horizontal):
+    """Licon squares along the centre line of a box (li1 not included)."""
+    if horizontal:
+        n, off = ncontacts(x2 - x1, CT, CT_SP, 0.0)
+        yc = (y1 + y2) / 2
+        for k in range(n):
+            x, y = snap(snap(x1 + off) + k * (CT + CT_SP)), snap(yc - CT / 2)
+            c.box("licon", x, y, x + CT, y + CT)
+    else:
+        n, off = ncontacts(y2 - y1, CT, CT_SP, 0.0)
+        xc = (x1 + x2) / 2
+        for k in range(n):
+            x, y = snap(xc - CT / 2), snap(snap(y1 + off) + k * (CT + CT_SP))
+            c.box("licon", x, y, x + CT, y + CT)
+
+
+def mcon_row(c, x1, y1, x2, y2, horizontal):
+    """Mcon squares along the centre line of a box, met1 over them (0.06 at the ends)."""
+    if horizontal:
+        n, off = ncontacts(x2 - x1, CT, MC_SP, 0.06)
+        yc = (y1 + y2) / 2
+        for k in range(n):
+            x, y = snap(snap(x1 + off) + k * (CT + MC_SP)), snap(yc - CT / 2)
+            c.box("mcon", x, y, x + CT, y + CT)
+    else:
+        n, off = ncontacts(y2 - y1, CT, MC_SP, 0.06)
+        xc = (x1 + x2) / 2
+        for k in range(n):
+            x, y = snap(xc - CT / 2), snap(snap(y1 + off) + k * (CT + MC_SP))
+            c.box("mcon", x, y, x + CT, y + CT)
+
+
+def via1(c, x, y):
+    """met1-met2 via centred at (x, y), with 0.055/0.085 of metal around it."""
+    c.box("via", x - V1 / 2, y - V1 / 2, x + V1 / 2, y + V1 / 2)
+    c.box("met1", x - 0.13, y - 0.145, x + 0.13, y + 0.145)
+    c.box("met2", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+
+
+def via2(c, x, y):
+    """met2-met3 via centred at (x, y)."""
+    c.box("via2", x - V2 / 2, y - V2 / 2, x + V2 / 2, y + V2 / 2)
+    c.box("met2", x - 0.185, y - 0.15, x + 0.185, y + 0.15)
+    c.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def via3(c, x, y):
+    """met3-met4 via centred at (x, y)."""
+    c.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    c.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    c.box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def pad(c, name, x, y, pins):
+    """A port of a leaf: a via2 from the met2 under (x, y) to a 0.6 x 0.6 met3 pad, which
+    the top wires to; labelled on met3 when the leaf is drawn as its own top."""
+    via2(c, x, y)
+    c.box("met2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    c.box("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    c.ports.setdefault(name, []).append((snap(x), snap(y)))
+    if pins:
+        c.label("met3", name, x, y, 0.4)
+
+
+def mcon_li_m1(c, x, y):
+    """li1-met1 contact centred at (x, y)."""
+    c.box("mcon", x - CT / 2, y - CT / 2, x + CT / 2, y + CT / 2)
+    c.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    c.box("met1", x - 0.13, y - 0.145, x + 0.13, y + 0.145)
+
+
+class Mos:
+    """Where a drawn MOS put its terminals: columns (x centre) of sources and drains,
+    the diffusion's y span and the gate bar's met1 box."""
+
+    def __init__(self, sd_x, y1, y2, gate, box):
+        self.sd_x = sd_x           # x centres of the nf + 1 source/drain columns
+        self.y1, self.y2 = y1, y2  # diffusion edges
+        self.gate = gate           # (x1, y1, x2, y2) of the gate bar's met1
+        self.box = box             # outline of the device's implant
+
+    def src(self):
+        return self.sd_x[0::2]
+
+    def drn(self):
+        return self.sd_x[1::2]
+
+
+def mos(c, kind, w, l, nf, x0, y0, gate_top=True, sd_m1=True):
+    """A MOS of nf fingers of width w and length l, its diffusion's lower left corner at
+    (x0, y0). Columns alternate source, drain, source, ... from the left; the first is a
+    source. The gates join in a poly bar GATE_PAD above (or below) the diffusion,
+    contacted on li1 and met1 along its length. nsdm or psdm 0.125 around the diffusion;
+    a pfet's n-well is the caller's (one well for a group of devices)."""
+    pitch = l + SD
+    width = nf * l + (nf + 1) * SD
+    c.box("diff", x0, y0, x0 + width, y0 + w)
+    imp = "nsdm" if kind == "n" else "psdm"
+    # gates and their bar
+    if gate_top:
+        by1, by2 = y0 + w + GATE_PAD, y0 + w + GATE_PAD + 0.35
+        py1, py2 = y0 - PO_EXT, by1
+    else:
+        by1, by2 = y0 - GATE_PAD - 0.35, y0 - GATE_PAD
+        py1, py2 = by2, y0 + w + PO_EXT
+    for k in range(nf):
+        gx = x0 + SD + k * pitch
+        c.box("poly", gx, py1, gx + l, py2)
+    gx1, gx2 = x0 + SD, x0 + SD + (nf - 1) * pitch + l
+    c.box("poly", gx1, by1, gx2, by2)
+    c.box("npc", gx1 - 0.1 + 0.0, by1 - 0.1 + 0.09, gx2 + 0.1, by2 + 0.1 - 0.09)
+    licon_row(c, gx1 + 0.05, by1, gx2 - 0.05, by2, True)
+    c.box("li", gx1, by1 + 0.09, gx2, by2 - 0.09)
+    gate = c.box("met1", gx1, (by1 + by2) / 2 - 0.15, gx2, (by1 + by2) / 2 + 0.15)
+    mcon_row(c, gx1, by1, gx2, by2, True)
+    # source/drain columns
+    sd_x = []
+    for k in range(nf + 1):
+        xc = x0 + SD / 2 + k * pitch
+        sd_x.append(snap(xc))
+        licon_row(c, xc - CT / 2, y0 + 0.06, xc + CT / 2, y0 + w - 0.06, False)
+        c.box("li", xc - CT / 2, y0 + 0.0, xc + CT / 2, y0 + w)
+        if sd_m1:
+            mcon_row(c, xc - CT / 2, y0, xc + CT / 2, y0 + w, False)
+            c.box("met1", xc - M1W / 2, y0, xc + M1W / 2, y0 + w)
+    box = c.box(imp, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + w + 0.125)
+    return Mos(sd_x, y0, y0 + w, gate, box)
+
+
+def res_hpo(c, w, l, x0, y0):
+    """A res_high_po of body w x l, vertical, its lower left at (x0, y0): a head of 2.16
+    at each end with a 0.19 x 2.0 licon slot, li1 and met1 over it; 66/13 over the body
+    only; rpm 0.2, psdm 0.11 and npc 0.095 around the whole. Returns the two heads' met1
+    boxes (bottom, top)."""
+    head = 2.16
+    y1, y2 = y0, y0 + l + 2 * head
+    c.box("poly", x0, y1, x0 + w, y2)
+    c.box("polyres", x0, y1 + head, x0 + w, y2 - head)
+    c.box("rpm", x0 - 0.2, y1 - 0.2, x0 + w + 0.2, y2 + 0.2)
+    c.box("psdm", x0 - 0.11, y1 - 0.11, x0 + w + 0.11, y2 + 0.11)
+    c.box("npc", x0 - 0.095, y1 - 0.095, x0 + w + 0.095, y2 + 0.095)
+    xc = x0 + w / 2
+    heads = []
+    for hy in (y1 + 0.08, y2 - 0.08 - 2.0):
+        c.box("licon", xc - 0.095, hy, xc + 0.095, hy + 2.0)
+        c.box("li", xc - 0.17, hy - 0.08, xc + 0.17, hy + 2.08)
+        mcon_row(c, xc - 0.085, hy - 0.08, xc + 0.085, hy + 2.08, False)
+        heads.append(c.box("met1", xc - 0.17, hy - 0.02, xc + 0.17, hy + 2.02))
+    return heads
+
+
+def res_width(w):
+    """The x extent that a res_hpo takes with its keep-out (0.4 from other poly)."""
+    return w
+
+
+def mos_width(l, nf):
+    return nf * l + (nf + 1) * SD
+
+
+def tap_strip(c, kind, x1, y1, x2, y2, m1=True):
+    """A substrate (kind 'p', psdm) or well (kind 'n', nsdm) tap strip, licons on li1,
+    and met1 over mcons along it."""
+    c.box("tap", x1, y1, x2, y2)
+    imp = "psdm" if kind == "p" else "nsdm"
+    c.box(imp, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    horiz = (x2 - x1) >= (y2 - y1)
+    if horiz:
+        licon_row(c, x1 + 0.06, y1, x2 - 0.06, y2, True)
+        c.box("li", x1, (y1 + y2) / 2 - 0.085, x2, (y1 + y2) / 2 + 0.085)
+        if m1:
+            mcon_row(c, x1, (y1 + y2) / 2 - 0.085, x2, (y1 + y2) / 2 + 0.085, True)
+            c.box("met1", x1, (y1 + y2) / 2 - 0.15, x2, (y1 + y2) / 2 + 0.15)
+    else:
+        licon_row(c, x1, y1 + 0.06, x2, y2 - 0.06, False)
+        c.box("li", (x1 + x2) / 2 - 0.085, y1, (x1 + x2) / 2 + 0.085, y2)
+        if m1:
+            mcon_row(c, (x1 + x2) / 2 - 0.085, y1, (x1 + x2) / 2 + 0.085, y2, False)
+            c.box("met1", (x1 + x2) / 2 - 0.15, y1, (x1 + x2) / 2 + 0.15, y2)
+
+
+def ring(c, kind, x1, y1, x2, y2):
+    """A tap ring whose inner edge is the box (x1, y1, x2, y2), with li1 and met1 all
+    round; contacts on the four sides, none in the corners."""
+    t, h = TAPW, TAPW / 2
+    c.box("tap", x1 - t, y1 - t, x2 + t, y1)
+    c.box("tap", x1 - t, y2, x2 + t, y2 + t)
+    c.box("tap", x1 - t, y1, x1, y2)
+    c.box("tap", x2, y1, x2 + t, y2)
+    imp = "psdm" if kind == "p" else "nsdm"
+    c.box(imp, x1 - t - 0.125, y1 - t - 0.125, x2 + t + 0.125, y1 + 0.125)
+    c.box(imp, x1 - t - 0.125, y2 - 0.125, x2 + t + 0.125, y2 + t + 0.125)
+    c.box(imp, x1 - t - 0.125, y1, x1 + 0.125, y2)
+    c.box(imp, x2 - 0.125, y1, x2 + t + 0.125, y2)
+    for y in (y1 - h, y2 + h):
+        licon_row(c, x1 + 0.06, y - CT / 2, x2 - 0.06, y + CT / 2, True)
+        mcon_row(c, x1, y - CT / 2, x2, y + CT / 2, True)
+        c.box("li", x1 - h - 0.085, y - 0.085, x2 + h + 0.085, y + 0.085)
+        c.box("met1", x1 - h - 0.15, y - 0.15, x2 + h + 0.15, y + 0.15)
+    for x in (x1 - h, x2 + h):
+        licon_row(c, x - CT / 2, y1 + 0.06, x + CT / 2, y2 - 0.06, False)
+        mcon_row(c, x - CT / 2, y1, x + CT / 2, y2, False)
+        c.box("li", x - 0.085, y1 - h, x + 0.085, y2 + h)
+        c.box("met1", x - 0.15, y1 - h, x + 0.15, y2 + h)
+    return (x1 - t, y1 - t, x2 + t, y2 + t)
+
+
+def hstrap(c, xs, y, width=M2W):
+    """A met2 strap at height y across columns xs, a via on each column's met1."""
+    c.box("met2", min(xs) - 0.16, y - width / 2, max(xs) + 0.16, y + width / 2)
+    for x in xs:
+        via1(c, x, y)
+
+
+def vwire(c, x, y1, y2, layer="met3", width=M3W):
+    c.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def hwire(c, y, x1, x2, layer="met2", width=M2W):
+    c.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+# ---------------------------------------------------------------- blocks
+
+def ccii_input(ly, pins=True):
+    """M4: nfet 80/0.5 in 8 fingers of 10 um (ports vss x g d). Sources (x) on a met2
+    strap below the middle, drains (d) above; the gate bar on top; a p-tap ring (vss)."""
+    c = Cell(ly, "ccii_input")
+    w, l, nf = 10.0, 0.5, 8
+    m = mos(c, "n", w, l, nf, 0.0, 0.0)
+    width = mos_width(l, nf)
+    hstrap(c, m.src(), 2.0)          # x
+    hstrap(c, m.drn(), 8.0)          # d
+    # ring 0.4 clear of the implant
+    r = ring(c, "p", -0.6, -0.6, width + 0.6, m.gate[3] + 0.6)
+    if pins:
+        c.label("met2", "x", width / 2, 2.0, 0.3)
+        c.label("met2", "d", width / 2, 8.0, 0.3)
+        c.label("met1", "g", width / 2, (m.gate[1] + m.gate[3]) / 2, 0.3)
+        c.label("met1", "vss", width / 2, r[1] + TAPW / 2, 0.3)
+    return c
+
+
+BLOCKS = {"ccii_input": ccii_input}
+
+
+def write(outdir, names=None):
+    os.makedirs(outdir, exist_ok=True)
+    for name in names or BLOCKS:
+        ly = kdb.Layout()
+        ly.dbu = 0.001
+        BLOCKS[name](ly)
+        ly.write(os.path.join(outdir, f"{name}.gds"))
+
+
+if __name__ == "__main__":
+    write(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
