@@ -2,11 +2,15 @@
 method, with the pad and the resonator (driver behind 50 Ohm, Vbias - Vref = 2 V) attached.
 
 A deck cannot open a net inside a cell, so this command writes its own deck from the
-netlist that signoff supplies ($SIGNOFF_NETLIST, after $SIGNOFF_HEADER):
-- the five leaves are wired as cells/tobresonread.spice wires them (tests/test_benches.py
-  compares the two), with g split into g (EA output) and gl (M4's gate);
-- copies of ccii_pmirror and ccii_nmirror with their local loop opened at a follower's gate
-  (MF's gate from d, MG's gate from b), the two ends brought out as ports.
+netlist that signoff supplies ($SIGNOFF_NETLIST, after $SIGNOFF_HEADER). The bench's cell
+is the top, tobresonread: once it is drawn, the netlist holds its flat extraction; on the
+schematic it holds the five leaves, which this bench joins as cells/tobresonread.spice
+does, naming inner nets as the extraction does (xpm/pg becomes xpm_pg). Either way the
+loops are opened in one flat netlist by connection (design review L2), every finger of:
+- M4 (gate g, x on one side): its gates move to gl, the x loop's load side;
+- MF (gate d, vdd and xpm_pg on its sides): gates to dl, the pmirror's local loop;
+- MG (gate xnm_b, vdd and xnm_ng on its sides): gates to bl, the nmirror's local loop;
+and the widths moved must be M4's 80, MF's 120 and MG's 120 um, or the bench stops.
 Each loop gets Tian's probe: Vt in series (driver side -, load side +) and It into the load
 side. Tv = -v(driver)/v(load) with Vt alone; Ti = i_y/(It - i_y) with It alone, i_y the
 current back through Vt; T = (Tv Ti - 1)/(Tv + Ti + 2); PM = 180 + angle(T) at |T| = 1.
@@ -21,41 +25,144 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from tobresonread import measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP = "tobresonread"
+PORTS = ["vdd", "vss", "ibias", "y", "x", "z", "zret"]
 
-# the top cell's wiring, vss = 0, with the three loops opened (kept alike with the top cell)
-WIRING = """\
-xbias vdd 0 ibias x r nb ncas pb rb ia ccii_bias
-xea   vdd 0 y x g pb nb ncas ccii_ea
-xin   0 x gl d ccii_input
-xpm   vdd 0 d r nb dl ccii_pmirror_open
-xnm   vdd 0 r z zret ncas nb ia rb b bl ccii_nmirror_open
-"""
-
-# (figure, driver-side node, load-side node)
-PROBES = (("pm_deg", "g", "gl"), ("pm_pmirror_deg", "d", "dl"), ("pm_nmirror_deg", "b", "bl"))
+# (figure, driver-side net, load-side net, gate net, nets on its two sides, width in um)
+LOOPS = (
+    ("pm_deg", "g", "gl", "g", {"x"}, 80.0),
+    ("pm_pmirror_deg", "d", "dl", "d", {"vdd", "xpm_pg"}, 120.0),
+    ("pm_nmirror_deg", "xnm_b", "bl", "xnm_b", {"vdd", "xnm_ng"}, 120.0),
+)
 
 
-def open_loop(netlist, cell, device, gate, extra):
-    """A copy of `cell` named CELL_open in which `device`'s gate net `gate` becomes
-    `gate`l, with `extra` ports (the two ends) added to the subcircuit line."""
-    m = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends\b[^\n]*", netlist)
-    if not m:
-        raise RuntimeError(f"no subcircuit {cell} in the netlist")
-    ports, body = m.group(1).split(), m.group(2)
-    line = re.search(rf"(?im)^{device}\s+(\S+)\s+(\S+)\s+(.*)$", body)
-    if not line or line.group(2).lower() != gate:
-        raise RuntimeError(f"{cell}: no device {device} with its gate on {gate} to open")
-    body = body[:line.start()] + f"{device} {line.group(1)} {gate}l {line.group(3)}" + body[line.end():]
-    return f".subckt {cell}_open {' '.join(ports + extra)}{body}.ends {cell}_open\n"
+def lines_of(text):
+    """SPICE lines with continuations joined and comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def subckts(text):
+    """name -> (ports, body lines) of every .subckt in the text."""
+    cells, cur = {}, None
+    for s in lines_of(text):
+        tok = s.split()
+        key = tok[0].lower()
+        if key == ".subckt":
+            cur = (tok[1].lower(), [t.lower() for t in tok[2:] if "=" not in t], [])
+        elif key == ".ends" and cur:
+            cells[cur[0]] = (cur[1], cur[2])
+            cur = None
+        elif cur:
+            cur[2].append(s)
+    return cells
+
+
+def _nodes(line):
+    """(name, nodes, model, params) of an X line: params are the k=v tokens."""
+    tok = line.split()
+    plain = [t for t in tok[1:] if "=" not in t]
+    return tok[0], [t.lower() for t in plain[:-1]], plain[-1].lower(), [t for t in tok[1:] if "=" in t]
+
+
+def flatten(cells, name, prefix="", conn=None):
+    """The flat body of subcircuit `name`: lines of devices and elements whose nets are
+    the ports as connected (conn) or prefix_net for inner ones."""
+    ports, body = cells[name]
+    conn = conn or {p: p for p in ports}
+
+    def net(n):
+        n = n.lower()
+        if n == "0" or n in conn:
+            return conn.get(n, n)
+        return f"{prefix}_{n}" if prefix else n
+
+    out = []
+    for s in body:
+        tok = s.split()
+        kind = tok[0][0].lower()
+        if kind == "x":
+            inst, nodes, model, params = _nodes(s)
+            mapped = [net(n) for n in nodes]
+            if model in cells:
+                sub_ports = cells[model][0]
+                sub = f"{prefix}_{inst.lower()}" if prefix else inst.lower()
+                out += flatten(cells, model, sub, dict(zip(sub_ports, mapped)))
+            else:
+                dev = f"{prefix}_{inst}" if prefix else inst
+                out.append(" ".join([dev] + mapped + [model] + params))
+        elif kind in "rcl":
+            dev = f"{prefix}_{tok[0]}" if prefix else tok[0]
+            out.append(" ".join([dev, net(tok[1]), net(tok[2])] + tok[3:]))
+        elif kind in "vie":
+            raise RuntimeError(f"{name}: source {tok[0]} in a cell: not expected")
+        else:
+            out.append(s)
+    return out
+
+
+def flat_top(netlist_text):
+    """Ports and flat body of the top: the extraction's own, or the schematic's leaves joined
+    as cells/tobresonread.spice joins them."""
+    cells = subckts(netlist_text)
+    if TOP not in cells:
+        top = subckts(open(os.path.join(ROOT, "cells", f"{TOP}.spice")).read())[TOP]
+        cells[TOP] = top
+    ports = cells[TOP][0]
+    if ports != PORTS:
+        raise RuntimeError(f"{TOP} has ports {ports}, expected {PORTS}")
+    return ports, flatten(cells, TOP)
+
+
+def _width(params):
+    for p in params:
+        k, v = p.split("=", 1)
+        if k.lower() == "w":
+            return float(v)
+    raise RuntimeError("a device with no w")
+
+
+def open_loops(body):
+    """The flat body with each loop opened at its device's gates; checks the moved widths.
+    Returns the new body lines."""
+    out, moved = [], {fig: 0.0 for fig, *_ in LOOPS}
+    for s in body:
+        if s[0].lower() != "x":
+            out.append(s)
+            continue
+        inst, nodes, model, params = _nodes(s)
+        if len(nodes) == 4 and "fet" in model:
+            d, g, src, b = nodes
+            for fig, _, load, gate, sides, _w in LOOPS:
+                if g == gate and (sides <= {d, src}):
+                    nodes = [d, load, src, b]
+                    moved[fig] += _width(params)
+                    break
+        out.append(" ".join([inst] + nodes + [model] + params))
+    for fig, _, _, gate, _, w in LOOPS:
+        if abs(moved[fig] - w) > 0.01 * w:
+            raise RuntimeError(f"{fig}: moved {moved[fig]:g} um of gates off {gate}, expected {w:g}")
+    return out
 
 
 def deck(header, netlist_path, vdd):
-    """The loop deck: the supplied netlist, the opened mirrors, the wiring and the probes."""
-    netlist = open(netlist_path).read()
-    opened = open_loop(netlist, "ccii_pmirror", "XMF", "d", ["dl"])
-    opened += open_loop(netlist, "ccii_nmirror", "XMG", "b", ["b", "bl"])
+    """The loop deck: the supplied netlist, the opened flat top, the probes."""
+    ports, body = flat_top(open(netlist_path).read())
+    extra = []
+    for _, drv, load, *_ in LOOPS:
+        extra += [drv, load]
+    opened = "\n".join([f".subckt {TOP}_open {' '.join(ports + extra)}", *open_loops(body),
+                        f".ends {TOP}_open", ""])
     probes, runs, lets = [], [], []
-    for k, (_, drv, load) in enumerate(PROBES):
+    for k, (_, drv, load, *_rest) in enumerate(LOOPS):
         probes += [f"Vt{k} {load} {drv} dc 0 ac 0", f"It{k} 0 {load} dc 0 ac 0"]
         runs += [f"alter Vt{k} acmag=1", "ac dec 50 1 1e10", f"alter Vt{k} acmag=0",
                  f"alter It{k} acmag=1", "ac dec 50 1 1e10", f"alter It{k} acmag=0"]
@@ -69,7 +176,7 @@ def deck(header, netlist_path, vdd):
         "* loop bench (written by benches/loop.py)",
         f".include {header}", f".include {netlist_path}", opened,
         f"Vdd vdd 0 {vdd}", "Iref vdd ibias 10u", "Vy y 0 0.5", "Vzr vdd zret 0",
-        WIRING, *probes,
+        f"X1 vdd 0 ibias y x z zret {' '.join(extra)} {TOP}_open", *probes,
         f".include {os.path.join(ROOT, 'benches', 'resonator.spice')}",
         "Vdrv vd 0 dc 2.5", "Rs vd drv 50", "Xres drv x 0 resonator vpol=2",
         "Cpad x 0 1p", "Cl z 0 2p",
@@ -87,7 +194,7 @@ def main():
         fh.write(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"(?im)^\s*error", run.stdout + run.stderr):
         raise RuntimeError("ngspice failed; see loop.log")
-    for k, (fig, _, _) in enumerate(PROBES):
+    for k, (fig, *_rest) in enumerate(LOOPS):
         pm, ugf = measure.phase_margin(*measure.read_complex(os.path.join(work, f"loop_{k}.dat")))
         print(f"{fig} = {pm:.6g}")
         if fig == "pm_deg":
@@ -98,6 +205,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RuntimeError, measure.MeasureError, OSError, KeyError) as exc:
+    except (RuntimeError, measure.MeasureError, OSError, KeyError, ValueError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         sys.exit(1)

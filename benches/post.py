@@ -11,10 +11,14 @@ from tobresonread import measure  # noqa: E402
 
 
 def ac(d):
-    # bandwidth of the transimpedance v(z)/Ix against its value at 100 kHz
+    # v(z) with Ix = 1 A is the transimpedance: its bandwidth against its value at
+    # 100 kHz; for the datasheet, its value at 1.5 MHz and its largest rise over 100 kHz
     f, y = measure.read_complex(os.path.join(d, "ac_z.dat"))
     bw = measure.bandwidth_3db(f, y, 1e5)
     print(f"bw_mhz = {bw / 1e6:.6g}")
+    print(f"zt_kohm = {abs(measure.value_at(f, y, 1.5e6)) / 1e3:.6g}")
+    ref = abs(measure.value_at(f, y, 1e5))
+    print(f"peaking_db = {20 * np.log10(np.max(np.abs(y[f >= 1e5])) / ref):.6g}")
 
 
 def thd(d):

@@ -1,8 +1,8 @@
 """Checks on the project's own bench files (not on signoff):
 
-- the loop bench wires the five leaves exactly as the top cell does, but for its probes:
-  g split into g (error amplifier side) and gl (M4's gate), and the two mirrors replaced
-  by their opened copies, which bring out the ends of their local loops;
+- the loop bench joins the five leaves exactly as the top cell does when it is given the
+  schematic, and opens each loop at every finger of its device, by connection, both on
+  that flat schematic and on an extracted top (design review L2);
 - the bench resonator keeps its frequency and Q when the coupling is scaled with
   Vbias - Vref (design review R6), simulated with ngspice at 1, 2 and 20 V.
 """
@@ -23,49 +23,67 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop  # noqa: E402  (benches/loop.py)
 
 
-def _instances(text, names):
-    """Instance lines x<name> of the given names: name -> list of nodes and the cell."""
-    out = {}
-    for line in text.splitlines():
+LEAVES = ("ccii_bias", "ccii_ea", "ccii_input", "ccii_pmirror", "ccii_nmirror")
+
+
+def _schematic_leaves():
+    return "".join(open(os.path.join(ROOT, "cells", f"{c}.spice")).read() for c in LEAVES)
+
+
+def test_loop_bench_flattens_the_schematic_as_the_top_cell_wires_it():
+    cells = loop.subckts(_schematic_leaves())
+    ports, body = loop.flat_top(_schematic_leaves())
+    assert ports == loop.PORTS
+    # every device of every leaf is there once, under the instance's prefix
+    top = loop.subckts(open(os.path.join(ROOT, "cells", "tobresonread.spice")).read())["tobresonread"]
+    want = set()
+    for line in top[1]:
+        inst, nodes, model, _ = loop._nodes(line)
+        leaf_ports, leaf_body = cells[model]
+        conn = dict(zip(leaf_ports, nodes))
+        for dev in leaf_body:
+            name, dnodes, _, _ = loop._nodes(dev)
+            want.add(f"{inst.lower()}_{name}")
+            flat = [l for l in body if l.split()[0] == f"{inst.lower()}_{name}"]
+            assert len(flat) == 1, name
+            got = flat[0].split()[1:1 + len(dnodes)]
+            # ports map to the top's nets, inner nets take the prefix
+            assert got == [conn.get(n, f"{inst.lower()}_{n}") for n in dnodes], name
+    assert {l.split()[0] for l in body} == want
+
+
+def test_loop_bench_opens_each_loop_on_the_schematic():
+    _, body = loop.flat_top(_schematic_leaves())
+    opened = loop.open_loops(body)
+    changed = [(a, b) for a, b in zip(body, opened) if a != b]
+    assert sorted(a.split()[0] for a, _ in changed) == ["xin_XM4", "xnm_XMG", "xpm_XMF"]
+    for a, b in changed:
+        ta, tb = a.split(), b.split()
+        assert tb[2] in ("gl", "dl", "bl") and ta[1] == tb[1] and ta[3:] == tb[3:]
+
+
+def test_loop_bench_opens_each_loop_on_an_extraction():
+    # a flat extracted top (tests/cases/extracted_top.spice, written by `signoff extract`
+    # on the drawn read-out): fingers renumbered, sides swapped on some
+    text = open(os.path.join(CASES, "extracted_top.spice")).read()
+    _, body = loop.flat_top(text)
+    opened = loop.open_loops(body)
+    moved = {"gl": 0.0, "dl": 0.0, "bl": 0.0}
+    for line in opened:
         tok = line.split()
-        if tok and tok[0].lower() in names:
-            out[tok[0].lower()] = tok[1:]
-    return out
+        if tok[0][0].lower() == "x" and len(tok) > 2 and tok[2] in moved:
+            moved[tok[2]] += loop._width([t for t in tok if "=" in t])
+    assert moved == pytest.approx({"gl": 80.0, "dl": 120.0, "bl": 120.0}, rel=0.01)
 
 
-def test_loop_bench_wiring_matches_top_cell():
-    names = {"xbias", "xea", "xin", "xpm", "xnm"}
-    top = open(os.path.join(ROOT, "cells", "tobresonread.spice")).read()
-    body = re.search(r"^\.subckt tobresonread .*?^\.ends", top, re.S | re.M).group(0)
-    want = _instances(body, names)
-    got = _instances(loop.WIRING, names)
-    assert set(want) == names and set(got) == names
-    for name in names:
-        nodes = ["0" if n == "vss" else n for n in want[name]]
-        if name == "xin":      # the probe: M4's gate is gl on the load side of Vt
-            nodes = ["gl" if n == "g" else n for n in nodes]
-        if name == "xpm":      # opened copy: MF's gate brought out as dl
-            nodes = nodes[:-1] + ["dl", "ccii_pmirror_open"]
-        if name == "xnm":      # opened copy: MA's drain b and MG's gate bl brought out
-            nodes = nodes[:-1] + ["b", "bl", "ccii_nmirror_open"]
-        assert got[name] == nodes, name
-
-
-def test_loop_bench_opens_each_mirror_at_its_follower():
-    text = "".join(open(os.path.join(ROOT, "cells", f"{c}.spice")).read()
-                   for c in ("ccii_pmirror", "ccii_nmirror"))
-    pm = loop.open_loop(text, "ccii_pmirror", "XMF", "d", ["dl"])
-    nm = loop.open_loop(text, "ccii_nmirror", "XMG", "b", ["b", "bl"])
-    assert re.search(r"(?m)^\.subckt ccii_pmirror_open vdd vss d r nb dl$", pm)
-    assert re.search(r"(?m)^XMF vdd dl pg ", pm)
-    assert re.search(r"(?m)^\.subckt ccii_nmirror_open vdd vss r z zret ncas nb pb rb b bl$", nm)
-    assert re.search(r"(?m)^XMG vdd bl ng ", nm)
-    # every other line of the cell's body is kept as it is
-    orig = re.search(r"(?ms)^\.subckt ccii_pmirror .*?$(.*?)^\.ends", text).group(1)
-    opened = re.search(r"(?ms)^\.subckt ccii_pmirror_open .*?$(.*?)^\.ends", pm).group(1)
-    diff = [(a, b) for a, b in zip(orig.splitlines(), opened.splitlines()) if a != b]
-    assert len(orig.splitlines()) == len(opened.splitlines())
-    assert [a.split()[0] for a, _ in diff] == ["XMF"]
+def test_loop_bench_stops_when_a_finger_is_missing():
+    text = open(os.path.join(CASES, "extracted_top.spice")).read()
+    _, body = loop.flat_top(text)
+    # drop one finger of M4 (gate g, x on one side)
+    k = next(i for i, l in enumerate(body) if l.split()[0][0].lower() == "x"
+             and l.split()[2] == "g" and "x" in l.split()[1:4:2])
+    with pytest.raises(RuntimeError, match="pm_deg"):
+        loop.open_loops(body[:k] + body[k + 1:])
 
 
 def _resonance(vpol):

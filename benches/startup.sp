@@ -1,0 +1,26 @@
+* startup: power-up of the read-out. vdd ramps from 0 to its corner value in 1 us; the
+* 10 uA reference into ibias arrives 10 us later (at 11 us, in 100 ns). At 40 us:
+*   x_err_mv  |V(x) - V(y)|, mean over the last 1 us (the x loop has come up and holds x)
+*   idd_ua    mean vdd current over the last 1 us (the read-out is at its idle point)
+* Pad and cantilever on x, 2 pF on z. Gear integration (a slow vdd ramp at ff_hot stops
+* under the trapezoidal method: known traps of this kit in ngspice).
+.include cells/tobresonread.spice
+.options method=gear reltol=1e-4
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Iref vdd ibias pwl(0 0 11u 0 11.1u 10u)
+Vy y 0 0.5
+Vzr vdd zret 0
+X1 vdd 0 ibias y x z zret tobresonread
+Cpad x 0 1p
+Ccant x 0 50f
+Cl z 0 2p
+.save v(x) v(y) i(Vdd)
+.control
+set num_threads=1
+tran 10n 40u
+let err_mv = 1000*abs(v(x) - v(y))
+meas tran x_err_mv avg err_mv from=39u to=40u
+let idd_pos = -i(Vdd)*1e6
+meas tran idd_ua avg idd_pos from=39u to=40u
+.endc
+.end
