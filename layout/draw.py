@@ -118,7 +118,7 @@ def mcon_row(c, x1, y1, x2, y2, horizontal):
 def via1(c, x, y):
     """met1-met2 via centred at (x, y), with 0.055/0.085 of metal around it."""
     c.box("via", x - V1 / 2, y - V1 / 2, x + V1 / 2, y + V1 / 2)
-    c.box("met1", x - 0.13, y - 0.145, x + 0.13, y + 0.145)
+    c.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
     c.box("met2", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
 
 
@@ -194,7 +194,7 @@ def mos(c, kind, w, l, nf, x0, y0, gate_top=True, sd_m1=True):
     gx1, gx2 = x0 + SD, x0 + SD + (nf - 1) * pitch + l
     c.box("poly", gx1, by1, gx2, by2)
     c.box("npc", gx1 - 0.1 + 0.0, by1 - 0.1 + 0.09, gx2 + 0.1, by2 + 0.1 - 0.09)
-    licon_row(c, gx1 + 0.05, by1, gx2 - 0.05, by2, True)
+    licon_row(c, gx1 + 0.08, by1, gx2 - 0.08, by2, True)
     c.box("li", gx1, by1 + 0.09, gx2, by2 - 0.09)
     gate = c.box("met1", gx1, (by1 + by2) / 2 - 0.15, gx2, (by1 + by2) / 2 + 0.15)
     mcon_row(c, gx1, by1, gx2, by2, True)
@@ -308,25 +308,150 @@ def hwire(c, y, x1, x2, layer="met2", width=M2W):
 # ---------------------------------------------------------------- blocks
 
 def ccii_input(ly, pins=True):
-    """M4: nfet 80/0.5 in 8 fingers of 10 um (ports vss x g d). Sources (x) on a met2
-    strap below the middle, drains (d) above; the gate bar on top; a p-tap ring (vss)."""
+    """M4: nfet 80/0.5 in 8 fingers of 10 um (ports vss x g d). x, the sensitive node, takes
+    the four inner columns (shared by two fingers each), d the five others; each on a met2
+    strap across the fingers; the gate bar on top; a p-tap ring (vss); ports on the right."""
     c = Cell(ly, "ccii_input")
     w, l, nf = 10.0, 0.5, 8
     m = mos(c, "n", w, l, nf, 0.0, 0.0)
     width = mos_width(l, nf)
-    hstrap(c, m.src(), 2.0)          # x
-    hstrap(c, m.drn(), 8.0)          # d
-    # ring 0.4 clear of the implant
+    hstrap(c, m.drn(), 2.0)          # x
+    hstrap(c, m.src(), 8.0)          # d
+    gy = (m.gate[1] + m.gate[3]) / 2
     r = ring(c, "p", -0.6, -0.6, width + 0.6, m.gate[3] + 0.6)
-    if pins:
-        c.label("met2", "x", width / 2, 2.0, 0.3)
-        c.label("met2", "d", width / 2, 8.0, 0.3)
-        c.label("met1", "g", width / 2, (m.gate[1] + m.gate[3]) / 2, 0.3)
-        c.label("met1", "vss", width / 2, r[1] + TAPW / 2, 0.3)
+    px = r[2] + 0.8
+    for net, y, x1 in (("x", 2.0, max(m.drn())), ("d", 8.0, max(m.src())),
+                       ("g", gy, m.gate[2] - 0.2), ("vss", 5.0, r[2] - TAPW / 2)):
+        if net in ("g", "vss"):
+            via1(c, x1, y)
+        hwire(c, y, x1, px)
+        pad(c, net, px, y, pins)
     return c
 
 
-BLOCKS = {"ccii_input": ccii_input}
+def _column_to(c, x, y_from, y_to):
+    """Extend a source/drain column's met1 from the diffusion edge to a track."""
+    lo, hi = sorted((y_from, y_to))
+    c.box("met1", x - M1W / 2, lo - 0.01, x + M1W / 2, hi + 0.01)
+
+
+def ccii_ea(ly, pins=True):
+    """The x loop's error amplifier (ports vdd vss inp inn out pb nb ncas). NMOS row at the
+    bottom (gates below), PMOS row on top (gates above); between them a channel of met2
+    tracks, the lower half for the NMOS row's nets, the upper half for the PMOS row's;
+    nets of both rows (fl, fr, ol, out) join at the left end. The pair XM1/XM2 is drawn in
+    four halves, A B B A, in its own n-well tied to the tail; the rest of the PMOS in a
+    vdd well. A p-tap ring (vss) round the whole; ports on the right edge."""
+    c = Cell(ly, "ccii_ea")
+    lower = ["vss", "nb", "ncas", "fl", "fr", "ol", "out"]
+    upper = ["out", "ol", "fr", "fl", "inn", "inp", "pb", "tail", "vdd"]
+    pitch = 0.7
+    ylo = {n: 1.0 + k * pitch for k, n in enumerate(lower)}
+    y0u = 1.0 + len(lower) * pitch + 0.4
+    yup = {n: y0u + k * pitch for k, n in enumerate(upper)}
+    yp = y0u + len(upper) * pitch + 0.6          # PMOS diffusions' lower edge
+    # --- NMOS row: (name, w per finger, l, nf, [column nets], gate net)
+    nrow = [("XCC", 10.0, 12.0, 2, ["vss", "vss", "vss"], "out"),
+            ("XM3", 7.5, 2.0, 1, ["vss", "fl"], "nb"),
+            ("XM4", 7.5, 2.0, 1, ["vss", "fr"], "nb"),
+            ("XM5", 5.0, 0.5, 2, ["fl", "ol", "fl"], "ncas"),
+            ("XM6", 5.0, 0.5, 2, ["fr", "out", "fr"], "ncas")]
+    prow = [("XM7", 5.0, 2.0, 2, ["vdd", "ol", "vdd"], "ol"),
+            ("XM8", 5.0, 2.0, 2, ["vdd", "out", "vdd"], "ol"),
+            ("XMT", 10.0, 1.0, 4, ["vdd", "tail", "vdd", "tail", "vdd"], "pb"),
+            None,                                  # the well boundary
+            ("XM1a", 5.0, 0.35, 7, ["tail", "fl"] * 4, "inp"),
+            ("XM2a", 5.0, 0.35, 7, ["tail", "fr"] * 4, "inn"),
+            ("XM2b", 5.0, 0.35, 7, ["tail", "fr"] * 4, "inn"),
+            ("XM1b", 5.0, 0.35, 7, ["tail", "fl"] * 4, "inp")]
+    gap = 1.2
+    spans = {n: [] for n in set(lower) | set(upper)}   # x of connections per (half, net)
+    lo_x, up_x = {n: [] for n in lower}, {n: [] for n in upper}
+    x = 0.0
+    for name, wf, l, nf, nets, gnet in nrow:
+        m = mos(c, "n", wf, l, nf, x, -wf, gate_top=False)
+        for xc, net in zip(m.sd_x, nets):
+            _column_to(c, xc, 0.0, ylo[net] + 0.15)
+            via1(c, xc, ylo[net])
+            lo_x[net].append(xc)
+        xr = x - 0.6                               # gate riser in the gap on the left
+        gy = (m.gate[1] + m.gate[3]) / 2
+        c.box("met1", xr - 0.15, gy - 0.15, m.gate[0] + 0.1, gy + 0.15)
+        c.box("met1", xr - 0.15, gy - 0.15, xr + 0.15, ylo[gnet] + 0.15)
+        via1(c, xr, ylo[gnet])
+        lo_x[gnet].append(xr)
+        x += mos_width(l, nf) + gap
+    nright = x - gap
+    x, well, wells = 2.4, [], []
+    for dev in prow:
+        if dev is None:
+            wells.append(well)
+            well, x = [], x + 1.6
+            continue
+        name, wf, l, nf, nets, gnet = dev
+        if not well:
+            well.append(x)
+        m = mos(c, "p", wf, l, nf, x, yp, gate_top=True)
+        for xc, net in zip(m.sd_x, nets):
+            _column_to(c, xc, yup[net] - 0.15, yp)
+            via1(c, xc, yup[net])
+            up_x[net].append(xc)
+        xr = x - 0.6
+        gy = (m.gate[1] + m.gate[3]) / 2
+        c.box("met1", xr - 0.15, gy - 0.15, m.gate[0] + 0.1, gy + 0.15)
+        c.box("met1", xr - 0.15, yup[gnet] - 0.15, xr + 0.15, gy + 0.15)
+        via1(c, xr, yup[gnet])
+        up_x[gnet].append(xr)
+        x += mos_width(l, nf) + gap
+        well.append(x - gap)
+        well.append(m.gate[3])
+    wells.append(well)
+    pright = x - gap
+    # n-wells with an n-tap strip along their top, tied down to vdd or tail on the left
+    top = 0.0
+    for (wx1, *rest), net in zip(wells, ("vdd", "tail")):
+        wx2, wtop = max(rest[0::2]), max(rest[1::2])
+        ty1 = wtop + 0.45
+        tap_strip(c, "n", wx1, ty1, wx2, ty1 + TAPW)
+        c.box("nwell", wx1 - 0.9, yp - 0.4, wx2 + 0.4, ty1 + TAPW + 0.4)
+        xr = wx1 - 1.5
+        c.box("met1", xr - 0.15, yup[net] - 0.15, xr + 0.15, ty1 + TAPW / 2 + 0.15)
+        c.box("met1", xr - 0.15, ty1 + TAPW / 2 - 0.15, wx1 + 0.3, ty1 + TAPW / 2 + 0.15)
+        via1(c, xr, yup[net])
+        up_x[net].append(xr)
+        top = max(top, ty1 + TAPW + 0.4)
+    # nets of both rows joined at the left end
+    xl = -2.0
+    for k, net in enumerate(["fl", "fr", "ol", "out"]):
+        xr = xl - k * 0.7
+        c.box("met1", xr - 0.15, ylo[net] - 0.15, xr + 0.15, yup[net] + 0.15)
+        via1(c, xr, ylo[net])
+        via1(c, xr, yup[net])
+        lo_x[net].append(xr)
+        up_x[net].append(xr)
+    left = xl - 3 * 0.7 - 0.6
+    right = max(nright, pright) + 0.8
+    # the ring, and the ports on the right edge, two pad columns
+    ybot = min(-12.0 - 0.65 - 0.6, -10.0)
+    r = ring(c, "p", left, ybot, right, top + 0.6)
+    px = [r[2] + 0.8, r[2] + 1.8]
+    k = 0
+    for half, ys, xs in (("lo", ylo, lo_x), ("up", yup, up_x)):
+        for net, y in ys.items():
+            if not xs[net]:
+                continue
+            port = net in ("vss", "nb", "ncas", "vdd", "pb", "inp", "inn") or (net == "out" and half == "lo")
+            x2 = px[k % 2] if port else max(xs[net])
+            hwire(c, y, min(xs[net]) - 0.16, x2 + 0.16)
+            if port:
+                pad(c, net, x2, y, pins)
+                k += 1
+    # vss track to the ring's right side
+    via1(c, r[2] - TAPW / 2, ylo["vss"])
+    return c
+
+
+BLOCKS = {"ccii_input": ccii_input, "ccii_ea": ccii_ea}
 
 
 def write(outdir, names=None):
