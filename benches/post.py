@@ -26,10 +26,18 @@ def thd(d):
     print(f"thd_db = {measure.thd_db(t[:, 0], t[:, 1], 1.5e6, nharm=9, periods=10):.6g}")
 
 
+def mirror(d, name):
+    # -3 dB point of a mirror's current transfer against its value at 10 kHz
+    f, y = measure.read_complex(os.path.join(d, "blk_mirror.dat"))
+    print(f"{name}_pole_mhz = {measure.bandwidth_3db(f, y, 1e4) / 1e6:.6g}")
+
+
 if __name__ == "__main__":
     bench = sys.argv[1]
     try:
-        {"ac": ac, "thd": thd}[bench](os.environ["SIGNOFF_DIR"])
+        {"ac": ac, "thd": thd,
+         "blk_pmirror": lambda d: mirror(d, "pm"),
+         "blk_nmirror": lambda d: mirror(d, "nm")}[bench](os.environ["SIGNOFF_DIR"])
     except measure.MeasureError as exc:
         print(f"post {bench}: {exc}", file=sys.stderr)
         sys.exit(1)

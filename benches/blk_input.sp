@@ -1,0 +1,17 @@
+* blk_input: ccii_input (M4) alone: x held at 0.5 V, d at 1.0 V, the gate swept. Prints
+*   gm4_us  dI/dV_G of M4 where its current is 10 uA (its idle point)
+.include cells/ccii_input.spice
+Vx x 0 0.5
+Vd d 0 1.0
+Vg g 0 1.0
+X1 0 x g d ccii_input
+.control
+set num_threads=1
+dc Vg 0.7 1.5 1m
+let id = -i(Vd)
+let gm = deriv(id)
+meas dc gm4 find gm when id=10u
+let gm4_us = gm4*1e6
+echo "gm4_us = $&gm4_us"
+.endc
+.end

@@ -1,0 +1,25 @@
+* blk_nmirror: ccii_nmirror alone, its lines (ncas, nb, rb, ia) from ccii_bias. A 1 A AC
+* current into r (no DC: MAS gives the second mirror its 10 uA); zret at vdd through a 0 V
+* source, z loaded by 2 pF. Prints nm_ratio (|i(zret)/i(r)| at 10 kHz); the post script,
+* nm_pole_mhz (its -3 dB point).
+.include cells/ccii_bias.spice
+.include cells/ccii_nmirror.spice
+Vdd vdd 0 {vdd}
+Iref vdd ibias 10u
+Vi1 i1 0 0.5
+Vik ik 0 0.85
+Xb vdd 0 ibias i1 ik nb ncas pb rb ia ccii_bias
+Ir 0 r dc 0 ac 1
+Vzr vdd zret 0
+X1 vdd 0 r z zret ncas nb ia rb ccii_nmirror
+Cl z 0 2p
+.control
+set num_threads=1
+set numdgt=12
+ac dec 50 1e3 1e10
+let iz = i(Vzr)
+let izm = mag(iz)
+meas ac nm_ratio find izm at=1e4
+wrdata blk_mirror.dat iz
+.endc
+.end
