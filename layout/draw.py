@@ -305,6 +305,38 @@ def hwire(c, y, x1, x2, layer="met2", width=M2W):
     c.box(layer, x1, y - width / 2, x2, y + width / 2)
 
 
+def diode_bar(c, m):
+    """Tie a one-finger NMOS's drain column (the right one) to its gate bar: the bar's met1
+    runs right over the drain column, and the column's met1 runs up to it."""
+    xd = m.drn()[-1]
+    g = m.gate
+    c.box("met1", g[0], g[1], xd + M1W / 2, g[3])
+    c.box("met1", xd - M1W / 2, m.y2 - 0.01, xd + M1W / 2, g[1] + 0.01)
+
+
+def col_up(c, m, x):
+    """A source/drain column's met1 run up to the device's gate bar (diode or dummy)."""
+    c.box("met1", x - M1W / 2, m.y2 - 0.01, x + M1W / 2, m.gate[1] + 0.01)
+
+
+def col_down(c, x, ytop, ybot):
+    """A column's met1 run down from ytop to ybot (to a strap or a resistor head)."""
+    c.box("met1", x - M1W / 2, ybot, x + M1W / 2, ytop)
+
+
+def vstub(c, x, y1, y2, vias=True):
+    """A met2 stub in y from a via1 at (x, y1) to a via1 at (x, y2)."""
+    c.box("met2", x - M2W / 2, min(y1, y2), x + M2W / 2, max(y1, y2))
+    if vias:
+        via1(c, x, y1)
+        via1(c, x, y2)
+
+
+def hline(c, y, x1, x2):
+    """A met1 line in x, 0.34 tall so that via1 pads (0.32 tall) sit inside it."""
+    c.box("met1", x1, y - 0.17, x2, y + 0.17)
+
+
 # ---------------------------------------------------------------- blocks
 
 def ccii_input(ly, pins=True):
@@ -451,7 +483,220 @@ def ccii_ea(ly, pins=True):
     return c
 
 
-BLOCKS = {"ccii_input": ccii_input, "ccii_ea": ccii_ea}
+def ccii_bias(ly, pins=True):
+    """ccii_bias: the matched array, its resistors, the cascodes and the line generators.
+    
+    Row of the matched array (nfet 10/4, one finger a unit, source left, drain right):
+        D K1 K2 K3 K4 K5 I1 R B A K6 K7 K8 K9 K10 D        (pitch 5.2 um)
+    each unit's 20 kOhm res_high_po (w=1 l=60) straight below its source, dummies at both ends.
+    A channel above the row's gate line (ibias, met1) carries kcas, pb, kd, rd on met1; drains
+    reach it on met2 stubs. XMRC and XMKC sit above the channel, right of A; i1 and ik go
+    straight up to pads on the top edge. The line generators stand on the left, over the two
+    series chains XRKR (5 x 61.66) and XRRB (9 x 60.18): NMOS diodes in the row's band, their
+    PMOS sources above in one n-well, each PMOS drain dropping onto its NMOS diode's gate bar.
+    One p-tap ring (vss) round all; the n-well has an n-tap strip (vdd)."""
+    c = Cell(ly, "ccii_bias")
+    P = 5.2                     # unit pitch
+    YM = 67.0                   # bottom of the matched row's diffusion
+    W, LU = 10.0, 4.0           # unit finger
+    RL, HEAD = 60.0, 2.16       # unit resistor body, head
+    # ring inner box
+    RX1, RY1, RX2, RY2 = -33.5, -1.0, 84.0, YM + 25.2
+    yr_ring = RY1 - TAPW / 2    # bottom ring's met1 centre line
+    ytop = RY2 + TAPW / 2       # top ring's centre line: the pads sit on it
+
+    # channel lines (met1) above the row's gate line
+    Y_KCAS, Y_PB, Y_KD, Y_RD = YM + 11.1, YM + 11.7, YM + 12.3, YM + 12.9
+    Y_DV = YM + W - 0.3         # drain via height in the row
+
+    names = ["D", "K1", "K2", "K3", "K4", "K5", "I1", "R", "B", "A",
+             "K6", "K7", "K8", "K9", "K10", "D"]
+    units = []
+    for k, nm in enumerate(names):
+        x0 = k * P
+        m = mos(c, "n", W, LU, 1, x0, YM)
+        units.append((nm, m))
+        xs = m.src()[0]
+        # its resistor, straight below the source column
+        heads = res_hpo(c, 1.0, RL, xs - 0.5, 0.0)
+        bot, top = heads
+        col_down(c, xs, YM + 0.01, top[1] + 0.2)             # source to the top head
+        c.box("met1", xs - 0.17, yr_ring, xs + 0.17, bot[3])  # bottom head to the vss ring
+        if nm == "D":
+            xd = m.drn()[0]
+            diode_bar(c, m)                          # gate to drain
+            c.box("met1", xs - M1W / 2, YM - 0.75, xd + M1W / 2, YM - 0.45)
+            col_down(c, xd, YM + 0.01, yr_ring)              # drain (and all) to the ring
+    # a p-tap strip (li1 only) under the row for latch-up (LU.2), tied at both dummies
+    YS1 = YM - 1.7
+    tap_strip(c, "p", -0.3, YS1, 15 * P + mos_width(LU, 1) + 0.3, YS1 + TAPW, m1=False)
+    for k in (0, 15):
+        mcon_li_m1(c, units[k][1].drn()[0], YS1 + TAPW / 2)
+    # one nsdm over the whole row (the per-unit boxes sit 0.37 apart)
+    c.box("nsdm", -0.125, YM - 0.125, 15 * P + mos_width(LU, 1) + 0.125, YM + W + 0.125)
+    # the gate line ibias: one met1 bar across K1..K10
+    g1 = units[1][1].gate
+    g2 = units[14][1].gate
+    hline(c, (g1[1] + g1[3]) / 2, g1[0], g2[2])
+    Y_G = (g1[1] + g1[3]) / 2
+    xdr = {nm: m.drn()[0] for nm, m in units}
+    kdx = [units[k][1].drn()[0] for k in list(range(1, 6)) + list(range(10, 15))]
+    for x in kdx:
+        vstub(c, x, Y_DV, Y_KD)
+    hline(c, Y_KD, min(kdx) - 0.16, max(kdx) + 0.16)   # kd
+
+    # --- cascodes above the channel: XMRC (10/0.5) and XMKC (10 x 10/0.5)
+    YC = YM + 13.5
+    mrc = mos(c, "n", W, 0.5, 1, 53.0, YC)
+    # XMKC's columns on li1 only (met1 over them would add about 10 fF of side coupling
+    # between ik and kd): met1 only where a column meets its strap
+    mkc = mos(c, "n", W, 0.5, 10, 55.5, YC, sd_m1=False)
+    # kd: XMKC's six sources contacted at their foot, straight down to the kd line
+    Y_KS = YC + 0.25
+    for x in mkc.src():
+        mcon_li_m1(c, x, Y_KS)
+        col_down(c, x, Y_KS + 0.145, Y_KD - 0.17)
+    # ik: drains on a met2 strap, one stub up to the pad
+    Y_IK = YC + 8.0
+    for x in mkc.drn():
+        mcon_li_m1(c, x, Y_IK)
+    hstrap(c, mkc.drn(), Y_IK)
+    x_ik = mkc.drn()[2]
+    c.box("met2", x_ik - M2W / 2, Y_IK, x_ik + M2W / 2, ytop)
+    # kcas: the two gate bars joined, dropped to the kcas line between the two devices
+    hline(c, (mrc.gate[1] + mrc.gate[3]) / 2, mrc.gate[0], mkc.gate[2])
+    x_kc = 54.8
+    Y_CG = (mrc.gate[1] + mrc.gate[3]) / 2
+    vstub(c, x_kc, Y_KCAS, Y_CG)
+    # rd: R's drain up to the rd line, XMRC's source down to it
+    vstub(c, xdr["R"], Y_DV, Y_RD)
+    xs_rc = mrc.src()[0]
+    col_down(c, xs_rc, YC + 0.01, Y_RD - 0.17)
+    hline(c, Y_RD, xdr["R"] - 0.16, xs_rc + M1W / 2)
+    # ibias: XMRC's drain, down to the row's gate line and up to its pad
+    xd_rc = mrc.drn()[0]
+    via1(c, xd_rc, YC + 5.0)
+    via1(c, xd_rc, Y_G)
+    c.box("met2", xd_rc - M2W / 2, Y_G, xd_rc + M2W / 2, ytop)
+    # i1 and ia: straight up from the drain to the top edge
+    for nm in ("I1", "A"):
+        via1(c, xdr[nm], Y_DV)
+        c.box("met2", xdr[nm] - M2W / 2, Y_DV, xdr[nm] + M2W / 2, ytop)
+    # pb: B's drain up to the pb line
+    vstub(c, xdr["B"], Y_DV, Y_PB)
+
+    # --- line generators, NMOS diodes in the row's band (tops at the row's top)
+    top = YM + W
+
+    def nmos_at(w, l, nf, x0):
+        return mos(c, "n", w, l, nf, x0, top - w)
+
+    mnb = nmos_at(5.0, 2.0, 1, -31.6)      # nb
+    mnc = nmos_at(0.75, 4.0, 1, -28.3)     # ncas
+    mkr = nmos_at(5.0, 0.5, 1, -22.645)    # kcas replica, source kr
+    mrbr = nmos_at(W, 0.5, 2, -2.645)      # rb replica, source rbr
+    for m in (mnb, mnc, mkr):
+        diode_bar(c, m)
+    col_up(c, mrbr, mrbr.drn()[0])
+    # vss for XMNB, XMNC sources: down to a met1 line into the left ring
+    Y_VS = YM + 0.5
+    for m in (mnb, mnc):
+        col_down(c, m.src()[0], m.y1 + 0.01, Y_VS - 0.15)
+    c.box("met1", RX1 - TAPW / 2 - 0.15, Y_VS - 0.15, mnc.src()[0] + M1W / 2, Y_VS + 0.15)
+
+    # --- series chains, w=1 segments at pitch 2.0, joined at alternate ends on met1
+    def chain(xstart, n, l):
+        xs = [xstart - 2.0 * i for i in range(n)]
+        hs = [res_hpo(c, 1.0, l, x - 0.5, 0.0) for x in xs]
+        # one implant and rpm box over the whole chain
+        h = l + 2 * HEAD
+        for lay, e in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
+            c.box(lay, min(xs) - 0.5 - e, -e, max(xs) + 0.5 + e, h + e)
+        for i in range(n - 1):
+            end = 0 if i % 2 == 0 else 1          # 0: bottom heads, 1: top heads
+            a, b = hs[i][end], hs[i + 1][end]
+            yc = (a[1] + a[3]) / 2
+            c.box("met1", xs[i + 1] - 0.17, yc - 0.3, xs[i] + 0.17, yc + 0.3)
+        # the last segment's bottom head to the vss ring
+        bl = hs[-1][0]
+        c.box("met1", xs[-1] - 0.17, yr_ring, xs[-1] + 0.17, bl[3])
+        return xs, hs
+
+    xk, hk = chain(-22.5, 5, 61.66)      # XRKR: kr at the top of the first segment
+    xr, hr = chain(-2.5, 9, 60.18)       # XRRB: rbr at the top of the first segment
+    # kr: XMKR's source down to the chain's first top head
+    col_down(c, mkr.src()[0], mkr.y1 + 0.01, hk[0][1][1] + 0.2)
+    # rbr: XMRBR's two sources joined below it, then down to the chain's first top head
+    s1, s2 = mrbr.src()
+    col_down(c, s1, mrbr.y1 + 0.01, hr[0][1][1] + 0.2)
+    col_down(c, s2, mrbr.y1 + 0.01, YM - 0.75)
+    c.box("met1", s1 - M1W / 2, YM - 0.75, s2 + M1W / 2, YM - 0.45)
+
+    # --- PMOS sources from vdd, one n-well, gates on the pb bar
+    YP = YM + 13.5
+    mnbp = mos(c, "p", W, 1.0, 2, -31.6, YP)    # nb
+    mncp = mos(c, "p", 10.39, 1.0, 1, -27.6, YP + W - 10.39)    # ncas (top-aligned)
+    mkcp = mos(c, "p", W, 1.0, 1, -23.2, YP)    # kcas
+    mpb = mos(c, "p", W, 1.0, 2, -12.0, YP)     # pb diode
+    mrbp = mos(c, "p", W, 1.0, 1, -3.145, YP)   # rb
+    pm = (mnbp, mncp, mkcp, mpb, mrbp)
+    hline(c, (mnbp.gate[1] + mnbp.gate[3]) / 2, mnbp.gate[0], mrbp.gate[2])   # pb bar
+    col_up(c, mpb, mpb.drn()[0])                                            # pb diode
+    c.box("psdm", mnbp.box[0], mnbp.box[1], mkcp.box[2], mnbp.box[3])
+    # n-tap strip under them (vdd), sources down to it
+    YT1, YT2 = YP - 1.4, YP - 1.4 + TAPW
+    tap_strip(c, "n", -32.3, YT1, -0.8, YT2)
+    Y_T = (YT1 + YT2) / 2
+    for m in pm:
+        for x in m.src():
+            col_down(c, x, m.y1 + 0.01, Y_T)
+    c.box("nwell", -32.8, YP - 1.8, -0.3, YP + W + 1.2)
+    # drains: on met2 down to the NMOS diode's gate bar, and up to a pad
+    Y_PV = YP + 5.0
+    pads = {}
+    for m, nd, name in ((mnbp, mnb, "nb"), (mncp, mnc, "ncas"), (mrbp, mrbr, "rb")):
+        x = m.drn()[0]
+        via1(c, x, Y_PV)
+        yg = (nd.gate[1] + nd.gate[3]) / 2
+        via1(c, x, yg)
+        c.box("met2", x - M2W / 2, yg, x + M2W / 2, ytop)
+        pads[name] = x
+    # kcas: XMKCP's drain onto XMKR's gate bar and the kcas line
+    x = mkcp.drn()[0]
+    yg = (mkr.gate[1] + mkr.gate[3]) / 2
+    via1(c, x, Y_PV)
+    via1(c, x, yg)
+    via1(c, x, Y_KCAS)
+    c.box("met2", x - M2W / 2, yg, x + M2W / 2, Y_PV)
+    hline(c, Y_KCAS, x - 0.16, x_kc + 0.16)       # kcas line
+    # pb: XMPB's drain down to the pb line, up to its pad
+    x = mpb.drn()[0]
+    via1(c, x, Y_PV)
+    via1(c, x, Y_PB)
+    c.box("met2", x - M2W / 2, Y_PB, x + M2W / 2, ytop)
+    hline(c, Y_PB, x - 0.16, xdr["B"] + 0.16)      # pb line
+    pads["pb"] = x
+    # vdd: from the n-tap strip up to its pad
+    x_vdd = -6.5
+    via1(c, x_vdd, Y_T)
+    c.box("met2", x_vdd - M2W / 2, Y_T, x_vdd + M2W / 2, ytop)
+
+    # --- guard ring (vss) and pads on its top side
+    ring(c, "p", RX1, RY1, RX2, RY2)
+    x_vss = 20.0
+    via1(c, x_vss, ytop)
+    pad(c, "vss", x_vss, ytop, pins)
+    pad(c, "vdd", x_vdd, ytop, pins)
+    for name in ("nb", "ncas", "pb", "rb"):
+        pad(c, name, pads[name], ytop, pins)
+    pad(c, "i1", xdr["I1"], ytop, pins)
+    pad(c, "ia", xdr["A"], ytop, pins)
+    pad(c, "ibias", xd_rc, ytop, pins)
+    pad(c, "ik", x_ik, ytop, pins)
+    return c
+
+
+BLOCKS = {"ccii_bias": ccii_bias, "ccii_input": ccii_input, "ccii_ea": ccii_ea}
 
 
 def write(outdir, names=None):
