@@ -100,7 +100,8 @@ def flatten(cells, name, prefix="", conn=None):
                 dev = f"{prefix}_{inst}" if prefix else inst
                 out.append(" ".join([dev] + mapped + [model] + params))
         elif kind in "rcl":
-            dev = f"{prefix}_{tok[0]}" if prefix else tok[0]
+            # the element letter stays first (R, C, L), the prefix follows it
+            dev = f"{tok[0][0]}{prefix}_{tok[0][1:]}" if prefix else tok[0]
             out.append(" ".join([dev, net(tok[1]), net(tok[2])] + tok[3:]))
         elif kind in "vie":
             raise RuntimeError(f"{name}: source {tok[0]} in a cell: not expected")

@@ -47,12 +47,15 @@ XMAS b  ia vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=2 nf=6 ad=7.83 as=10.44 pd=55.
 XMAD ia ia vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=2 nf=6 ad=7.83 as=10.44 pd=55.74 ps=74.32
 * MA in 4 fingers of 10 um: r on the 2 inner columns (the more sensitive node), b on the 3 outer
 XMA  b  rb r  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16
-* b integrates: this MOS capacitor (nfet 5.2/5.2, gate at about 1.4 V, about 0.23 pF) sets
+* b integrates: this MOS capacitor (nfet 5/5, gate at about 1.4 V, about 0.21 pF) sets
 * the local loop's unity gain under the poles at r and ng, and 10 kOhm in series adds a
 * zero near it. It is kept small: its current, drawn through MA, carries the harmonics of
-* V_GS(ng) into the mirror's input (docs/design-notes.md, note 6).
+* V_GS(ng) into the mirror's input (docs/design-notes.md, note 6). Cut from 5.2/5.2 once the
+* junctions and the drawn wiring were in (about 28 fF more at b, mostly inside MG, MA and
+* MAS): the local loop keeps 60 deg or more at every corner, schematic and drawn, and THD
+* gains about 0.3 dB (4.8/4.8 gave 0.3 dB more but 57.7 deg on the schematic at ff_cold)
 XRZ  b bz vss sky130_fd_pr__res_high_po w=1 l=30
-XCB  vss bz vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=5.2 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XCB  vss bz vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * follower MG onto ng at 40 uA (four nb units), 120/0.5: gm about 0.9 mS against 0.7 pF;
 * 12 fingers of 10 um, ng on the 6 inner columns, vdd on the 7 outer
 XMG  vdd b ng vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=20.3 as=17.4 pd=144.06 ps=123.48

@@ -11,10 +11,12 @@
 .subckt ccii_pmirror vdd vss d r nb
 * input unit: w/l 11.3/4.24, V_ov about 0.35 V at 10 uA (noise about 0.8 pA/rtHz); 48 um^2
 * for a ratio sigma near 0.5 %: at 24 um^2 the second mirror's bias was 7.26 uA at 3 sigma
-* (docs/design-notes.md, note 10)
+* (docs/design-notes.md, note 10). Drawn as one finger (source column vdd, drain column a5),
+* like every unit, in one row D O O O O O I O O O O O D
 XM5 a5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=4.24 nf=1 ad=3.277 as=3.277 pd=23.18 ps=23.18
 * input cascode 10/0.5 in weak inversion; with pc common, input and outputs sit at one V_SD;
-* drawn as two 5 um fingers with the drain (d, r) on the middle column
+* drawn as two 5 um fingers, sources outside, the drain (d, r) on the middle column: one
+* column of junction on r per cascode (the row above the units, same order)
 XM6 d pc a5 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * ten output units and their cascodes, separate instances (each its own mismatch draw)
 XM7_1 a7_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=4.24 nf=1 ad=3.277 as=3.277 pd=23.18 ps=23.18
@@ -47,12 +49,14 @@ XMFS pg nb vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=6 ad=4.35 as=5.8 pd=31.74
 * cascode line: pc = pg - 4 uA x 50 kOhm; sink nfet 2/2 (0.4 nb unit). The 50 kOhm
 * (res_high_po w=1, one body of l=153) is drawn as three equal series segments of l=50.22
 * side by side, joined at alternate ends: 3 x 50.22 gives the same 50.08 kOhm as l=153
-* (each segment adds a head), the same resistance at every corner within 0.01 %
+* (each segment adds a head; within 0.05 % from -20 to 85 C)
 XRPC1 pg pc1 vss sky130_fd_pr__res_high_po w=1 l=50.22
 XRPC2 pc1 pc2 vss sky130_fd_pr__res_high_po w=1 l=50.22
 XRPC3 pc2 pc vss sky130_fd_pr__res_high_po w=1 l=50.22
 XMPCS pc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * local loop: d integrates the error current; this MOS capacitor (nfet 7/7, gate d at about
-* 1.1 V, inverted, about 0.4 pF) sets the loop's unity gain under the pg pole
+* 1.1 V, inverted, about 0.4 pF) sets the loop's unity gain under the pg pole; one finger
+* (its drawn junctions are on vss). With the drawn junctions and the block's own wiring
+* (about 24 fF on d, 80 fF on pg) the local loop keeps >= 61 deg at every corner: not re-tuned
 XCD vss d vss vss sky130_fd_pr__nfet_01v8 w=7 l=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 .ends ccii_pmirror

@@ -70,9 +70,12 @@ class Cell:
         li = self.ly.layer(*L[metal + "lbl"])
         self.c.shapes(li).insert(kdb.DText(text, kdb.DTrans(kdb.DVector(snap(x), snap(y)))))
 
-    def place(self, child, x, y, mirror_x=False):
-        t = kdb.DCplxTrans(1, 0, mirror_x, kdb.DVector(snap(x), snap(y)))
+    def place(self, child, x, y, rot=0, mirror_x=False):
+        """An instance of child turned by rot degrees (then moved to x, y); returns the
+        transformation."""
+        t = kdb.DCplxTrans(1, rot, mirror_x, kdb.DVector(snap(x), snap(y)))
         self.c.insert(kdb.DCellInstArray(child.c.cell_index(), t))
+        return t
 
 
 def ncontacts(length, size, space, margin):
@@ -335,6 +338,46 @@ def vstub(c, x, y1, y2, vias=True):
 def hline(c, y, x1, x2):
     """A met1 line in x, 0.34 tall so that via1 pads (0.32 tall) sit inside it."""
     c.box("met1", x1, y - 0.17, x2, y + 0.17)
+
+
+def res_hpo_h(c, w, l, x0, y0):
+    """res_hpo turned horizontal: a res_high_po of body l x w, its lower left at (x0, y0),
+    heads of 2.16 at both ends with a 2.0 x 0.19 licon slot, li1 and met1 over each; 66/13
+    over the body only; rpm 0.2, psdm 0.11 and npc 0.095 around the whole. Returns the two
+    heads' met1 boxes (left, right)."""
+    head = 2.16
+    x1, x2 = x0, x0 + l + 2 * head
+    c.box("poly", x1, y0, x2, y0 + w)
+    c.box("polyres", x1 + head, y0, x2 - head, y0 + w)
+    c.box("rpm", x1 - 0.2, y0 - 0.2, x2 + 0.2, y0 + w + 0.2)
+    c.box("psdm", x1 - 0.11, y0 - 0.11, x2 + 0.11, y0 + w + 0.11)
+    c.box("npc", x1 - 0.095, y0 - 0.095, x2 + 0.095, y0 + w + 0.095)
+    yc = y0 + w / 2
+    heads = []
+    for hx in (x1 + 0.08, x2 - 0.08 - 2.0):
+        c.box("licon", hx, yc - 0.095, hx + 2.0, yc + 0.095)
+        c.box("li", hx - 0.08, yc - 0.17, hx + 2.08, yc + 0.17)
+        mcon_row(c, hx - 0.08, yc - 0.085, hx + 2.08, yc + 0.085, True)
+        heads.append(c.box("met1", hx - 0.02, yc - 0.17, hx + 2.02, yc + 0.17))
+    return heads
+
+
+def vbox(c, layer, x, y1, y2, w=0.3):
+    c.box(layer, x - w / 2, y1, x + w / 2, y2)
+
+
+def hbox(c, layer, y, x1, x2, w=0.3):
+    c.box(layer, x1, y - w / 2, x2, y + w / 2)
+
+
+# --- PMOS geometry ---
+P = 5.52           # unit pitch: 4.82 of unit and 0.70 of gap (the pg channel fits in one)
+WU, LU = 11.3, 4.24
+WC, LC = 5.0, 0.5     # cascode finger width: two fingers of 5 um make its 10 um
+YC0 = 12.5         # cascode row's diffusion bottom (1.2 over the unit row)
+YCT = YC0 + WC     # its top
+ORDER = ["D", "O1", "O2", "O3", "O4", "O5", "I", "O6", "O7", "O8", "O9", "O10", "D"]
+# --- NMOS geometry ---
 
 
 # ---------------------------------------------------------------- blocks
@@ -696,7 +739,313 @@ def ccii_bias(ly, pins=True):
     return c
 
 
-BLOCKS = {"ccii_bias": ccii_bias, "ccii_input": ccii_input, "ccii_ea": ccii_ea}
+def ccii_pmirror(ly, pins=True):
+    """ccii_pmirror drawn (ports vdd vss d r nb).
+    
+    Two parts, stacked in y (block 76.7 x 43.0 um with its pads):
+    - PMOS (y -1.7..19.3), in one n-well inside an n-tap ring (vdd). Row 1: the eleven
+      11.3/4.24 units, one finger each, D O O O O O I O O O O O D (input XM5 at the centre);
+      gate bars at the bottom on the pg strap (met2), sources on a 4 um vdd strap (met2) fed
+      from both sides of the ring. Row 2, above: the eleven cascodes 10/0.5 in the same order,
+      two fingers of 5 um each (sources outside, the drain on the middle column); each unit's
+      drain column runs straight up into its cascode's first source column, the two sources
+      joined on met2; gate bars on top on the pc strap. r runs on met2 in the gap between the
+      rows, under the cascodes' poly ends, from a short met1 stub on each drain (the drains'
+      li1 alone runs beside the gates: 16 fF of wiring on r, 22 fF with full met1). pg comes
+      up one met1 channel left of XM5; d leaves XM6's drain on its right.
+    - NMOS (y 19.3..41.0), in a p-tap ring (vss): the follower XMF (12 fingers of 10 um, vdd
+      on the seven outer/even columns, pg on the six inner ones), XCD beside it with both gate
+      bars on one met1 d strip, XMFS (6 fingers of 5 um, pg on the three inner columns),
+      XMPCS, and XRPC as three horizontal res_high_po segments of 50.22 um joined at
+      alternate ends (res_hpo_h below: res_hpo of layout/draw.py turned horizontal).
+    The rings are crossed on met2; d runs on met1 in the lane between them. Pads: vdd on the
+    n-ring's bottom side, vss on the p-ring's top side, r and nb at the right edge, d at the
+    left, in the notch beside the p-ring."""
+    c = Cell(ly, "ccii_pmirror")
+    n = len(ORDER)
+    x0 = [k * P for k in range(n)]
+    xc = [x + LU + 0.29 for x in x0]          # cascode k: its first source column on unit k's drain
+    units, cascs = [], []
+    for k in range(n):
+        units.append(mos(c, "p", WU, LU, 1, x0[k], 0.0, gate_top=False))
+        m = mos(c, "p", WC, LC, 2, xc[k], YC0, gate_top=True, sd_m1=False)
+        # met1 over the sources' whole length; over the drain (r) only a 0.6 stub at the
+        # bottom, where r is strapped: the drain's li1 alone runs beside the gates
+        for j, x in enumerate(m.sd_x):
+            top = YC0 + WC if (j % 2 == 0 or ORDER[k] in ("I", "D")) else YC0 + 0.6
+            mcon_row(c, x - 0.085, YC0, x + 0.085, top, False)
+            c.box("met1", x - 0.13, YC0, x + 0.13, top)
+        cascs.append(m)
+    active = [k for k in range(n) if ORDER[k] != "D"]
+    kin = ORDER.index("I")
+
+    # n-tap ring (vdd) and the n-well
+    ypc = YCT + 0.475                            # cascode gate bars' centre line (pc strap)
+    ycross = ypc + 0.575                         # ring-crossing vias, under the ring's top side
+    rin = (-0.9, -1.3, xc[-1] + 1.87 + 0.9, ycross + 0.35)
+    nr = ring(c, "n", *rin)
+    c.box("nwell", nr[0] - 0.25, nr[1] - 0.25, nr[2] + 0.25, nr[3] + 0.25)
+    ring_l, ring_r = rin[0] - TAPW / 2, rin[2] + TAPW / 2      # met1 centre lines of the sides
+    ring_b, ring_t = rin[1] - TAPW / 2, rin[3] + TAPW / 2
+
+    # vdd strap over the unit row: 4 um of met2 (2.9 Ohm end to end), vias on every source
+    # column, both columns of the dummies and the ring's two sides
+    c.box("met2", ring_l - 0.2, 3.5, ring_r + 0.2, 7.5)
+    vys = [3.8 + 0.485 * j for j in range(8)]
+    for k in range(n):
+        cols = units[k].sd_x if ORDER[k] == "D" else units[k].src()
+        for x in cols:
+            for y in vys:
+                via1(c, x, y)
+    for x in (ring_l, ring_r):
+        for y in vys:
+            via1(c, x, y)
+
+    # unit drain -> cascode source (straight up in met1); cascode sources joined on met2
+    for k in range(n):
+        xd = units[k].drn()[0]
+        c.box("met1", xd - 0.13, WU - 0.1, xd + 0.13, YC0 + 0.1)
+        hstrap(c, cascs[k].src(), YC0 + 0.8)
+
+    # dummies: gate, source and drain on vdd
+    for k in (0, n - 1):
+        u, m = units[k], cascs[k]
+        c.box("met1", u.sd_x[0] - 0.13, u.gate[1], u.sd_x[-1] + 0.13, 0.2)
+        c.box("met1", m.sd_x[0] - 0.13, YCT - 0.2, m.sd_x[-1] + 0.13, m.gate[3])
+
+    # pg strap under the unit row's gate bars
+    ypg = (units[0].gate[1] + units[0].gate[3]) / 2
+    gxs = [(units[k].gate[0] + units[k].gate[2]) / 2 for k in active]
+    hstrap(c, gxs, ypg)
+    # pg channel: met1 up the gap left of XM5, a jog over the row gap, up the cascode row
+    xch = x0[kin] - 0.35
+    xpg = x0[kin] + 2.0
+    via1(c, xch, ypg)
+    vbox(c, "met1", xch, ypg - 0.145, 11.85)
+    hbox(c, "met1", 11.7, xch - 0.15, xpg + 0.15)
+    vbox(c, "met1", xpg, 11.55, ycross)
+    via1(c, xpg, ycross)
+
+    # r strap over the cascodes' drains; d from XM6's drain
+    # r runs in the row gap, under the cascodes' poly ends: it crosses only the unit-cascode
+    # links, no gate (in the cascode row it took 5 fF from pc and 13 fF from the links)
+    yr = YC0 - 0.3
+    xr_pad = nr[2] + 0.85
+    c.box("met2", cascs[active[0]].drn()[0] - 0.16, yr - 0.15, xr_pad, yr + 0.15)
+    for k in active:
+        if k != kin:
+            xd = cascs[k].drn()[0]
+            c.box("met1", xd - 0.13, yr - 0.145, xd + 0.13, YC0 + 0.1)
+            via1(c, xd, yr)
+    xd6 = cascs[kin].drn()[0]
+    xdv = xc[kin] + 1.87 + 0.68                  # d's vertical, right of XM6
+    yde = YC0 + 3.8
+    via1(c, xd6, yde)
+    hbox(c, "met2", yde, xd6 - 0.16, xdv + 0.16)
+    via1(c, xdv, yde)
+    vbox(c, "met1", xdv, yde - 0.15, ycross)
+    via1(c, xdv, ycross)
+
+    # pc strap over the cascodes' gate bars
+    xpc = 69.46                                  # pc's vertical (from XRPC's end)
+    c.box("met2", cascs[active[0]].drn()[0] - 0.16, ypc - 0.15, xpc + 0.15, ypc + 0.15)
+    for k in active:
+        via1(c, cascs[k].drn()[0], ypc)
+
+    # ---------------- NMOS part ----------------
+    YA0 = nr[3] + 2.2 + TAPW + 1.4               # bottom of the NMOS devices' diffusion
+    pin = (15.0, YA0 - 1.4, 72.0, YA0 + 11.38 + 4.0 + 1.0 + 0.8)   # p-ring's inner box
+    pr = ring(c, "p", *pin)
+    pring_b = pin[1] - TAPW / 2
+    pring_r = pin[2] + TAPW / 2
+    pring_t = pin[3] + TAPW / 2
+    ygap = (nr[3] + pr[1]) / 2                   # met1 lane between the two rings
+
+    # XMF: 12 fingers of 10 um; vdd on the 7 even columns (outer), pg on the 6 odd ones
+    xmf = 33.9
+    mf = mos(c, "n", 10.0, 0.5, 12, xmf, YA0, gate_top=True)
+    # XCD: 7/7 MOS capacitor, its gate bar level with XMF's
+    xcd = xmf - 1.2 - (7.0 + 2 * 0.29)
+    cd = mos(c, "n", 7.0, 7.0, 1, xcd, YA0 + 3.0, gate_top=True)
+    # XMFS: 6 fingers of 5 um, l = 2 (total 30 um); pg on the 3 inner columns
+    xfs = xmf + 9.77 + 1.0
+    fs = mos(c, "n", 5.0, 2.0, 6, xfs, YA0, gate_top=False)
+    # XMPCS: 2/2, left column vss, right column pc
+    xps = xpc - 0.6 - 2.58
+    ps = mos(c, "n", 2.0, 2.0, 1, xps, YA0, gate_top=False)
+    for x in ps.sd_x:                            # li 0.08 past the end licons at w = 2
+        c.box("li", x - 0.085, YA0 - 0.03, x + 0.085, YA0 + 2.03)
+    # XRPC: three horizontal segments of 50.22, 2.0 apart
+    lseg, xr0 = 50.22, 16.0
+    segs = [res_hpo_h(c, 1.0, lseg, xr0, YA0 + 11.38 + 2.0 * j) for j in range(3)]
+    c.box("rpm", xr0 - 0.2, YA0 + 11.38 - 0.2, xr0 + lseg + 4.32 + 0.2, YA0 + 11.38 + 5.2)
+
+    # d: XMF's and XCD's gate bars on one met1 strip
+    yd = (mf.gate[1] + mf.gate[3]) / 2
+    hbox(c, "met1", yd, cd.gate[0], mf.gate[2])
+    xdn = xmf - 0.6                              # d's vertical in the XCD-XMF gap
+    vbox(c, "met1", xdn, YA0 - 0.6, yd)
+    via1(c, xdn, YA0 - 0.45)
+    vbox(c, "met2", xdn, ygap - 0.15, YA0 - 0.45)
+    via1(c, xdn, ygap)
+    vbox(c, "met2", xdv, ycross, ygap + 0.15)
+    via1(c, xdv, ygap)
+    xdpad = pr[0] - 1.1
+    hbox(c, "met1", ygap, xdpad - 0.13, xdv + 0.13)
+    via1(c, xdpad, ygap)
+
+    # XMF's vdd: even columns down to a met1 bar, two met2 drops onto the n-ring's top side
+    ybar = YA0 - 0.45
+    for x in mf.src():
+        c.box("met1", x - 0.13, YA0 - 0.6, x + 0.13, YA0)
+    hbox(c, "met1", ybar, mf.src()[0] - 0.13, mf.src()[-1] + 0.13, 0.45)
+    for x in (37.2, 42.3):
+        via1(c, x, ybar)
+        vbox(c, "met2", x, ring_t, ybar)
+        via1(c, x, ring_t)
+
+    # pg: XMF odd columns and XMFS inner columns on a met2 strap; the channel from the units
+    # comes up into it, the resistor's pg end comes down into its left end
+    ypgn = YA0 + 3.0
+    hl = segs[0][0]
+    xpgr = (hl[0] + hl[2]) / 2
+    c.box("met2", xpgr - 0.15, ypgn - 0.15, fs.drn()[-1] + 0.16, ypgn + 0.15)
+    for x in mf.drn() + fs.drn():
+        via1(c, x, ypgn)
+    vbox(c, "met2", xpg, ycross, ypgn)
+    via1(c, xpgr, (hl[1] + hl[3]) / 2)
+    vbox(c, "met2", xpgr, ypgn, (hl[1] + hl[3]) / 2)
+
+    # XRPC's joints: right ends of segments 0-1, left ends of 1-2
+    for (a, b, side) in ((0, 1, 1), (1, 2, 0)):
+        ha, hb = segs[a][side], segs[b][side]
+        c.box("met1", ha[0], ha[1], ha[2], hb[3])
+
+    # pc: from segment 2's right end (met2 down over the joint), met1 past XMPCS's drain,
+    # met2 across both rings onto the pc strap
+    hr = segs[2][1]
+    yh = (hr[1] + hr[3]) / 2
+    via1(c, xpc, yh)
+    vbox(c, "met2", xpc, YA0 + 7.7, yh)
+    via1(c, xpc, YA0 + 7.7)
+    vbox(c, "met1", xpc, YA0 + 0.05, YA0 + 7.7)
+    hbox(c, "met1", YA0 + 1.73, ps.drn()[0] - 0.13, xpc + 0.15)
+    via1(c, xpc, YA0 + 0.2)
+    vbox(c, "met2", xpc, ypc - 0.15, YA0 + 0.2)
+
+    # vss: XMFS sources and XMPCS's left column on a met2 strap to the ring's right side;
+    # XCD's columns on a met1 bar to the ring's left side
+    yvs = YA0 + 1.2
+    c.box("met2", fs.src()[0] - 0.16, yvs - 0.15, pring_r + 0.16, yvs + 0.15)
+    for x in fs.src() + ps.src():
+        via1(c, x, yvs)
+    via1(c, pring_r, yvs)
+    ycdv = YA0 + 3.0 - 0.45
+    for x in cd.sd_x:
+        c.box("met1", x - 0.13, ycdv - 0.15, x + 0.13, YA0 + 3.0)
+    hbox(c, "met1", ycdv, pin[0] - TAPW / 2 - 0.15, cd.sd_x[-1] + 0.13)
+
+    # nb: XMFS's and XMPCS's gate bars on met1, out over the ring's right side on met2
+    ynb = (fs.gate[1] + fs.gate[3]) / 2
+    xnb = pin[2] - 1.0
+    hbox(c, "met1", ynb, fs.gate[0], xnb + 0.13)
+    via1(c, xnb, ynb)
+    hbox(c, "met2", ynb, xnb - 0.16, xr_pad)
+
+    # pads
+    pad(c, "vdd", 36.0, ring_b, pins)
+    via1(c, 36.0, ring_b)
+    pad(c, "vss", 44.0, pring_t, pins)
+    via1(c, 44.0, pring_t)
+    pad(c, "r", xr_pad, yr, pins)
+    pad(c, "nb", xr_pad, ynb, pins)
+    pad(c, "d", xdpad, ygap, pins)
+    return c
+
+
+# the top cell's wiring, as cells/tobresonread.spice: leaf -> {leaf port: top net}
+CONN = {
+    "ccii_bias": dict(vdd="vdd", vss="vss", ibias="ibias", i1="x", ik="r", nb="nb",
+                      ncas="ncas", pb="pb", rb="rb", ia="ia"),
+    "ccii_ea": dict(vdd="vdd", vss="vss", inp="y", inn="x", out="g", pb="pb", nb="nb",
+                    ncas="ncas"),
+    "ccii_input": dict(vss="vss", x="x", g="g", d="d"),
+    "ccii_pmirror": dict(vdd="vdd", vss="vss", d="d", r="r", nb="nb"),
+    "ccii_nmirror": dict(vdd="vdd", vss="vss", r="r", z="z", zret="zret", ncas="ncas",
+                         nb="nb", ia="ia", rb="rb"),
+}
+# the channel's met4 trunks from the bottom up: the lines the bias sends up sit low, the
+# nets among the upper blocks high; x, g, d and r are short trunks over their own blocks
+TRUNKS = ["vss", "nb", "ncas", "pb", "rb", "ia", "r", "x", "g", "d", "vdd"]
+
+
+def tobresonread(ly, pins=True):
+    """The read-out: ccii_bias at the bottom, its ports on its top edge; the error
+    amplifier, M4 and the two mirrors in a row above, each turned so that its ports face
+    down; between them a channel of met4 trunks, one a net, each port reaching its trunk on
+    a straight met3 stub. x, g, d and r are kept short (M4 over I1's pad, the pmirror
+    beside it); z and zret leave the nmirror on the far right, away from x. Ports of the
+    top are labelled on the trunks (x, vdd, vss) or over the leaf's pad (y, ibias, z, zret)."""
+    c = Cell(ly, "tobresonread")
+    leaf = {name: BLOCKS[name](ly, pins=False) for name in CONN}
+    bb = {n: leaf[n].c.dbbox() for n in leaf}
+    gap = 3.0
+    t = {"ccii_bias": c.place(leaf["ccii_bias"], 0, 0)}
+    ytop = bb["ccii_bias"].top + gap
+    chan = 1.0 + len(TRUNKS) * 1.4 + 1.0
+    yrow = ytop + chan
+    # upper row, each turned so that its ports face down (rot in degrees, then x offset)
+    x = bb["ccii_bias"].left
+    for name, rot in UPPER:
+        r = kdb.DCplxTrans(1, rot, False, kdb.DVector(0, 0)) * bb[name]
+        t[name] = c.place(leaf[name], x - r.left, yrow - r.bottom, rot)
+        x += r.width() + gap + UPPER_GAP.get(name, 0.0)
+    # ports in top coordinates
+    pads = {}
+    for name, tr in t.items():
+        for port, pts in leaf[name].ports.items():
+            net = CONN[name][port]
+            for (px, py) in pts:
+                p = tr * kdb.DPoint(px, py)
+                pads.setdefault(net, []).append((name, snap(p.x), snap(p.y)))
+    ytr = {n: ytop + 1.0 + 0.7 + k * 1.4 for k, n in enumerate(TRUNKS)}
+    stubs = []
+    for net, y in ytr.items():
+        pts = pads.get(net, [])
+        if len(pts) < 2:
+            raise RuntimeError(f"top: net {net} has {len(pts)} ports to join")
+        w = 1.2 if net in ("vdd", "vss") else 0.6
+        xs = [p[1] for p in pts]
+        c.box("met4", min(xs) - 0.3, y - w / 2, max(xs) + 0.3, y + w / 2)
+        for name, px, py in pts:
+            y1, y2 = sorted((py, y))
+            c.box("met3", px - 0.3, y1 - 0.3, px + 0.3, y2 + 0.3)
+            via3(c, px, y)
+            stubs.append((net, px, y1, y2))
+        if net in ("x", "vdd", "vss") and pins:
+            c.label("met4", net, (min(xs) + max(xs)) / 2, y, 0.5)
+    # stubs run over the blocks, where met3 is only the ports' pads: no stub may touch a
+    # stub or a pad of another net (met3 spacing 0.3 beside 0.6 wires)
+    obstacles = stubs + [(net, px, py, py) for net, pts in pads.items() for _, px, py in pts]
+    for i, (n1, x1, a1, b1) in enumerate(stubs):
+        for n2, x2, a2, b2 in obstacles:
+            if n1 != n2 and abs(x1 - x2) < 0.9 and a1 < b2 + 0.9 and a2 < b1 + 0.9:
+                raise RuntimeError(f"top: the stub of {n1} at x = {x1} touches {n2} at x = {x2}")
+    if pins:
+        for net in ("y", "ibias", "z", "zret"):
+            (_, px, py), = pads[net]
+            c.box("met3", px - 0.3, py - 0.3, px + 0.3, py + 0.3)
+            c.label("met3", net, px, py, 0.4)
+    return c
+
+
+# the upper row, left to right: (leaf, rotation in degrees so that its ports face down)
+UPPER = [("ccii_ea", 270), ("ccii_input", 270), ("ccii_pmirror", 0), ("ccii_nmirror", 0)]
+UPPER_GAP = {}
+
+
+BLOCKS = {"ccii_bias": ccii_bias, "ccii_input": ccii_input, "ccii_ea": ccii_ea,
+          "ccii_pmirror": ccii_pmirror}
 
 
 def write(outdir, names=None):
