@@ -370,7 +370,7 @@ def hbox(c, layer, y, x1, x2, w=0.3):
     c.box(layer, x1, y - w / 2, x2, y + w / 2)
 
 
-# --- PMOS geometry ---
+# --- ccii_pmirror's geometry ---
 P = 5.52           # unit pitch: 4.82 of unit and 0.70 of gap (the pg channel fits in one)
 WU, LU = 11.3, 4.24
 WC, LC = 5.0, 0.5     # cascode finger width: two fingers of 5 um make its 10 um
@@ -378,6 +378,40 @@ YC0 = 12.5         # cascode row's diffusion bottom (1.2 over the unit row)
 YCT = YC0 + WC     # its top
 ORDER = ["D", "O1", "O2", "O3", "O4", "O5", "I", "O6", "O7", "O8", "O9", "O10", "D"]
 # --- NMOS geometry ---
+
+
+def tie_gate_li(c, m, x0, gate_top):
+    """A dummy's gate bar tied on li1 to its first (source) column."""
+    b = m.gate  # met1 box of the bar; its li is 0.06 inside in y
+    ly1, ly2 = b[1] + 0.065, b[3] - 0.065
+    if gate_top:
+        c.box("li", x0 + 0.06, m.y2, x0 + 0.23, ly2)
+    else:
+        c.box("li", x0 + 0.06, ly1, x0 + 0.23, m.y1)
+    c.box("li", x0 + 0.06, ly1, x0 + 0.4, ly2)
+
+
+def via1_end(c, x, y):
+    """via1 at the end of a horizontal met1 line: met1 0.09 past the via in x (via.5a)."""
+    via1(c, x, y)
+    c.box("met1", x - 0.165, y - 0.15, x + 0.165, y + 0.15)
+
+
+def mos_li(c, kind, w, l, nf, x0, y0, gate_top=True):
+    """mos() with the gate bar's li1 carried 0.05 past the bar's ends, so the end licons
+    are enclosed by 0.08 (li.5) at every finger count."""
+    m = mos(c, kind, w, l, nf, x0, y0, gate_top=gate_top)
+    g = m.gate
+    c.box("li", g[0] - 0.05, g[1] + 0.065, g[2] + 0.05, g[3] - 0.065)
+    return m
+
+
+def m1(c, x1, y1, x2, y2):
+    return c.box("met1", x1, y1, x2, y2)
+
+
+def m2(c, x1, y1, x2, y2):
+    return c.box("met2", x1, y1, x2, y2)
 
 
 # ---------------------------------------------------------------- blocks
@@ -418,8 +452,9 @@ def ccii_ea(ly, pins=True):
     four halves, A B B A, in its own n-well tied to the tail; the rest of the PMOS in a
     vdd well. A p-tap ring (vss) round the whole; ports on the right edge."""
     c = Cell(ly, "ccii_ea")
-    lower = ["vss", "nb", "ncas", "fl", "fr", "ol", "out"]
-    upper = ["out", "ol", "fr", "fl", "inn", "inp", "pb", "tail", "vdd"]
+    # ports' tracks alternate with inner ones, so the pads stand 1.4 apart in one column
+    lower = ["vss", "fl", "nb", "fr", "ncas", "ol", "out"]
+    upper = ["out", "inn", "ol", "inp", "fr", "pb", "fl", "vdd", "tail"]
     pitch = 0.7
     ylo = {n: 1.0 + k * pitch for k, n in enumerate(lower)}
     y0u = 1.0 + len(lower) * pitch + 0.4
@@ -506,21 +541,19 @@ def ccii_ea(ly, pins=True):
         up_x[net].append(xr)
     left = xl - 3 * 0.7 - 0.6
     right = max(nright, pright) + 0.8
-    # the ring, and the ports on the right edge, two pad columns
+    # the ring, and the ports in one column on the right edge
     ybot = min(-12.0 - 0.65 - 0.6, -10.0)
     r = ring(c, "p", left, ybot, right, top + 0.6)
-    px = [r[2] + 0.8, r[2] + 1.8]
-    k = 0
+    px = r[2] + 0.8
     for half, ys, xs in (("lo", ylo, lo_x), ("up", yup, up_x)):
         for net, y in ys.items():
             if not xs[net]:
                 continue
             port = net in ("vss", "nb", "ncas", "vdd", "pb", "inp", "inn") or (net == "out" and half == "lo")
-            x2 = px[k % 2] if port else max(xs[net])
+            x2 = px if port else max(xs[net])
             hwire(c, y, min(xs[net]) - 0.16, x2 + 0.16)
             if port:
                 pad(c, net, x2, y, pins)
-                k += 1
     # vss track to the ring's right side
     via1(c, r[2] - TAPW / 2, ylo["vss"])
     return c
@@ -963,6 +996,193 @@ def ccii_pmirror(ly, pins=True):
     return c
 
 
+def ccii_nmirror(ly, pins=True):
+    """ccii_nmirror drawn (ports vdd vss r z zret ncas nb ia rb).
+    
+    Floor plan, bottom to top, all in one p-tap ring (vss):
+    - row 1: the eleven 6/2 units and two dummies, D O O O O O I O O O O O D, one finger each,
+      gates on top joined by the ng line; sources straight down onto the ring;
+    - row 2: their eleven 20/0.5 cascodes (two fingers, drain the inner column) in the same
+      order and pitch, gates below on the ncas line; each unit's drain rises in met2 to its
+      cascode's two sources; z drains join on a met1 strap above the row, r (the centre
+      cascode) rises in met2 straight into MA, which sits above it;
+    - band 3: XCB, MA (r on its inner columns), XMG (gate b; ng on its inner columns), XMGS;
+      b is MA's outer columns, XMG's gate bar and a stub to XRZ; XRL beside row 2 at z;
+    - XRZ lying along the top of band 3 (a horizontal res_high_po), b at its right end;
+    - the n-well on top: MAD and MAS side by side in an n-tap ring (vdd).
+    Ports: left ncas, r, rb; right zret, z, nb; top vdd, ia; bottom vss."""
+    c = Cell(ly, "ccii_nmirror")
+    P = 3.4                        # unit pitch in both rows
+    N = 13                         # D + 11 + D
+    RX1, RY1, RX2, RY2 = -0.6, -0.6, 46.6, 47.9   # p-ring inner box
+    RL, RR, RB, RT = RX1 - TAPW / 2, RX2 + TAPW / 2, RY1 - TAPW / 2, RY2 + TAPW / 2
+    PL, PR, PB, PT = RX1 - TAPW - 0.6, RX2 + TAPW + 0.6, RY1 - TAPW - 0.6, RY2 + TAPW + 0.6
+
+    # ---- row 1: units (6/2, one finger), gates on top
+    UY = 0.0
+    units = []
+    for k in range(N):
+        u = k * P
+        m = mos_li(c, "n", 6.0, 2.0, 1, u, UY, gate_top=True)
+        units.append(m)
+        s, d = m.sd_x
+        m1(c, s - 0.13, RB, s + 0.13, UY + 0.1)          # source onto the ring (vss)
+        if k in (0, N - 1):                               # dummy: drain and gate on vss too
+            m1(c, d - 0.13, RB, d + 0.13, UY + 0.1)
+            tie_gate_li(c, m, u, True)
+    ng_y = (units[1].gate[1] + units[1].gate[3]) / 2
+    m1(c, units[1].gate[0], units[1].gate[1], units[N - 2].gate[2], units[1].gate[3])   # ng line
+
+    # ---- row 2: cascodes (20/0.5, two fingers), gates below
+    CY = 8.6
+    casc = []
+    for k in range(N):
+        x0 = k * P + 0.71         # right source column over the unit's drain
+        m = mos_li(c, "n", 10.0, 0.5, 2, x0, CY, gate_top=False)
+        casc.append(m)
+        s1, d, s2 = m.sd_x
+        if k in (0, N - 1):
+            tie_gate_li(c, m, x0, False)
+            ring_x = RL if k == 0 else RR
+            hstrap(c, [s1, d, s2, ring_x], 10.6)
+            continue
+        ud = units[k].sd_x[1]
+        via1(c, ud, 5.75)
+        m2(c, ud - 0.15, 5.75, ud + 0.15, 8.9)
+        hstrap(c, [s1, s2], 8.9)  # the unit's drain to both sources
+    ncas_y = (casc[1].gate[1] + casc[1].gate[3]) / 2
+    m1(c, 3.47, casc[1].gate[1], casc[N - 2].gate[2], casc[1].gate[3])     # ncas line
+    via1_end(c, 3.6, ncas_y)
+    m2(c, PL, ncas_y - 0.15, 3.76, ncas_y + 0.15)
+    pad(c, "ncas", PL, ncas_y, pins)
+
+    # z: the output cascodes' drains up to a met1 strap; r from the centre cascode in met2
+    ZY = 19.2
+    xr = casc[6].sd_x[1]
+    for k in range(1, N - 1):
+        if k == 6:
+            continue
+        d = casc[k].sd_x[1]
+        m1(c, d - 0.13, CY + 9.9, d + 0.13, ZY + 0.15)
+    zx2 = 46.33
+    m1(c, casc[1].sd_x[1] - 0.13, ZY - 0.15, zx2, ZY + 0.15)
+    via1_end(c, 46.2, ZY)
+    m2(c, 46.2, ZY - 0.15, PR, ZY + 0.15)
+    pad(c, "z", PR, ZY, pins)
+
+    # load XRL (700 Ohm) beside row 2: top head on z, bottom head zret
+    hb, ht = res_hpo(c, 1.41, 1.84, 44.5, 12.1)
+    xl = (ht[0] + ht[2]) / 2
+    m1(c, ht[0], ht[3] - 0.1, ht[2], ZY + 0.15)
+    via1(c, xl, 13.8)
+    m2(c, xl, 13.65, PR, 13.95)
+    pad(c, "zret", PR, 13.8, pins)
+
+    # ---- band 3: MA above the r cascode
+    BY = 21.1
+    ma = mos_li(c, "n", 10.0, 0.5, 4, xr - 0.935, BY, gate_top=False)
+    mb = ma.src()      # b: outer columns
+    mr = ma.drn()      # r: inner columns
+    assert abs(mr[0] - xr) < 1e-6
+    via1(c, xr, 18.3)
+    m2(c, xr - 0.15, 18.3, xr + 0.15, 21.4)
+    hstrap(c, mr, 21.4)
+    RY = 20.0
+    m2(c, PL, RY - 0.15, xr + 0.15, RY + 0.15)
+    pad(c, "r", PL, RY, pins)
+    # rb: MA's gate bar (below) out to the left edge at y = 22
+    g = ma.gate
+    gy = (g[1] + g[3]) / 2
+    m1(c, 20.35, g[1], g[0] + 0.1, g[3])
+    m1(c, 20.35, g[1], 20.65, 22.75)
+    m1(c, 0.17, 22.45, 20.65, 22.75)
+    via1_end(c, 0.3, 22.6)
+    m2(c, PL, 22.45, 0.46, 22.75)
+    pad(c, "rb", PL, 22.6, pins)
+
+    # XMG: 12 fingers of 10, gate b on top, ng on the inner columns, vdd on the outer
+    mg = mos_li(c, "n", 10.0, 0.5, 12, 25.4, BY, gate_top=True)
+    # XMGS: 4 fingers of 5/2, gate nb on top, ng inner, vss outer
+    ms = mos_li(c, "n", 5.0, 2.0, 4, 36.0, BY, gate_top=True)
+    hstrap(c, mg.drn() + ms.drn(), 21.4)                 # ng
+    NGX = 30.55
+    m2(c, NGX - 0.15, ng_y, NGX + 0.15, 21.4)           # ng down a gap of row 2
+    via1(c, NGX, ng_y)
+    hstrap(c, mg.src(), 30.4)                            # vdd, up to the n-ring below
+    hstrap(c, ms.src() + [RR], 25.8)                     # vss onto the ring
+    sg = ms.gate
+    nby = (sg[1] + sg[3]) / 2
+    m1(c, sg[2] - 0.1, sg[1], 46.33, sg[3])
+    via1_end(c, 46.2, nby)
+    m2(c, 46.2, nby - 0.15, PR, nby + 0.15)
+    pad(c, "nb", PR, nby, pins)
+
+    # b: MA's outer columns up to a met1 line into XMG's gate bar
+    bg = mg.gate
+    for x in mb:
+        m1(c, x - 0.13, BY + 9.9, x + 0.13, bg[3])
+    m1(c, mb[0] - 0.13, bg[1], bg[0] + 0.1, bg[3])
+
+    # XCB (nfet 5/5 at bz), sources and drain on vss, left of band 3
+    mc = mos_li(c, "n", 5.0, 5.0, 1, 0.5, 23.6, gate_top=True)
+    hstrap(c, mc.sd_x + [RL], 26.1)
+
+    # XRZ lying above band 3: b at its right end, bz at its left over XCB
+    hl, hr = res_hpo_h(c, 1.0, 30.0, 0.7, 32.6)
+    m1(c, 34.3, bg[1], 34.6, hr[3])                      # b stub from XMG's bar
+    cg = mc.gate
+    m1(c, 1.5, cg[1], 1.8, hl[3])                        # bz down to XCB's gate
+
+    # ---- n-well: MAD (left) and MAS side by side, 6 fingers of 9/2, gates (ia) on top
+    PY = 36.6
+    mad = mos_li(c, "p", 9.0, 2.0, 6, 5.4, PY, gate_top=True)
+    mas = mos_li(c, "p", 9.0, 2.0, 6, 20.0, PY, gate_top=True)
+    c.box("psdm", mad.box[2], mad.box[1], mas.box[0], mad.box[3])   # one implant (psdm.1)
+    NX1, NY1, NX2, NY2 = 4.9, 36.1, 34.53, 46.75
+    nr = ring(c, "n", NX1, NY1, NX2, NY2)
+    c.box("nwell", nr[0] - 0.2, nr[1] - 0.2, nr[2] + 0.2, nr[3] + 0.2)
+    for m in (mad, mas):
+        for x in m.src():                                # sources onto the ring (vdd)
+            m1(c, x - 0.13, NY1 - TAPW / 2, x + 0.13, PY + 0.1)
+    for x in mad.drn():                                  # MAD's drains to its gate (diode)
+        m1(c, x - 0.13, PY + 8.9, x + 0.13, mad.gate[3])
+    m1(c, mad.gate[2] - 0.1, mad.gate[1], mas.gate[0] + 0.1, mad.gate[3])   # ia bar
+    iax = (mad.gate[2] + mas.gate[0]) / 2
+    iay = (mad.gate[1] + mad.gate[3]) / 2
+    via1(c, iax, iay)
+    m2(c, iax - 0.15, iay, iax + 0.15, PT)
+    pad(c, "ia", iax, PT, pins)
+    # MAS's drains (b) down onto XMG's gate bar
+    hstrap(c, mas.drn(), PY + 0.3)
+    bx = mas.drn()[1]
+    m2(c, bx - 0.15, (bg[1] + bg[3]) / 2, bx + 0.15, PY + 0.3)
+    via1(c, bx, (bg[1] + bg[3]) / 2)
+    # XMG's drains (vdd) up to the n-ring
+    vx = mg.src()[5]
+    m2(c, vx - 0.15, 30.4, vx + 0.15, NY1 - TAPW / 2)
+    via1(c, vx, NY1 - TAPW / 2)
+    # vdd pad from the n-ring's top
+    via1(c, 12.0, NY2 + TAPW / 2)
+    m2(c, 11.85, NY2 + TAPW / 2, 12.15, PT)
+    pad(c, "vdd", 12.0, PT, pins)
+
+    # ---- the p-ring (vss) round the block, and the vss pad below it
+    ring(c, "p", RX1, RY1, RX2, RY2)
+    # p-tap strips across the block, joined to the ring's sides, so that every n-diffusion is
+    # within 15 um of a tap (LU.2): one between the two rows, one under the n-well
+    for ty1 in (6.9, 34.35):
+        ty2 = ty1 + TAPW
+        tap_strip(c, "p", RX1, ty1, RX2, ty2, m1=False)
+        tyc = (ty1 + ty2) / 2
+        mcon_row(c, RX1, tyc - 0.085, RX2, tyc + 0.085, True)
+        c.box("li", RL - 0.085, tyc - 0.085, RR + 0.085, tyc + 0.085)
+        c.box("met1", RL - 0.15, tyc - 0.15, RR + 0.15, tyc + 0.15)
+    via1(c, 22.0, RB)
+    m2(c, 21.85, PB, 22.15, RB)
+    pad(c, "vss", 22.0, PB, pins)
+    return c
+
+
 # the top cell's wiring, as cells/tobresonread.spice: leaf -> {leaf port: top net}
 CONN = {
     "ccii_bias": dict(vdd="vdd", vss="vss", ibias="ibias", i1="x", ik="r", nb="nb",
@@ -994,12 +1214,10 @@ def tobresonread(ly, pins=True):
     ytop = bb["ccii_bias"].top + gap
     chan = 1.0 + len(TRUNKS) * 1.4 + 1.0
     yrow = ytop + chan
-    # upper row, each turned so that its ports face down (rot in degrees, then x offset)
-    x = bb["ccii_bias"].left
-    for name, rot in UPPER:
+    # upper row, each turned so that its ports face down, its left edge at x
+    for name, rot, x in UPPER:
         r = kdb.DCplxTrans(1, rot, False, kdb.DVector(0, 0)) * bb[name]
         t[name] = c.place(leaf[name], x - r.left, yrow - r.bottom, rot)
-        x += r.width() + gap + UPPER_GAP.get(name, 0.0)
     # ports in top coordinates
     pads = {}
     for name, tr in t.items():
@@ -1015,12 +1233,19 @@ def tobresonread(ly, pins=True):
         if len(pts) < 2:
             raise RuntimeError(f"top: net {net} has {len(pts)} ports to join")
         w = 1.2 if net in ("vdd", "vss") else 0.6
-        xs = [p[1] for p in pts]
+        xs = [p[1] + JOG.get((p[0], net), 0.0) for p in pts]
         c.box("met4", min(xs) - 0.3, y - w / 2, max(xs) + 0.3, y + w / 2)
         for name, px, py in pts:
+            dx = JOG.get((name, net), 0.0)
+            if dx:                   # a step over the block on met4, clear of a pad below
+                via3(c, px, py)
+                c.box("met4", min(px, px + dx) - 0.3, py - 0.3, max(px, px + dx) + 0.3, py + 0.3)
+                px = snap(px + dx)
+                via3(c, px, py)
             y1, y2 = sorted((py, y))
             c.box("met3", px - 0.3, y1 - 0.3, px + 0.3, y2 + 0.3)
-            via3(c, px, y)
+            if all(abs(px - q) > 0.5 for q, _, _ in [s[1:] for s in stubs if s[0] == net]):
+                via3(c, px, y)       # one via where two stubs of a net meet the trunk as one
             stubs.append((net, px, y1, y2))
         if net in ("x", "vdd", "vss") and pins:
             c.label("met4", net, (min(xs) + max(xs)) / 2, y, 0.5)
@@ -1039,13 +1264,17 @@ def tobresonread(ly, pins=True):
     return c
 
 
-# the upper row, left to right: (leaf, rotation in degrees so that its ports face down)
-UPPER = [("ccii_ea", 270), ("ccii_input", 270), ("ccii_pmirror", 0), ("ccii_nmirror", 0)]
-UPPER_GAP = {}
+# the upper row, left to right: (leaf, rotation in degrees so that its ports face down,
+# left edge); M4 stands over I1's pad (x), the pmirror's r pad over the K sink's (r)
+UPPER = [("ccii_ea", 270, -10.5), ("ccii_input", 270, 32.5), ("ccii_pmirror", 270, 45.4),
+         ("ccii_nmirror", 90, 91.4)]
+# stubs that step aside on met4 before they go down: (leaf, net) -> step in x
+JOG = {("ccii_nmirror", "ia"): 2.0}
 
 
 BLOCKS = {"ccii_bias": ccii_bias, "ccii_input": ccii_input, "ccii_ea": ccii_ea,
-          "ccii_pmirror": ccii_pmirror}
+          "ccii_pmirror": ccii_pmirror, "ccii_nmirror": ccii_nmirror,
+          "tobresonread": tobresonread}
 
 
 def write(outdir, names=None):
