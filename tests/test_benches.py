@@ -62,11 +62,21 @@ def test_loop_bench_opens_each_loop_on_the_schematic():
         assert tb[2] in ("gl", "dl", "bl") and ta[1] == tb[1] and ta[3:] == tb[3:]
 
 
-def test_loop_bench_opens_each_loop_on_an_extraction():
-    # a flat extracted top (tests/cases/extracted_top.spice, written by `signoff extract`
-    # on the drawn read-out): fingers renumbered, sides swapped on some
-    text = open(os.path.join(CASES, "extracted_top.spice")).read()
-    _, body = loop.flat_top(text)
+@pytest.fixture(scope="module")
+def extracted_top():
+    """The flat extraction of the drawn top: the GDS from layout/draw.py, extracted by
+    `signoff extract` into build/tests/ (never committed): fingers renumbered, source and
+    drain swapped on some, inner nets named xpm_pg and the like."""
+    out = os.path.join(ROOT, "build", "tests", "extracted")
+    subprocess.run([sys.executable, "layout/draw.py", "build/gds"], cwd=ROOT, check=True,
+                   capture_output=True, timeout=300)
+    subprocess.run(["signoff", "extract", "signoff/tobresonread_analog.toml", "tobresonread",
+                    "--to", out], cwd=ROOT, check=True, capture_output=True, timeout=600)
+    return open(os.path.join(out, "tobresonread.spice")).read()
+
+
+def test_loop_bench_opens_each_loop_on_an_extraction(extracted_top):
+    _, body = loop.flat_top(extracted_top)
     opened = loop.open_loops(body)
     moved = {"gl": 0.0, "dl": 0.0, "bl": 0.0}
     for line in opened:
@@ -76,9 +86,8 @@ def test_loop_bench_opens_each_loop_on_an_extraction():
     assert moved == pytest.approx({"gl": 80.0, "dl": 120.0, "bl": 120.0}, rel=0.01)
 
 
-def test_loop_bench_stops_when_a_finger_is_missing():
-    text = open(os.path.join(CASES, "extracted_top.spice")).read()
-    _, body = loop.flat_top(text)
+def test_loop_bench_stops_when_a_finger_is_missing(extracted_top):
+    _, body = loop.flat_top(extracted_top)
     # drop one finger of M4 (gate g, x on one side)
     k = next(i for i, l in enumerate(body) if l.split()[0][0].lower() == "x"
              and l.split()[2] == "g" and "x" in l.split()[1:4:2])
