@@ -1,8 +1,9 @@
-* blk_input: ccii_input (M4) alone: x held at 0.5 V, d at 1.0 V, the gate swept. Prints
+* blk_input: ccii_input (M4) alone: x held at 0.5 V, d at vdd - 0.8 V (about where the
+* pmirror's follower holds it), the gate swept. Prints
 *   gm4_us  dI/dV_G of M4 where its current is 10 uA (its idle point)
 .include cells/ccii_input.spice
 Vx x 0 0.5
-Vd d 0 1.0
+Vd d 0 {vdd - 0.8}
 Vg g 0 1.0
 X1 0 x g d ccii_input
 .control
