@@ -9,10 +9,12 @@ resonator with built-in CMOS current-conveyor read-out") from a 5 V, 2.5 µm pro
 1.8 V: an error amplifier regulating a cascode input transistor, then two cascode current
 mirrors of gain M = N = 10 with a fixed share of the bias subtracted between them.
 
-This issue's state: the whole read-out is built from first-cut transistors (nfet_01v8,
-pfet_01v8, res_high_po) and meets every binding row that has a bench at all five corners,
-on the schematic. Not built yet: the layout and its extraction, the Python model and its
-bench (see `signoff/pending`).
+State: the whole read-out is drawn (layout/draw.py, one klayout.db script) and signed off
+on the Magic extraction of the drawn top: every binding row of the specification that has
+a bench is met at all five corners there, and all six cells pass drc, lvs and pex. Not
+built yet (use case 4): the Python model, its bench (the locked row model_gain_agreement
+and the stretch row dynamic_range), the long records and the second circuit fault; they
+stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -20,95 +22,141 @@ bench (see `signoff/pending`).
                  ibias (10 uA in)
                       |
   +-------------------+----------------------+  nb ncas pb rb (gate and cascode lines)
-  | ccii_bias: reference + matched I1, K.I1  +----------------------------------+
-  +--------+---------------------+-----------+                                  |
-        i1 | 10 uA            ik | 10 x 10 uA                                   |
- y --+     |                     |                                              |
-  +--+-----+--+ g  +------------+ d  +------------------+ r   +------------------+ z
-  | ccii_ea   +--->| ccii_input +--->| ccii_pmirror     +--+->| ccii_nmirror     +--> z
-x-+ (inn)     |    | M4         |    | 1:10, follower-  |  |  | 1:10, flipped    +--- zret
-| +-----------+    +-----+------+    | driven gate line |  |  | follower at r,   |
-|                        |           +------------------+  |  | 700 Ohm load     |
-+------------------------+ x = M4 source = i1       ik ----+  +------------------+
+  | ccii_bias: reference + matched I1, K.I1, +----------------------------------+
+  |            unit A for MAS's local diode  +------------------------------+ ia |
+  +--------+---------------------+-----------+                              |   |
+        i1 | 10 uA            ik | 10 x 10 uA                               |   |
+ y --+     |                     |                                          |   |
+  +--+-----+--+ g  +------------+ d  +------------------+ r   +-------------+---+--+ z
+  | ccii_ea   +--->| ccii_input +--->| ccii_pmirror     +--+->| ccii_nmirror       +--> z
+x-+ (inn)     |    | M4         |    | 1:10, follower-  |  |  | 1:10, flipped      +--- zret
+| +-----------+    +-----+------+    | driven gate line |  |  | follower at r, MAS |
+|                        |           +------------------+  |  | from a local diode,|
++------------------------+ x = M4 source = i1       ik ----+  | 700 Ohm load       |
+                                                              +--------------------+
 ```
 
 - **ccii_ea**: PMOS-input folded-cascode error amplifier (pair 70/0.35 in its own n-well,
-  weak inversion), compensated at g; it regulates M4 so that V(x) = V(y).
-- **ccii_input**: M4, 80/0.5 in weak inversion (gm ≈ 240 µS); Zin ≈ 1/(gm4 |n + A(f)|).
-- **ccii_pmirror**: 1:10 PMOS cascode mirror (units 11.3/4.24, V_ov ≈ 0.35 V); an NMOS follower
-  from d drives the gate line, so d sits a V_GS above it and the line is charged by the
-  follower, not by the 10 µA branch; its cascode line is taken from the gate line.
+  weak inversion, drawn A B B A), compensated at g; it regulates M4 so that V(x) = V(y).
+- **ccii_input**: M4, 80/0.5 in eight fingers in weak inversion (gm ≈ 240 µS at tt);
+  Zin ≈ 1/(gm4 |n + A(f)|).
+- **ccii_pmirror**: 1:10 PMOS cascode mirror (units 11.3/4.24); an NMOS follower from d
+  drives the gate line, so d sits a V_GS above it and the line is charged by the follower,
+  not by the 10 µA branch; its cascode line is taken from the gate line.
 - **ccii_nmirror**: 1:10 NMOS cascode mirror; a flipped voltage follower holds r at
-  rb − V_GS ≈ 0.85 V, feeds the second mirror its 10 µA of bias and drives the gate line
-  through a second follower; the 700 Ω res_high_po load between zret and z.
-- **ccii_bias**: the reference, I1 and the ten K units in one matched array of degenerated
-  nfet 10/4 units at one V_DS (≈ 0.5 V), and the gate and cascode lines.
+  rb − V_GS ≈ 0.85 V, feeds the second mirror its 10 µA of bias from MAS and drives the
+  gate line through a second follower. MAS copies a local PMOS diode of its own size, fed
+  10 µA by one unit of the bias array through ia (design review L4). The 700 Ω res_high_po
+  load between zret and z.
+- **ccii_bias**: the reference, I1, the ten K units, the bias copy and the unit for MAS's
+  diode in one matched row of degenerated nfet 10/4 units at one V_DS (≈ 0.5 V), and the
+  gate and cascode lines.
 
 The top cell `cells/tobresonread.spice` (ports vdd vss ibias y x z zret) instantiates the
-five leaves. Design choices and the failures met on the way are in `docs/design-notes.md`;
-the plan's review findings and what covers them are in `docs/review.md`.
+five leaves; `layout/draw.py` draws each leaf and the top. Design choices and the failures
+met on the way are in `docs/design-notes.md`; the review findings and what covers them in
+`docs/review.md`; pins, conditions and the porting note in `docs/datasheet.md`.
 
 ## Results
 
-All figures below are from one run, `signoff run signoff/tobresonread.toml` on
-2026-12-23 (last line `SIGNOFF OPEN`), on the schematic netlists (no layout exists yet);
-"worst" is the worst of the five corners (tt; ss at 1.71 V, −20 and 85 °C; ff at 1.89 V,
-−20 and 85 °C).
+Extracted: `signoff run signoff/tobresonread.toml` of 2026-12-23 (last line `SIGNOFF
+OPEN`, the model row pending), in which every bench simulates the flat Magic extraction
+(C only) of the drawn top. Schematic: `signoff sim signoff/tobresonread.toml resonance ac
+thd noise loop supply startup offset --schematic` of 2026-12-23, on the same cells with
+their drawn junctions (nf, ad, as, pd, ps). "Worst" is the worst of the five corners (tt;
+ss at 1.71 V, −20 and 85 °C; ff at 1.89 V, −20 and 85 °C).
 
-| row | limit | tt | worst (corner) |
+| row | limit | schematic, worst (corner) | extracted, worst (corner) | extracted, tt |
+|---|---|---|---|---|
+| resonance_freq | 1.49–1.52 MHz | 1.5025 (tt only) | 1.5025 (tt only) | 1.5025 MHz |
+| resonance_rise | ≥ 15 dB | 19.92 (tt only) | 19.92 (tt only) | 19.92 dB |
+| resonance_level | 25–31 µV | 28.05 (tt only) | 28.04 (tt only) | 28.04 µV |
+| current_gain at 1.5 MHz | 92–108 | 98.52 (ss_cold) | 98.47 (ss_cold) | 100.11 |
+| bandwidth, v(z)/Ix into 2 pF | ≥ 10 MHz | 22.2 (ss_hot) | 21.1 (ss_hot) | 24.1 MHz |
+| input_impedance, 100 kHz–2 MHz | ≤ 2 kΩ | 0.94 (ss_hot) | 0.97 (ss_hot) | 0.76 kΩ |
+| thd, 0.5 µA peak at 1.5 MHz | ≤ −40 dB | −41.9 (ss_hot) | −41.4 (ss_hot) | −42.9 dB |
+| input_noise at 1.5 MHz | ≤ 2 pA/√Hz | 1.56 (ff_hot) | 1.56 (ff_hot) | 1.43 |
+| loop_phase_margin | ≥ 55° | 63.8 (ss_cold) | 62.4 (ss_cold) | 63.6° |
+| supply_current | ≤ 500 µA | 407.1 (tt only) | 407.1 (tt only) | 407.1 µA |
+| model_gain_agreement | ≤ 0.5 dB | not built (use case 4) | not built (use case 4) | |
+| offset (stretch), mean ± 3σ, 100 samples | ±10 mV | −7.24 to +5.90 (tt) | −7.07 to +6.07 (tt) | |
+| dynamic_range (stretch) | ≥ 70 dB | not built (use case 4) | not built (use case 4) | |
+
+The project's own rows in the same runs (signoff/tobresonread.toml):
+
+| own row | limit | schematic, worst | extracted, worst |
 |---|---|---|---|
-| resonance_freq | 1.49–1.52 MHz | 1.5025 MHz | (tt only) |
-| resonance_rise | ≥ 15 dB | 19.92 dB | (tt only) |
-| resonance_level | 25–31 µV | 28.05 µV | (tt only) |
-| current_gain at 1.5 MHz | 92–108 | 100.15 | 98.59 (ss_cold) |
-| bandwidth, v(z)/Ix into 2 pF | ≥ 10 MHz | 24.6 MHz | 21.4 MHz (ss_hot) |
-| input_impedance, 100 kHz–2 MHz | ≤ 2 kΩ | 0.74 kΩ | 0.93 kΩ (ss_hot) |
-| thd, 0.5 µA peak at 1.5 MHz | ≤ −40 dB | −43.4 dB | −42.9 dB (ss_hot) |
-| input_noise at 1.5 MHz | ≤ 2 pA/√Hz | 1.42 | 1.56 (ff_hot) |
-| loop_phase_margin | ≥ 55° | 65.2° | 63.5° (ss_cold) |
-| supply_current | ≤ 500 µA | 397.5 µA | (tt only) |
-| model_gain_agreement | ≤ 0.5 dB | not measured: the model is not built | |
-| offset (stretch), mean ± 3σ, 100 samples | ±10 mV | −7.36 to +6.75 mV | (tt only) |
-| dynamic_range (stretch) | ≥ 70 dB | not measured: the model is not built | |
+| pm_pmirror (local loop, Tian's method) | ≥ 55° (binding) | 61.1° (ss_cold) | 60.1° (ss_cold) |
+| pm_nmirror (local loop, Tian's method) | ≥ 55° (binding) | 60.5° (ff_cold) | 61.5° (ff_cold) |
+| startup_x_err, 40 µs after a 1 µs ramp, reference 10 µs late | ≤ 10 mV (binding) | 0.71 (ss_cold) | 0.72 (ss_cold) |
+| residual_3sigma, second mirror's bias, mean − 3σ | ≥ 7 µA (stretch) | 7.89 | 8.14 |
+| gain_3sigma, current gain at ±3σ | 92–108 (stretch) | 97.8–102.3 | 97.9–102.3 |
 
-The project's own stretch rows in the same run: the second mirror's input bias ≥ 7 µA at
-3σ (7.78 µA, 100 samples at tt), the current gain at 3σ (97.7 to 102.9), and every
-headroom margin of the levels bench ≥ 0 at every corner (least: I1, 17.3 mV over its
-50 mV allowance at ss_hot). The loop bench's local loops (Tian's method on opened
-copies of the mirrors) read 60.5–62.3° for the pmirror and 61.6–65.5° for the nmirror.
+Headroom (`signoff run signoff/tobresonread_levels.toml` of 2026-12-23, schematic only:
+device quantities need the schematic's device names; `SIGNOFF PASS`): every saturation
+margin ≥ 0 at every corner (least: I1, 17.2 mV over V_DSsat + 50 mV at ss_hot); the
+second mirror's bias at rest 9.54 µA (ss_hot) to 10.35 µA; the K stack's margin in the
+THD trough 75.1 mV (ff_hot), against the 50 mV that design review R4 asks.
+
+Transimpedance for the user sizing the next stage (ac bench, extracted run above; no row):
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| zt_kohm, \|v(z)/Ix\| at 1.5 MHz | 70.2 | 76.6 | 80.7 | 60.0 | 62.4 |
+| peaking_db, largest rise over 100 kHz | 1.09 | 0.92 | 1.05 | 1.23 | 1.31 |
+
+The transimpedance follows the 700 Ω poly load's corner (high R at ss, low R at ff):
+60–81 kΩ across the corners at 1.5 MHz, so a next stage must take ±15 % of gain from the
+process alone; the response peaks by up to 1.3 dB (near 11–15 MHz) before it falls.
+
+The drawn read-out (`signoff run signoff/tobresonread_analog.toml` of 2026-12-23, `SIGNOFF
+PASS`): drc (KLayout's deck and Magic's rules), lvs and pex pass for all six cells; the
+top is 33 780 µm² of bounding box with 1.14 pF of extracted wiring capacitance in all. Its
+block rows (each block alone, on its extraction, worst of five corners): I1/Iref 0.997,
+the error amplifier's DC gain 56.5 dB, gm4 206 µS, pmirror ratio 10.006, nmirror ratio
+9.816; the top's current gain 98.47.
 
 ![Resonance at the output](docs/resonance.png)
 ![Transimpedance](docs/transimpedance.png)
+![Layout of the top cell](docs/layout.png)
 
-The two plots are generated by `make plots` (tobresonread/plots.py) from the resonance and
-ac benches at tt, and committed as its output.
+The plots are generated by `make plots` (tobresonread/plots.py from the resonance and ac
+benches at tt on the extraction; layout/plot.py from the GDS) and committed as its output.
 
 ## Use
 
 It needs `signoff`, the project's sign-off tool, which comes with the machine, together
-with ngspice and the sky130A kit under `$PDK_ROOT`, and Python with numpy, scipy, pytest
-and matplotlib (`python3 -m pip install -r requirements.txt`).
+with ngspice, Magic, netgen and the sky130A kit under `$PDK_ROOT`, and Python with numpy,
+scipy, pytest, matplotlib and klayout (`python3 -m pip install -r requirements.txt`).
 
     make resonance     # the main job: the read-out at typical with the bench resonator
-    make test          # the tests: pytest, then signoff run (ends SIGNOFF OPEN or PASS)
+    make test          # the tests: the GDS, pytest, then signoff run of every configuration
 
-`make bench BENCH=thd CORNER=ss_hot` runs one bench at one corner while designing.
+`make test` draws the GDS from source (`make gds`, into build/gds/), runs pytest, then
+`signoff run` on signoff/tobresonread_analog.toml (the drawn cells), signoff/tobresonread.toml
+(the specification's rows on the extraction) and signoff/tobresonread_levels.toml
+(headroom on the schematic), and fails unless each ends `SIGNOFF PASS` or `SIGNOFF OPEN`.
+`make bench BENCH=thd CORNER=ss_hot` runs one bench at one corner while designing;
+`make plots` remakes the PNGs.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means
 that everything that fails is on the pending list, `signoff/pending`, which `make test`
-prints before the run; today it holds the model row and the blocks not built yet.
+prints before the runs; today it holds the model row and what comes with the model.
 
 ## Files
 
-- `cells/`: one hand-written SPICE subcircuit a block, and the top cell.
-- `benches/`: plain ngspice decks (resonance, ac, thd, noise, supply, levels, offset), the
-  bench resonator `resonator.spice` with its coupling scaled with Vbias − Vref, the loop
-  bench `loop.py` (it writes its deck from the netlist that signoff supplies) and the
-  post script `post.py`.
-- `signoff/`: the configuration, the locked limits (a copy of the lead's lock) and the
-  pending list.
+- `cells/`: one hand-written SPICE subcircuit a block, and the top cell; each device with
+  its drawn fingers and junctions.
+- `layout/draw.py`: the drawing (device functions, one function a block, the top);
+  `layout/plot.py`: the layout picture.
+- `benches/`: plain ngspice decks (resonance, ac, thd, noise, supply, startup, offset; the
+  levels and k_margin decks of the schematic-only configuration; the block benches
+  blk_*.sp), the bench resonator `resonator.spice`, the loop bench `loop.py` (it opens the
+  three loops in the flat netlist that signoff supplies) and the post script `post.py`.
+- `signoff/`: the three configurations, the locked limits (a copy of the locked file) and
+  the pending list.
 - `tobresonread/`: `measure.py` (bandwidth, THD, phase margin, value at a frequency) and
   `plots.py`.
-- `tests/`: pytest; inputs the tests write themselves land in `tests/cases/`.
-- `docs/`: the datasheet with its porting note, design notes, the review table, the plots. `doc/design_review.rst`: the cases
-  of the plan's second review and what became of them.
+- `tests/`: pytest; inputs the tests write themselves land in `tests/cases/`; the planted
+  faults (patches whose first lines say they are deliberate test bugs) in `tests/faults/`.
+- `docs/`: the datasheet with its porting note, design notes, the review table, the plots.

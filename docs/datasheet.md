@@ -2,8 +2,10 @@
 
 CCII− current-conveyor read-out for a capacitive NEMS resonator; SKY130 (sky130A),
 1.71–1.89 V, −20 to 85 °C. Measured figures are in the README's results table (the
-sign-off run it names); this page gives the pins, the operating conditions and the
-porting note. Everything here is from simulation on the schematic; no layout exists yet.
+sign-off runs it names), on the Magic extraction of the drawn read-out with the schematic
+beside it; this page gives the pins, the operating conditions, the transimpedance a next
+stage sees and the porting note. The model's figures and curves are not built yet (use
+case 4).
 
 ## Pins
 
@@ -11,13 +13,40 @@ porting note. Everything here is from simulation on the schematic; no layout exi
 |---|---|---|---|
 | vdd | supply | 1.71–1.89 V | analog supply |
 | vss | ground | 0 V | substrate and ground |
-| ibias | input | about 0.95 V | 10 µA reference sourced into the pin; the gate line of the matched NMOS array |
+| ibias | input | about 0.96 V | 10 µA reference sourced into the pin; the gate line of the matched NMOS array |
 | y | input | 0.5 V | Vref; drives the error amplifier's gate only |
-| x | input/output | V(y) | cantilever electrode; 0.58–0.93 kΩ from 100 kHz to 2 MHz |
+| x | input/output | V(y) | cantilever electrode; at most 0.60 (ff_cold) to 0.97 kΩ (ss_hot) from 100 kHz to 2 MHz, extracted |
 | z | output | V(zret) − 70 mV + 70 kΩ·Ix | transimpedance output into at most 2 pF |
 | zret | input | vdd | return of the internal 700 Ω load (lets a bench read Iz as a current) |
 
 Ix is positive into x. The output's small-signal sign: V(z) rises by 70 kΩ·Ix.
+
+## Transimpedance seen by the next stage
+
+|v(z)/Ix| into 2 pF (ac bench on the extraction, the sign-off run of 2026-12-23 that the
+README names):
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| at 1.5 MHz (kΩ) | 70.2 | 76.6 | 80.7 | 60.0 | 62.4 |
+| peaking over 100 kHz (dB) | 1.09 | 0.92 | 1.05 | 1.23 | 1.31 |
+| −3 dB bandwidth (MHz) | 24.1 | 25.4 | 21.1 | 27.3 | 22.1 |
+
+The spread at 1.5 MHz is the 700 Ω res_high_po load's own corner (the current gain stays
+98.5–100.4): a next stage that needs a set gain takes its reference from a resistor of
+the same kind. The small peaking comes from the gate lines' local loops.
+
+## Layout
+
+The whole read-out is one klayout.db script (layout/draw.py, `make gds`); 177 × 191 µm of
+bounding box. The bias array at the bottom (one matched row D K K K K K I1 R B A K K K K K
+D with its resistors in a matching row), the error amplifier (pair A B B A in its own
+n-well), M4 and the two mirrors (unit rows D O O O O O I O O O O O D with their cascodes
+above in the same order) in a row above, each block in its own guard ring; between them a
+channel of met4 trunks, one a net, reached on straight met3 stubs. M4 stands over I1's
+port, so x is short; z and zret leave on the far right.
+
+![Layout of the top cell](layout.png)
 
 ## Operating conditions of the figures
 
@@ -72,7 +101,12 @@ changed, and why:
 7. **Smaller load.** The next stage here is at most 2 pF, against the original's 30 pF
    measurement load; the output pole, 700 Ω × (2 pF + own capacitance), sits near 100 MHz.
 
-The present figures against those of the original (context only): bandwidth 21.4 MHz
-worst into 2 pF; input impedance at most 0.93 kΩ; input current noise 1.31–1.56 pA/√Hz,
-where a 10 µA branch at 1.8 V cannot run the overdrives that 5 V allowed; 397.5 µA at tt
-from 1.8 V, the two followers and the cascode lines included.
+8. **MAS's reference is local.** The second mirror's 10 µA of bias comes from MAS, which
+   copies a PMOS diode of its own size drawn beside it, fed by one unit of the bias array:
+   a current crosses between blocks, not the pb voltage (design review L4).
+
+The present figures against those of the original (context only), on the extraction of the
+drawn read-out: bandwidth 21.1 MHz worst into 2 pF; input impedance at most 0.97 kΩ;
+input current noise 1.31–1.56 pA/√Hz, where a 10 µA branch at 1.8 V cannot run the
+overdrives that 5 V allowed; 407.1 µA at tt from 1.8 V, the two followers, the cascode
+lines and MAS's local diode included.

@@ -1,9 +1,11 @@
 # Design notes
 
-Each design failure met while building the first-cut read-out, with its cause and fix, in
-the order met. Figures name the run that showed them: `signoff sim ... BENCH --corner C`
-on the schematic, or a scratch ngspice run where said. Scratch runs are not in the
-repository.
+Each design failure met while building the read-out, with its cause and fix, in the order
+met: notes 1–11 on the first-cut schematic, notes 12 onward while drawing it. Figures name
+the run that showed them: `signoff sim ... BENCH --corner C` (on the schematic before the
+layout, on the extraction after, unless a note says which), a drc/lvs/pex run of a scratch
+configuration on one leaf, or a scratch ngspice run where said. Scratch runs and
+configurations are not in the repository.
 
 ## 1. PMOS V_SG read 0.6 V low in the first device table
 - Seen: a scratch characterisation table (plain ngspice, `.lib ... tt` and the corners)
@@ -114,9 +116,90 @@ repository.
   bench 397.5 µA at tt (412.6 before). The K stack's least margin at rest rose from 8.9 to
   24.9 mV (ff_hot); the pmirror's local loop lost about 2°.
 
+## 12. Tap rings with contacts in their corners failed DRC
+- Seen: drc on ccii_input, the first leaf drawn: licon, mcon and li1 spacing at the four
+  corners of its p-tap ring (KLayout and Magic).
+- Cause: the ring was four tap strips, each with its own contact row and li1, overlapping
+  in the corners, so contacts of two strips met there.
+- Fix: ring() draws the four tap boxes, contacts on the four sides only, and li1 and met1
+  as continuous bands whose ends meet on the centre lines.
+
+## 13. Contacts 0.165 um wide
+- Seen: licon.3 and ct.1 (minimum width 0.17) on contact rows.
+- Cause: each corner of a contact was rounded to the 5 nm grid on its own, so a 0.17
+  square placed at a half-grid offset came out 0.165.
+- Fix: a row snaps its first contact's corner once and steps by whole grid pitches.
+
+## 14. Via and poly-contact enclosures at line ends
+- Seen: drc on ccii_ea: via.5a (met1 round a via1 needs 0.085 on two adjacent edges) where
+  a source/drain column ends at its track; li.5 on short gate bars (l = 0.5, two fingers).
+- Fix: via1's met1 pad is 0.32 tall; a gate bar's poly contacts start 0.08 in from its
+  ends. (The mirrors' drawings met the same at the end of 0.3 um lines and at narrow gate
+  bars: via1_end and mos_li.)
+
+## 15. The bias lines fell when the pb diode was drawn as two fingers
+- Seen: levels bench on the schematic at tt, ccii_bias with its drawn fingers: kcas 21.5 mV
+  lower, rb 30 mV, ncas 9.6 mV, the K stack's margin 81.3 → 62.7 mV.
+- Cause: the 20/1 pb diode drawn as two 10 um fingers lost a narrow-width offset that had
+  given its 10 um copies about 3 % more current; the 5 uA lines were tuned on that offset.
+- Fix: the kcas and rb resistors re-tuned as drawn series segments (5 × 61.66 um and
+  9 × 60.18 um, written the same way in the cell) and XMNCP 10.36 → 10.39 um: kcas, rb and
+  ncas within 0.2 mV of the first cut, k_mv 81.35 mV.
+
+## 16. 14.5 fF of wiring on ik (r) inside the K cascode
+- Seen: pex of ccii_bias alone: 14.5 fF on ik, 9.8 fF of it to kd.
+- Cause: met1 over every source and drain column of XMKC (ten fingers) ran beside its
+  neighbours' met1.
+- Fix: XMKC's columns on li1, met1 only where they meet a strap: 7.4 fF on ik.
+
+## 17. n-diffusion more than 15 um from a substrate tap
+- Seen: Magic's LU.2 in ccii_bias (the matched row and XMRBR mid-block) and in
+  ccii_nmirror (MA, MG and the centre cascodes).
+- Fix: li1-only p-tap strips across each block, joined to its ring.
+
+## 18. 22 fF of wiring on r in the pmirror
+- Seen: pex of ccii_pmirror alone: 22 fF on r with full met1 on the cascodes' drains.
+- Cause: the drains' met1 ran beside the gates and the unit-to-cascode links.
+- Fix: a 0.6 um met1 stub on each drain and r strapped on met2 in the gap between the two
+  rows: 15.8 fF (budget 30 fF for r with the top's route).
+
+## 19. b over its wiring budget in the nmirror
+- Seen: pex of ccii_nmirror alone: 28.7 fF on b against the 20 fF the architecture allows;
+  extracting MG, MA and MAS each alone showed about 28 fF of it is the finger metal inside
+  those three devices (routes about 1 fF).
+- Cause: b is the gate of MG (120/0.5) and the drain of MA and MAS: their own finger metal,
+  which no route can avoid.
+- Fix (attempt at the capacitor, not at the budget): C_b re-tuned 5.2/5.2 → 5/5 with the
+  extraction's b in view; R_Z kept at 30 um (20, 30, 40 um gave 64.3, 66.7, 66.8° at tt,
+  scratch runs). 4.8/4.8 gained 0.3 dB of THD but fell to 57.7° at ff_cold on the
+  schematic. Signed-off result on the extraction: nmirror's local loop 61.5° (ff_cold)
+  and THD −41.4 dB (ss_hot), both within their limits; the 20 fF budget itself stays
+  exceeded by 8.7 fF (the budget was a share of margin, and the margin holds).
+
+## 20. Two via3 of r on one trunk
+- Seen: drc of the drawn top: via3.1_b (a via3 longer than 0.2 um) on the r trunk.
+- Cause: the K sink's port and the pmirror's r port landed 5 nm apart in x, so their two
+  via3 on the trunk overlapped into one longer shape.
+- Fix: one via3 where two stubs of a net meet the trunk as one.
+
+## 21. The loop bench turned leaf capacitors into subcircuit calls
+- Seen: loop bench on a copy of a leaf with a plain capacitor: ngspice "unknown subckt".
+- Cause: the flattener prefixed every element's name (xpm_Cw0), so it began with x.
+- Fix: the element letter stays first (Cxpm_w0); tests/test_benches.py flattens the
+  schematic and the extraction.
+
+## 22. The block bench of M4 failed sign-off's check that it is fed from vdd
+- Seen: the analog configuration's first run: "the deck of bench blk_input never uses
+  {vdd}".
+- Cause: M4's drain was held at a fixed 1.0 V.
+- Fix: its drain is held at vdd − 0.8 V, about where the pmirror's follower holds d at
+  each supply.
+
 ## Open against the architecture's targets (not rows of the specification)
-- THD −42.9 dB worst against the −46 dB target (notes 6 and 10).
-- The second mirror's bias at 3σ is 7.78 µA (offset bench, 100 samples): 0.78 µA over the
-  7 µA floor.
-- The pmirror's local loop keeps 60.5° at ss_cold, and the nmirror's 61.6°: within the 60°
-  target with little to spare.
+All on the extraction, `signoff run signoff/tobresonread.toml` of 2026-12-23.
+- THD −41.4 dB at ss_hot, the worst corner, against the −46 dB target (notes 6, 10, 19).
+- The second mirror's bias at 3σ is 8.14 µA (offset bench, 100 samples on the extraction;
+  7.89 µA on the schematic): 1.14 µA over the 7 µA floor.
+- The pmirror's local loop keeps 60.1° at ss_cold, the nmirror's 61.5° at ff_cold: within
+  the 60° target after extraction, with little to spare.
+- b carries 8.7 fF more wiring than its 20 fF budget (note 19).
