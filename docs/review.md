@@ -1,25 +1,68 @@
 # Review table
 
-One line for each finding of the plan's design review ("Design review of the plan",
-findings R1–R7 and its smaller points): the bench or test that covers it, what it showed
-at which corners, and whether the fix holds. Figures are from the run
-`signoff run signoff/tobresonread.toml` of 2026-12-23 (SIGNOFF OPEN) on the schematic
-netlists, unless a line names another; no layout exists yet, so none of this is
-post-layout.
+One line for each finding of the reviews of the design ("Design review of the plan":
+R1–R7 and its smaller points; the second review of the plan: case 1; "Review of the layout
+plan": L1–L5) and for each point of the review of the first cut (junctions, local loops,
+start-up, datasheet figures, probes, faults): the run or test that covers it, what it
+showed at which corners, and whether the fix holds.
+
+Runs named below, all of 2026-12-23:
+- **extracted**: `signoff run signoff/tobresonread.toml` (SIGNOFF OPEN, the model row
+  pending), every bench on the flat Magic extraction of the drawn top;
+- **schematic**: `signoff sim signoff/tobresonread.toml resonance ac thd noise loop supply
+  startup offset --schematic`, the same cells with their drawn junctions;
+- **levels**: `signoff run signoff/tobresonread_levels.toml` (SIGNOFF PASS), schematic only;
+- **analog**: `signoff run signoff/tobresonread_analog.toml` (SIGNOFF PASS): drc, lvs and
+  pex of the six cells, the block rows, the layout fault.
+
+## Design review of the plan
 
 | finding | covered by | what it showed | holds? |
 |---|---|---|---|
-| R1 input branch fits 1.71 V | levels bench (m4_mv, pmirror_mv, pg_sink_mv), all five corners | with the follower-driven pmirror, d = 0.99 V at ss_cold, 0.49 V over x (an .op print of a scratch deck through signoff sim, not in the repository); M4 keeps 400 mV over V_DSsat + 50 mV at ss_cold; the pmirror stacks keep 25.0 mV (ss_cold) to 42.1 mV over V_DSsat + 50 mV; the follower's sink 87.9 mV (ss_cold) | yes, on the schematic |
-| R2 gate-line poles at 10 µA | ac bench (bw_mhz) and loop bench (pm_pmirror_deg, pm_nmirror_deg), all five corners | bandwidth 21.4 MHz (ss_hot) to 28.2 MHz; local loops by Tian's method 60.5–62.3° (pmirror) and 61.6–65.5° (nmirror); gain 98.59–100.47 | yes; the pmirror's loop is only 0.5° over the 60° target at ss_cold |
-| R3 residual into the second mirror | offset bench, 100 samples at tt (residual_ua, gain_1m5), and levels bench (residual_ua) at every corner | second mirror's bias 7.78 µA at mean − 3σ (own stretch row, ≥ 7); gain 97.7–102.9 at ±3σ; at rest 9.63 µA (ss_cold) to 10.45 µA (ff_hot). The bias is now MAS's 10 µA plus M·I1 − K·Iref with K = 10 (design notes, note 3) | yes, with 0.78 µA to spare at 3σ |
-| R4 window for r, K stack in the trough | thd bench (k_margin_mv) and levels bench (k_mv, fvf_mv), all five corners | K stack's least margin in the THD trough 74.8 mV (ff_hot) to 177.1 mV (ss_cold); at rest 24.9 mV over V_DSsat + 50 mV at ff_hot; r held at rb − V_GS by the flipped follower (0.85 V at tt); THD ≤ −42.9 dB | yes |
-| R5 uncascoded, degenerated I1 | levels bench (i1_mv) and noise bench (in_pa), all five corners | I1 keeps 17.3 mV over V_DSsat + 50 mV at ss_hot (its worst); noise 1.31–1.56 pA/√Hz (worst ff_hot). The poly resistors do make noise in these models: a lone res_high_po unit of I1's size gave 0.913 pA/√Hz in .noise at tt against 0.910 for an ideal 20 kΩ (a scratch deck through signoff sim, not in the repository) | yes |
-| R6 resonator scaled by the coupling | tests/test_benches.py::test_resonator_frequency_and_q_stay_put_with_bias (ngspice on benches/resonator.spice at 1, 2 and 20 V) | frequency within 0.02 % and Q within 2 % of 1/(2π√(LC)) and √(L/C)/R at all three biases (passes) | the bench resonator, yes; the records' tip-over-gap and pull-in flag are not built (pending: records_pull_in) |
-| R7 model's full scale and clips | not built: the model is a later issue | — | open (pending: model_clip, model_bench) |
-| Zin ≈ 1/(gm4 \|n + A\|) | ac bench (zin_max_kohm), all five corners | 0.58 kΩ (ss_cold) to 0.93 kΩ (ss_hot), measured on the read-out's own pin current, the pad excluded | yes |
-| the x loop's rise of I_M4/Ix | ac bench (gain_1m5) | the gain at 1.5 MHz reads 100.15 at tt, the mirrors' systematic error and this rise together; the rise alone was not separated | not measured alone; for the model issue |
-| supply bench feeds ibias and zret from vdd | benches/supply.sp | the 10 µA reference and the load's return hang on the same Vdd source; 397.5 µA at tt | yes |
-| gain budget re-split | ac and offset benches | 98.59–100.47 over the corners, 97.7–102.9 at ±3σ at tt, against the 100 ± 5 % target | yes |
-| EA pair n-well at its source, one-device tail | cells/ccii_ea.spice; levels bench (ea_tail_mv) | the tail keeps 39.0 mV over V_DSsat + 50 mV at ss_cold (its worst) | yes |
+| R1 input branch fits 1.71 V | levels (m4_mv, pmirror_mv, pg_sink_mv), all five corners | M4 keeps 401.8 mV over V_DSsat + 50 mV at ss_cold; the pmirror stacks 24.1 mV (ff_hot) to 43.1 mV; the follower's sink 87.5 mV (ss_cold) | yes, on the schematic (C-only extraction moves no DC level) |
+| R2 gate-line poles at 10 µA | extracted: ac (bw_mhz) and loop (pm_pmirror_deg, pm_nmirror_deg), all five corners | bandwidth 21.1 MHz (ss_hot) to 27.3 MHz; local loops 60.1–61.6° (pmirror) and 61.5–65.0° (nmirror); gain 98.47–100.43 | yes, on the extraction |
+| R3 residual into the second mirror | extracted: offset, 100 samples at tt (residual_ua = i(zret)/N, gain_1m5); levels (residual_ua) at every corner | second mirror's bias 8.14 µA at mean − 3σ (7.89 on the schematic); gain 97.9–102.3 at ±3σ; at rest 9.54 µA (ss_hot) to 10.35 µA (levels, binding row ≥ 7) | yes, 1.14 µA over the floor at 3σ |
+| R4 window for r, K stack in the trough | levels (k_mv, fvf_mv) and k_margin (binding, ≥ 50 mV), all five corners | K stack's least margin in the THD trough 75.1 mV (ff_hot) to 177.1 mV; at rest 25.1 mV over V_DSsat + 50 mV (ff_hot); extracted THD ≤ −41.4 dB | yes |
+| R5 uncascoded, degenerated I1 | levels (i1_mv) and extracted noise (in_pa), all five corners | I1 keeps 17.2 mV over V_DSsat + 50 mV at ss_hot; noise 1.31–1.56 pA/√Hz on the extraction (worst ff_hot), the same on the schematic | yes |
+| R6 resonator scaled by the coupling | tests/test_benches.py::test_resonator_frequency_and_q_stay_put_with_bias (ngspice at 1, 2 and 20 V) | frequency within 0.02 % and Q within 2 % at all three biases (passes) | the bench resonator, yes; the records' tip-over-gap and pull-in flag are not built (use case 4; pending: records_pull_in) |
+| R7 model's full scale and clips | not built (use case 4) | — | open (pending: model_clip, model_bench) |
+| Zin ≈ 1/(gm4 \|n + A\|) | extracted ac (zin_max_kohm), all five corners; analog block row input_gm4 | Zin 0.60 kΩ (ff_cold) to 0.97 kΩ (ss_hot) on the read-out's own pin current; gm4 206 µS (worst corner) on M4's extraction alone | yes |
+| the x loop's rise of I_M4/Ix | extracted ac (gain_1m5) | 100.11 at tt, the mirrors' systematic error and this rise together; the rise alone was not separated | not measured alone; for the model (use case 4) |
+| supply bench feeds ibias and zret from vdd | benches/supply.sp, extracted | 407.1 µA at tt, the reference, the load's return and MAS's local diode included | yes |
+| gain budget re-split | extracted ac and offset | 98.47–100.43 over the corners, 97.9–102.3 at ±3σ | yes |
+| EA pair n-well at its source, one-device tail | cells/ccii_ea.spice and its drawing (the pair's own well tied to the tail); levels (ea_tail_mv) | the tail keeps 48.6 mV over V_DSsat + 50 mV at ss_cold | yes |
 
-The cases of the plan's second review are in `doc/design_review.rst`.
+## Second review of the plan
+
+Case 1, as entered: the plan listed only the five leaves as cells and drew the top in the
+same script, so post-layout benches would have joined extracted leaves through the
+hand-written top: a drawn top that swapped two lines or shorted r to a neighbour would
+pass every row, and the routes' capacitance on x, d, r and the bias lines would be
+missing.
+
+| case | covered by | what it showed | holds? |
+|---|---|---|---|
+| 1 the drawn top is compared and extracted whole | analog: lvs of tobresonread against cells/tobresonread.spice; extracted: the top listed with its layout key in signoff/tobresonread.toml, so every bench there simulates its flat extraction | lvs: 123 devices and 7 ports match; the extraction carries 1.14 pF of wiring in all; each bench's run deck includes the top's flat extraction (the loop bench opens it by connection) | yes |
+
+## Review of the layout plan
+
+| finding | covered by | what it showed | holds? |
+|---|---|---|---|
+| L1 device probes void the post-layout runs | extracted thd and offset at every corner (thd) and 100 samples (offset) | the main configuration's benches probe pins and nets only: THD −41.4 to −44.2 dB, residual_ua = i(zret)/N at 3σ 8.14 µA; the K stack's trough margin and the levels moved to signoff/tobresonread_levels.toml | yes |
+| L2 the loop bench cannot open its loops on the extraction | extracted loop at every corner; tests/test_benches.py (the opening on the schematic flattened as the top wires it, on `signoff extract`'s flat top, and a missing finger stops the bench) | loop bench's cell is the top; it opens every finger of M4, MF and MG by connection and checks 80, 120 and 120 µm; x loop 62.4–63.6°; the four tests pass | yes |
+| L3 junctions in no budget | every device in cells/ carries its drawn nf, ad, as, pd, ps; schematic and extracted loop and thd at every corner | nmirror's local loop 60.5° (schematic, ff_cold) and 61.5° (extracted); THD −41.9 (schematic) and −41.4 dB (extracted) at ss_hot, after C_b 5.2/5.2 → 5/5 (design notes, note 19); b carries 28.7 fF of wiring against its 20 fF budget | the rows hold; the b budget is exceeded (note 19) |
+| L4 one term of the residual matched to nothing | cells/ccii_nmirror.spice (MAD beside MAS, 6 × 9 µm fingers each, one n-well) and ccii_bias (unit A in the matched row); extracted offset and levels | second mirror's bias 8.14 µA at mean − 3σ (7.78 in the first cut, where MAS copied the pb diode of another block) | yes |
+| L5 no check catches a fault or an LVS failure after layout | `make test` builds the GDS and runs the analog configuration first, then the main and the levels ones, each to end PASS or OPEN; faults of the main (circuit fault, build = make gds) and analog (layout fault, fails = lvs) configurations | analog: faults 1 of 1 caught (lvs); extracted: faults 1 of 1 caught (current_gain) | yes |
+
+## Review of the first cut
+
+| point | covered by | what it showed | holds? |
+|---|---|---|---|
+| junctions as drawn, drains shared on sensitive nodes | cells/*.spice and layout/draw.py: x, r, d, pg, ng and g on the inner (shared) columns; b on MA's outer columns, where r took the inner ones | see L3 | yes |
+| local loops as binding rows | own rows pm_pmirror and pm_nmirror (≥ 55°) in signoff/tobresonread.toml, extracted, all five corners | 60.1° (pmirror, ss_cold) and 61.5° (nmirror, ff_cold) worst; the ≥ 60° aim after extraction is met by 0.1° and 1.5° | yes |
+| MAS's reference local | see L4 | | yes |
+| start-up bench | benches/startup.sp (gear), own row startup_x_err ≤ 10 mV, extracted, all five corners | \|V(x) − V(y)\| 0.28–0.72 mV (worst ss_cold) at 40 µs; idd 399.8–415.1 µA | yes |
+| datasheet figures zt_kohm and peaking_db | extracted ac, all five corners | 60.0 (ff_cold) to 80.7 kΩ (ss_hot) at 1.5 MHz; peaking 0.92–1.31 dB; in the README and the datasheet | yes |
+| probes on pins and nets only | see L1 | | yes |
+| first circuit fault | tests/faults/circuit_pmirror_output_open.patch (the pmirror's tenth output left open in the cell and in its drawing), fails = spec:current_gain, build = make gds | extracted run's faults check: caught (the gain falls under 92 on the patched GDS) | yes; the second circuit fault comes with the model (pending: fault_model) |
+| layout fault | tests/faults/layout_ea_out_unjoined.patch (ccii_ea's out left in two pieces), fails = lvs, build = make gds | analog run's faults check: caught | yes |
