@@ -49,7 +49,7 @@ def main(gds, png):
     ax.set_ylabel("y (um)")
     ax.set_title(f"{top.name}: {box.width():.0f} x {box.height():.0f} um (layout/draw.py)",
                  fontsize=9)
-    ax.legend(loc="upper right", fontsize=6, ncol=3, framealpha=0.8)
+    ax.legend(loc="lower right", fontsize=6, ncol=3, framealpha=0.8)
     fig.tight_layout()
     fig.savefig(png)
     return 0
