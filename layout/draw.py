@@ -86,36 +86,26 @@ def ncontacts(length, size, space, margin):
     return n, (length - used) / 2
 
 
+def _contact_row(c, layer, space, margin, x1, y1, x2, y2, horizontal):
+    """Squares of CT on `layer` at `space`, along the centre line of a box, `margin` clear
+    of its ends; the first one's corner snapped once, the rest a whole pitch on."""
+    lo, hi = (x1, x2) if horizontal else (y1, y2)
+    n, off = ncontacts(hi - lo, CT, space, margin)
+    mid = snap(((y1 + y2) if horizontal else (x1 + x2)) / 2 - CT / 2)
+    for k in range(n):
+        along = snap(snap(lo + off) + k * (CT + space))
+        x, y = (along, mid) if horizontal else (mid, along)
+        c.box(layer, x, y, x + CT, y + CT)
+
+
 def licon_row(c, x1, y1, x2, y2, horizontal):
     """Licon squares along the centre line of a box (li1 not included)."""
-    if horizontal:
-        n, off = ncontacts(x2 - x1, CT, CT_SP, 0.0)
-        yc = (y1 + y2) / 2
-        for k in range(n):
-            x, y = snap(snap(x1 + off) + k * (CT + CT_SP)), snap(yc - CT / 2)
-            c.box("licon", x, y, x + CT, y + CT)
-    else:
-        n, off = ncontacts(y2 - y1, CT, CT_SP, 0.0)
-        xc = (x1 + x2) / 2
-        for k in range(n):
-            x, y = snap(xc - CT / 2), snap(snap(y1 + off) + k * (CT + CT_SP))
-            c.box("licon", x, y, x + CT, y + CT)
+    _contact_row(c, "licon", CT_SP, 0.0, x1, y1, x2, y2, horizontal)
 
 
 def mcon_row(c, x1, y1, x2, y2, horizontal):
-    """Mcon squares along the centre line of a box, met1 over them (0.06 at the ends)."""
-    if horizontal:
-        n, off = ncontacts(x2 - x1, CT, MC_SP, 0.06)
-        yc = (y1 + y2) / 2
-        for k in range(n):
-            x, y = snap(snap(x1 + off) + k * (CT + MC_SP)), snap(yc - CT / 2)
-            c.box("mcon", x, y, x + CT, y + CT)
-    else:
-        n, off = ncontacts(y2 - y1, CT, MC_SP, 0.06)
-        xc = (x1 + x2) / 2
-        for k in range(n):
-            x, y = snap(xc - CT / 2), snap(snap(y1 + off) + k * (CT + MC_SP))
-            c.box("mcon", x, y, x + CT, y + CT)
+    """Mcon squares along the centre line of a box (0.06 clear of its ends)."""
+    _contact_row(c, "mcon", MC_SP, 0.06, x1, y1, x2, y2, horizontal)
 
 
 def via1(c, x, y):
