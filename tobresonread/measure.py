@@ -199,16 +199,16 @@ def phase_margin(f, loop):
     return 180.0 + float(phase_ugf), ugf
 
 
-def thd_db(t, v, f0, nharm=9, periods=None):
-    """THD in dB, 20*log10(sqrt(sum_{k=2..nharm} h_k^2) / h_1), of v(t).
+def harmonics(t, v, f0, nharm=9, periods=None):
+    """Complex amplitudes h_1..h_nharm of v(t) at k*f0 (cosine phase: v = sum |h_k|
+    cos(k w t + angle h_k) + mean), from the last `periods` whole periods of f0 in the
+    record (default: all whole periods), ending at t[-1].
 
-    The window is the last `periods` whole periods of f0 in the record
-    (default: all whole periods), ending at t[-1].  v is resampled uniformly
-    on that window with a cubic spline through the (non-uniform) samples, so
-    the window holds exactly `periods` cycles and the FFT needs no taper:
-    h_k is the magnitude of bin k*periods.  Raises MeasureError if the record
-    holds less than 2 whole periods or the fundamental is zero, taken as
-    h_1 <= 1e-6 of the peak deviation of v from its mean on the window.
+    v is resampled uniformly on that window with a cubic spline through the
+    (non-uniform) samples, so the window holds exactly `periods` cycles and the FFT needs
+    no taper: h_k is bin k*periods, with the time origin at the window's start. Raises
+    MeasureError if the record holds less than 2 whole periods or the fundamental is
+    zero, taken as |h_1| <= 1e-6 of the peak deviation of v from its mean on the window.
     """
     t, v = _check_sweep(t, v)
     v = np.asarray(v, dtype=float)
@@ -241,14 +241,21 @@ def thd_db(t, v, f0, nharm=9, periods=None):
     tu = t_start + np.arange(n) * (periods * period / n)
     vu = CubicSpline(t[first:], v[first:])(tu)
 
-    spectrum = np.abs(np.fft.rfft(vu)) * (2.0 / n)
+    spectrum = np.fft.rfft(vu) * (2.0 / n)
     h = spectrum[periods * np.arange(1, nharm + 1)]
     # "zero" = below 1e-6 (-120 dB) of the waveform's peak deviation: under
     # that, bin 1 holds only the spline's resampling error, not a fundamental
     scale = np.max(np.abs(vu - np.mean(vu)))
-    if h[0] == 0.0 or h[0] <= 1e-6 * scale:
+    if abs(h[0]) == 0.0 or abs(h[0]) <= 1e-6 * scale:
         raise MeasureError(f"fundamental at {f0:g} Hz is zero "
-                           f"(h1 = {h[0]:.3g}, peak deviation {scale:.3g})")
+                           f"(h1 = {abs(h[0]):.3g}, peak deviation {scale:.3g})")
+    return h
+
+
+def thd_db(t, v, f0, nharm=9, periods=None):
+    """THD in dB, 20*log10(sqrt(sum_{k=2..nharm} |h_k|^2) / |h_1|), of v(t), with the
+    harmonics h_k of harmonics() (the same window, resampling and errors)."""
+    h = np.abs(harmonics(t, v, f0, nharm, periods))
     distortion = math.sqrt(float(np.sum(h[1:] ** 2)))
     if distortion == 0.0:
         return float("-inf")

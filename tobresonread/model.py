@@ -1,0 +1,253 @@
+"""The read-out's behavioural model (use case 4), in the form of its equations.
+
+Every parameter is a figure of one block, simulated alone at one corner by the model bench
+(benches/model.py) on that block's extraction; none is taken from the whole read-out's
+response, which the bench only compares with. Units are SI (A, V, F, S, Hz); s = j 2 pi f.
+
+    current gain    G(f)  = M N (1 + eps) X(f) P(f) Q(f) O(f)
+    x loop          X(f)  = 1 / (1 + s C_x / (gm4 (n + A(f))))
+    error amplifier A(f)  = A0 / ((1 + s/wa)(1 + s/wa2))
+    mirrors         P(f), Q(f) = (1 + s/wz) / (1 + s/(q w0) + (s/w0)^2)   (unity at DC)
+    output          O(f)  = (1 + s R_L C_L) / (1 + s R_L (C_L + C_z))
+    input impedance Zin(f) = 1 / (gm4 (n + A(f)) + s C_x)
+    transimpedance  Zt(f) = R_L G(f) / (1 + s R_L (C_L + C_z))
+    input noise     i_n^2 = i_I1^2 + (i_K^2 + i_pm^2)/M'^2 + i_nm^2/(M' N')^2 + (e_ea w C_x)^2
+    distortion      y(t)  = sum_k |h_k(A)| cos(k w t + phi_k),  h_k(A) = h_k(A0) (A/A0)^(k-1),
+                    clipped where Ix passes +I_r/M' (the second mirror's bias runs out) or
+                    +I1 (M4's own bias runs out); THD from its harmonics
+    full scale      A_fs = min(A at THD = -40 dB, 0.9 I_r/M')
+    dynamic range   DR = 20 log10((A_fs/sqrt(2)) / (i_n sqrt(B))),  B = 1 kHz
+
+M' = M (1 + eps_p) and N' = N (1 + eps_n) are the mirrors' DC ratios as simulated, so
+M N (1 + eps) = M' N'.
+"""
+import math
+from dataclasses import dataclass, field, asdict
+
+import numpy as np
+from scipy.optimize import least_squares
+
+
+@dataclass
+class Params:
+    """One corner's block figures (the bench that measures each is named beside it)."""
+    corner: str = "tt"
+    m_ratio: float = 10.0        # pmirror: i(r)/i(d) at 10 kHz              (pmirror AC)
+    n_ratio: float = 10.0        # nmirror: i(z)/i(r) at 10 kHz, z at AC ground (nmirror AC)
+    pm: tuple = (1e9, 0.7, 1e12)  # pmirror's (w0, q, wz) in rad/s           (pmirror AC fit)
+    nm: tuple = (1e9, 0.7, 1e12)  # nmirror's (w0, q, wz)                    (nmirror AC fit)
+    a0: float = 1000.0           # error amplifier's DC gain               (EA AC)
+    wa: float = 1e4              # its dominant pole, rad/s                 (EA AC fit)
+    wa2: float = 1e9             # its second pole, rad/s                   (EA AC fit)
+    gm4: float = 240e-6          # M4's gm at 10 uA                        (M4 DC sweep)
+    n4: float = 1.3              # M4's slope factor, gms/gm                (M4 DC sweep)
+    c_x: float = 1.2e-12         # all capacitance on x: pad, cantilever, M4, EA input, I1
+    r_l: float = 700.0           # the load, zret to z                     (nmirror op)
+    c_z: float = 50e-15          # the mirror's own capacitance at z        (nmirror AC)
+    c_l: float = 2e-12           # the next stage (the specification's 2 pF)
+    i1: float = 10e-6            # I1                                      (bias op)
+    i_r: float = 10e-6           # second mirror's bias, I_MAS + M' I1 - K Iref   (bias op)
+    in_i1: float = 0.0           # noise densities at 1.5 MHz, A/rtHz: I1 (bias .noise)
+    in_k: float = 0.0            # the K sink at r                          (bias .noise)
+    in_pm: float = 0.0           # pmirror's output at r, input driven ideally (pmirror .noise)
+    in_nm: float = 0.0           # nmirror's output at z                    (nmirror .noise)
+    en_ea: float = 0.0           # EA's input-referred voltage noise, V/rtHz  (EA .noise)
+    a_dist: float = 0.5e-6       # amplitude (Ix-referred) of the distortion runs
+    h_pm: tuple = ()             # pmirror's complex h_k/h_1, k = 2..5, at a_dist (transient)
+    h_nm: tuple = ()             # nmirror's, at M' a_dist                   (transient)
+    extra: dict = field(default_factory=dict)
+
+    def as_dict(self):
+        d = asdict(self)
+        for k in ("h_pm", "h_nm"):
+            d[k] = [[z.real, z.imag] for z in getattr(self, k)]
+        return d
+
+    @classmethod
+    def from_dict(cls, d):
+        d = dict(d)
+        for k in ("h_pm", "h_nm"):
+            d[k] = tuple(complex(a, b) for a, b in d.get(k, ()))
+        for k in ("pm", "nm"):
+            d[k] = tuple(d[k])
+        return cls(**d)
+
+
+def _s(f):
+    return 2j * math.pi * np.asarray(f, dtype=float)
+
+
+def ea_gain(f, p):
+    """A(f) = A0 / ((1 + s/wa)(1 + s/wa2)): the error amplifier, inn to out, loaded by M4's
+    gate (A0, wa, wa2 from the EA's AC run)."""
+    s = _s(f)
+    return p.a0 / ((1 + s / p.wa) * (1 + s / p.wa2))
+
+
+def mirror(f, w0, q, wz):
+    """H(f) = (1 + s/wz) / (1 + s/(q w0) + (s/w0)^2), unity at DC: a mirror's gate line
+    driven in its local loop (w0, q, wz fitted to the mirror's own AC run)."""
+    s = _s(f)
+    return (1 + s / wz) / (1 + s / (q * w0) + (s / w0) ** 2)
+
+
+def x_loop(f, p):
+    """X(f) = 1 / (1 + s C_x / (gm4 (n + A(f)))): the share of Ix that M4 carries. The loop
+    holds x, so Ix goes through M4 but for what C_x takes; near the loop's unity gain
+    (C_x against gm4 A) it rises a little before it falls (design review, smaller points)."""
+    return 1.0 / (1.0 + _s(f) * p.c_x / (p.gm4 * (p.n4 + ea_gain(f, p))))
+
+
+def output(f, p):
+    """O(f) = (1 + s R_L C_L) / (1 + s R_L (C_L + C_z)): the share of the second mirror's
+    current that reaches the load and the next stage rather than z's own capacitance."""
+    s = _s(f)
+    return (1 + s * p.r_l * p.c_l) / (1 + s * p.r_l * (p.c_l + p.c_z))
+
+
+def current_gain(f, p):
+    """G(f) = M' N' X(f) P(f) Q(f) O(f), with M' N' = M N (1 + eps) the mirrors' DC ratios:
+    Iz/Ix, Iz the current the output mirror sinks at z (the specification's current gain)."""
+    return (p.m_ratio * p.n_ratio * x_loop(f, p) * mirror(f, *p.pm) * mirror(f, *p.nm)
+            * output(f, p))
+
+
+def gain_epsilon(p):
+    """eps = M' N' / (M N) - 1, the systematic error of the two mirrors together."""
+    return p.m_ratio * p.n_ratio / 100.0 - 1.0
+
+
+def zin(f, p):
+    """Zin(f) = 1 / (gm4 (n + A(f)) + s C_x): the x node as the read-out's own pin sees it
+    (C_x without the bench's pad and cantilever, which the caller passes in p.c_x or not)."""
+    return 1.0 / (p.gm4 * (p.n4 + ea_gain(f, p)) + _s(f) * p.c_x)
+
+
+def transimpedance(f, p):
+    """Zt(f) = |v(z)/Ix| as a complex ratio: M' N' X(f) P(f) Q(f) R_L / (1 + s R_L (C_L +
+    C_z)), the second mirror's current into R_L || C_L || C_z (O(f) is part of it)."""
+    s = _s(f)
+    g = p.m_ratio * p.n_ratio * x_loop(f, p) * mirror(f, *p.pm) * mirror(f, *p.nm)
+    return g * p.r_l / (1 + s * p.r_l * (p.c_l + p.c_z))
+
+
+def noise_density(p, f=1.5e6):
+    """i_n = sqrt(i_I1^2 + (i_K^2 + i_pm^2)/M'^2 + i_nm^2/(M' N')^2 + (e_ea w C_x)^2),
+    A/rtHz at x: I1's noise enters x directly; the K sink's and the pmirror's reach r,
+    where M' Ix does; the nmirror's reaches z, where M' N' Ix does; the error amplifier's
+    input noise moves x and drives its capacitance. Each term is the block's own .noise at
+    1.5 MHz; M4 inside the x loop and the bias lines' common noise are not counted."""
+    w = 2 * math.pi * f
+    return math.sqrt(p.in_i1 ** 2 + (p.in_k ** 2 + p.in_pm ** 2) / p.m_ratio ** 2
+                     + p.in_nm ** 2 / (p.m_ratio * p.n_ratio) ** 2
+                     + (p.en_ea * w * p.c_x) ** 2)
+
+
+def clip_level(p):
+    """+I_r/M': the input at which the second mirror's bias runs out (class A, design review
+    R7); M4's own bias runs out later, at +I1."""
+    return min(p.i_r / p.m_ratio, p.i1)
+
+
+def harmonic_ratios(amp, p):
+    """h_k(A)/h_1 for k = 2..5 of the two mirrors in cascade, referred to the input: each
+    block's h_k scales as (A/A0)^(k-1) from its own run at A0 (a polynomial term a_k x^k
+    gives h_k proportional to A^(k-1)); the two blocks' ratios add (small distortion)."""
+    r = amp / p.a_dist
+    out = []
+    for k in range(2, 6):
+        hk = 0j
+        for h in (p.h_pm, p.h_nm):
+            if len(h) >= k - 1:
+                hk += h[k - 2] * r ** (k - 1)
+        out.append(hk)
+    return out
+
+
+def waveform(amp, p, npts=4096):
+    """One period of the modelled output, Ix-referred: the fundamental and the mirrors'
+    harmonics, then the class-A clips: the signal cannot pass +I_r/M' (or +I1)."""
+    th = 2 * math.pi * np.arange(npts) / npts
+    y = amp * np.cos(th)
+    for k, hk in enumerate(harmonic_ratios(amp, p), start=2):
+        y = y + amp * abs(hk) * np.cos(k * th + np.angle(hk))
+    return np.minimum(y, clip_level(p))
+
+
+def thd_db(amp, p, nharm=9):
+    """THD of the modelled output at input amplitude `amp` (A peak), harmonics 2..nharm."""
+    y = waveform(amp, p)
+    h = np.abs(np.fft.rfft(y))[1:nharm + 1]
+    return 20 * math.log10(math.sqrt(float(np.sum(h[1:] ** 2))) / h[0])
+
+
+def full_scale(p, limit_db=-40.0):
+    """A_fs = min(the amplitude where the model's THD reaches -40 dB, 0.9 I_r/M'), A peak
+    (design review R7: the clip bounds it, whatever the polynomial says)."""
+    hi = 0.9 * clip_level(p)
+    if thd_db(hi, p) <= limit_db:
+        return hi
+    lo = 1e-9
+    for _ in range(60):
+        mid = math.sqrt(lo * hi)
+        if thd_db(mid, p) <= limit_db:
+            lo = mid
+        else:
+            hi = mid
+    return lo
+
+
+def dynamic_range_db(p, bw=1e3):
+    """DR = 20 log10((A_fs / sqrt 2) / (i_n sqrt(bw))): full scale (rms) over the input noise
+    in a 1 kHz band at 1.5 MHz (noise flat across it)."""
+    return 20 * math.log10((full_scale(p) / math.sqrt(2)) / (noise_density(p) * math.sqrt(bw)))
+
+
+# ---------------------------------------------------------------- fits
+
+def fit_mirror(f, h, fmax=200e6):
+    """(ratio, (w0, q, wz)) of a mirror's AC current transfer h(f): the ratio at the first
+    point, then the normalised response fitted, in the least-squares sense over f <= fmax
+    (real and imaginary parts), by mirror()."""
+    f, h = np.asarray(f, float), np.asarray(h, complex)
+    ratio = abs(h[0])
+    hn = h / h[0]
+    sel = f <= fmax
+
+    def resid(x):
+        m = mirror(f[sel], *np.exp(x)) - hn[sel]
+        return np.concatenate([m.real, m.imag])
+
+    best = None
+    for w0 in (2e8, 5e8, 1.5e9):
+        r = least_squares(resid, np.log([w0, 0.7, 5 * w0]), method="lm")
+        if best is None or r.cost < best.cost:
+            best = r
+    return ratio, tuple(float(v) for v in np.exp(best.x))
+
+
+def fit_ea(f, a, fmax=300e6):
+    """(A0, wa, wa2) of the error amplifier's AC gain a(f), by ea_gain() in least squares
+    on log|a| and the phase over f <= fmax."""
+    f, a = np.asarray(f, float), np.asarray(a, complex)
+    sel = f <= fmax
+    a0 = abs(a[0])
+    k = np.nonzero(np.abs(a) < a0 / math.sqrt(2))[0]
+    wa_guess = 2 * math.pi * (f[k[0]] if k.size else f[-1])
+
+    def resid(x):
+        p = Params(a0=a0, wa=math.exp(x[0]), wa2=math.exp(x[1]))
+        m = ea_gain(f[sel], p)
+        return np.concatenate([np.log(np.abs(m)) - np.log(np.abs(a[sel])),
+                               np.angle(m / a[sel])])
+
+    r = least_squares(resid, [math.log(wa_guess), math.log(2 * math.pi * 100e6)], method="lm")
+    return a0, math.exp(r.x[0]), math.exp(r.x[1])
+
+
+def normalised_harmonics(h):
+    """h_k/h_1 for k = 2.., with the phase of each referred to the fundamental's
+    (h_k e^{-j k phi_1}), so that blocks measured with different time origins add."""
+    h = np.asarray(h, complex)
+    phi = np.angle(h[0])
+    return tuple(complex(h[k] / abs(h[0]) * np.exp(-1j * (k + 1) * phi)) for k in range(1, len(h)))
