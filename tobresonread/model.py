@@ -11,7 +11,7 @@ response, which the bench only compares with. Units are SI (A, V, F, S, Hz); s =
     output          O(f)  = (1 + s R_L C_L) / (1 + s R_L (C_L + C_z))
     input impedance Zin(f) = 1 / (gm4 (n + A(f)) + s C_x)
     transimpedance  Zt(f) = R_L G(f) / (1 + s R_L (C_L + C_z))
-    input noise     i_n^2 = i_I1^2 + (i_K^2 + i_pm^2)/M'^2 + i_nm^2/(M' N')^2 + (e_ea w C_x)^2
+    input noise     i_n^2 = (i_bias^2 + i_pm^2)/M'^2 + i_nm^2/(M' N')^2 + (e_ea w C_x)^2
     distortion      y(t)  = sum_k |h_k(A)| cos(k w t + phi_k),  h_k(A) = h_k(A0) (A/A0)^(k-1),
                     clipped where Ix passes +I_r/M' (the second mirror's bias runs out) or
                     +I1 (M4's own bias runs out); THD from its harmonics
@@ -47,8 +47,7 @@ class Params:
     c_l: float = 2e-12           # the next stage (the specification's 2 pF)
     i1: float = 10e-6            # I1                                      (bias op)
     i_r: float = 10e-6           # second mirror's bias, I_MAS + M' I1 - K Iref   (bias op)
-    in_i1: float = 0.0           # noise densities at 1.5 MHz, A/rtHz: I1 (bias .noise)
-    in_k: float = 0.0            # the K sink at r                          (bias .noise)
+    in_bias: float = 0.0         # noise densities at 1.5 MHz, A/rtHz: M I1 - K at r (bias .noise)
     in_pm: float = 0.0           # pmirror's output at r, input driven ideally (pmirror .noise)
     in_nm: float = 0.0           # nmirror's output at z                    (nmirror .noise)
     en_ea: float = 0.0           # EA's input-referred voltage noise, V/rtHz  (EA .noise)
@@ -132,13 +131,14 @@ def transimpedance(f, p):
 
 
 def noise_density(p, f=1.5e6):
-    """i_n = sqrt(i_I1^2 + (i_K^2 + i_pm^2)/M'^2 + i_nm^2/(M' N')^2 + (e_ea w C_x)^2),
-    A/rtHz at x: I1's noise enters x directly; the K sink's and the pmirror's reach r,
-    where M' Ix does; the nmirror's reaches z, where M' N' Ix does; the error amplifier's
-    input noise moves x and drives its capacitance. Each term is the block's own .noise at
-    1.5 MHz; M4 inside the x loop and the bias lines' common noise are not counted."""
+    """i_n = sqrt((i_bias^2 + i_pm^2)/M'^2 + i_nm^2/(M' N')^2 + (e_ea w C_x)^2), A/rtHz at x.
+    I1's noise moves M4's current as Ix does, so at r it meets the K sink's as M I1 - K
+    (i_bias, one term: the reference's noise, common to both, cancels there); the
+    pmirror's own noise reaches r, where M' Ix does; the nmirror's reaches z, where
+    M' N' Ix does; the error amplifier's input noise moves x and drives its capacitance.
+    Each term is the block's own .noise at 1.5 MHz; M4, inside the x loop, is not counted."""
     w = 2 * math.pi * f
-    return math.sqrt(p.in_i1 ** 2 + (p.in_k ** 2 + p.in_pm ** 2) / p.m_ratio ** 2
+    return math.sqrt((p.in_bias ** 2 + p.in_pm ** 2) / p.m_ratio ** 2
                      + p.in_nm ** 2 / (p.m_ratio * p.n_ratio) ** 2
                      + (p.en_ea * w * p.c_x) ** 2)
 
@@ -227,8 +227,9 @@ def fit_mirror(f, h, fmax=200e6):
 
 
 def fit_ea(f, a, fmax=300e6):
-    """(A0, wa, wa2) of the error amplifier's AC gain a(f), by ea_gain() in least squares
-    on log|a| and the phase over f <= fmax."""
+    """(A0, wa, wa2) of the error amplifier's AC gain a(f) = -v(out)/v(inn) (positive at
+    DC: inn is the inverting input), by ea_gain() in least squares on log|a| and the phase
+    over f <= fmax."""
     f, a = np.asarray(f, float), np.asarray(a, complex)
     sel = f <= fmax
     a0 = abs(a[0])
