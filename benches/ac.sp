@@ -25,5 +25,7 @@ let zin_k = mag(v(xs)/i(Vxs))/1000
 meas ac gain_1m5 find giz at=1.5e6
 meas ac zin_max_kohm max zin_k from=1e5 to=2e6
 wrdata ac_z.dat v(z)
+let zin = v(xs)/i(Vxs)
+wrdata ac_zin.dat zin
 .endc
 .end

@@ -18,8 +18,13 @@ Cl z 0 2p
 .control
 set num_threads=1
 noise v(z,zret) Iin lin 1 1.5e6 1.5e6
-setplot noise1
 let in_pa = inoise_spectrum*1e12
 echo "in_pa = $&in_pa"
+* the density from 100 kHz to 10 MHz, for the datasheet's curve
+* (its spectral densities are plot noise2: the single point above made noise1, and this
+* sweep's integrated noise, noise3, is the current plot after it)
+noise v(z,zret) Iin dec 20 1e5 1e7
+setplot noise2
+wrdata noise_in.dat inoise_spectrum
 .endc
 .end
