@@ -10,9 +10,9 @@ each leaf's own extraction and the top's flat one. At its corner it
    - ea: its AC gain inn to out and its input capacitance, its input-referred noise;
    - m4: gm4 and its slope factor at 10 uA, its capacitance at x;
    - pmirror: its AC current transfer d to r, its output noise at r, its harmonics at
-     10 uA +- a_dist, 1.5 MHz;
+     10 uA +- A1 and +- A2, 1.5 MHz;
    - nmirror: its AC current transfer r to z (z at AC ground), z's admittance (R_L, C_z),
-     its output noise at z, its bias at rest, its harmonics at M' a_dist, 1.5 MHz;
+     its output noise at z, its bias at rest, its harmonics at M' A1 and M' A2, 1.5 MHz;
 2. fits the model's parameters to those runs (model.fit_ea, model.fit_mirror,
    model.normalised_harmonics) and writes them to model_params.json;
 3. simulates the whole read-out on the top's extraction only to compare: its AC (current
@@ -36,7 +36,8 @@ from tobresonread import measure, model  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F0 = 1.5e6
-A_DIST = 0.5e-6          # Ix-referred amplitude of the blocks' distortion runs (the thd row's)
+A_DIST = 0.5e-6          # Ix-referred amplitudes of the blocks' distortion runs: the thd
+A_DIST2 = 0.85e-6        # row's, and one near the clip (I_r/M' is 0.96-1.04 uA)
 C_PAD, C_CANT = 1e-12, 50e-15
 
 BIAS = "Xb vdd 0 ibias i1 ik nb ncas pb rb ia ccii_bias\nIref vdd ibias 10u"
@@ -146,7 +147,7 @@ echo "in_pm = $&in_pm"
     "pm_tran": f"""{BIAS}
 {HOLD}
 Via ia 0 {{via}}
-Id d 0 dc 10u sin(10u {A_DIST} {F0})
+Id d 0 dc 10u sin(10u {{amp_pm}} {F0})
 Vr r 0 0.85
 X1 vdd 0 d r nb ccii_pmirror
 .save i(Vr)
@@ -317,6 +318,13 @@ def need(figs, *names):
     return [figs[n] for n in names]
 
 
+def tran_harmonics(name, data, header, netlist, work, vdd, params):
+    """A block's transient at 1.5 MHz: its output's h_k/h_1 (k = 2..5) over ten periods."""
+    run(name, header, netlist, work, vdd, params)
+    t = measure.read_table(os.path.join(work, data), 2)
+    return model.normalised_harmonics(measure.harmonics(t[:, 0], t[:, 1], F0, 5, 10))
+
+
 def fit(header, netlist, work, vdd, corner):
     """Simulate the blocks and fit the model: returns model.Params."""
     i1, ik, ia, in_bias, c_i1 = need(run("bias", header, netlist, work, vdd),
@@ -327,21 +335,20 @@ def fit(header, netlist, work, vdd, corner):
     gm4, n4, c_m4 = need(run("m4", header, netlist, work, vdd), "gm4", "n4", "c_m4")
     (in_pm,) = need(run("pm", header, netlist, work, vdd), "in_pm")
     m_ratio, pm = model.fit_mirror(*measure.read_complex(os.path.join(work, "pm_ac.dat")))
-    run("pm_tran", header, netlist, work, vdd)
-    t = measure.read_table(os.path.join(work, "pm_tran.dat"), 2)
-    h_pm = model.normalised_harmonics(measure.harmonics(t[:, 0], t[:, 1], F0, 5, 10))
+    h_pm = [tran_harmonics("pm_tran", "pm_tran.dat", header, netlist, work, vdd, {"amp_pm": a})
+            for a in (A_DIST, A_DIST2)]
     iz0, in_nm, c_z, g_z = need(run("nm", header, netlist, work, vdd), "iz0", "in_nm", "c_z", "g_z")
     n_ratio, nm = model.fit_mirror(*measure.read_complex(os.path.join(work, "nm_ac.dat")))
-    run("nm_tran", header, netlist, work, vdd, {"amp_nm": m_ratio * A_DIST})
-    t = measure.read_table(os.path.join(work, "nm_tran.dat"), 2)
-    h_nm = model.normalised_harmonics(measure.harmonics(t[:, 0], t[:, 1], F0, 5, 10))
+    h_nm = [tran_harmonics("nm_tran", "nm_tran.dat", header, netlist, work, vdd,
+                           {"amp_nm": m_ratio * a}) for a in (A_DIST, A_DIST2)]
     i_mas = iz0 / n_ratio          # the second mirror's bias at rest with no residual
     return model.Params(
         corner=corner, m_ratio=m_ratio, n_ratio=n_ratio, pm=pm, nm=nm, a0=a0, wa=wa,
         wa2=wa2, gm4=gm4, n4=n4, c_x=C_PAD + C_CANT + c_m4 + c_ea + c_i1,
         r_l=1.0 / g_z, c_z=c_z, i1=i1, i_r=i_mas + m_ratio * i1 - ik,
-        in_bias=in_bias, in_pm=in_pm, in_nm=in_nm, en_ea=en_ea, a_dist=A_DIST, h_pm=h_pm,
-        h_nm=h_nm, extra={"c_pin": c_m4 + c_ea + c_i1, "i_mas": i_mas, "ia": ia})
+        in_bias=in_bias, in_pm=in_pm, in_nm=in_nm, en_ea=en_ea, a_dist=A_DIST,
+        a_dist2=A_DIST2, h_pm=h_pm[0], h_nm=h_nm[0], h_pm2=h_pm[1], h_nm2=h_nm[1],
+        extra={"c_pin": c_m4 + c_ea + c_i1, "i_mas": i_mas, "ia": ia})
 
 
 def _measured(what, fn, *args):

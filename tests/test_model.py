@@ -67,6 +67,19 @@ def test_a_known_harmonic_mix_through_the_polynomial():
     assert model.thd_db(0.5e-6, q) == pytest.approx(20 * math.log10(2 * abs(h2)), abs=0.01)
 
 
+def test_two_runs_give_the_polynomial_its_growth():
+    # a block whose h2 is a x^2 + b x^4 terms: h2(A) = a r + b r^3 with r = A/A1
+    a, b = 0.004 + 0.001j, 0.002 - 0.0005j
+    a1, a2 = 0.5e-6, 0.85e-6
+    r2 = a2 / a1
+    p = model.Params(a_dist=a1, a_dist2=a2, h_pm=(a + b,), h_pm2=(a * r2 + b * r2 ** 3,),
+                     h_nm=(), i_r=1e-3, i1=1e-3)
+    for amp in (0.2e-6, 0.5e-6, 0.85e-6, 1.2e-6):
+        r = amp / a1
+        (h2, *_rest) = model.harmonic_ratios(amp, p)
+        assert h2 == pytest.approx(a * r + b * r ** 3)
+
+
 def _clipped_cosine_thd(amp, level, n=8192, nharm=9):
     th = 2 * math.pi * np.arange(n) / n
     y = np.minimum(amp * np.cos(th), level)

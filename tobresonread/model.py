@@ -12,9 +12,11 @@ response, which the bench only compares with. Units are SI (A, V, F, S, Hz); s =
     input impedance Zin(f) = 1 / (gm4 (n + A(f)) + s C_x)
     transimpedance  Zt(f) = R_L G(f) / (1 + s R_L (C_L + C_z))
     input noise     i_n^2 = (i_bias^2 + i_pm^2)/M'^2 + i_nm^2/(M' N')^2 + (e_ea w C_x)^2
-    distortion      y(t)  = sum_k |h_k(A)| cos(k w t + phi_k),  h_k(A) = h_k(A0) (A/A0)^(k-1),
-                    clipped where Ix passes +I_r/M' (the second mirror's bias runs out) or
-                    +I1 (M4's own bias runs out); THD from its harmonics
+    distortion      y(t)  = A cos(w t) + sum_k A |h_k(A)| cos(k w t + phi_k), with
+                    h_k(A) = a_k (A/A1)^(k-1) + b_k (A/A1)^(k+1) for each mirror (the terms
+                    of a polynomial a x^k + b x^(k+2)), a_k and b_k from its runs at A1 and
+                    A2; clipped where Ix passes +I_r/M' (the second mirror's bias runs out)
+                    or +I1 (M4's own bias runs out); THD from its harmonics
     full scale      A_fs = min(A at THD = -40 dB, 0.9 I_r/M')
     dynamic range   DR = 20 log10((A_fs/sqrt(2)) / (i_n sqrt(B))),  B = 1 kHz
 
@@ -51,21 +53,24 @@ class Params:
     in_pm: float = 0.0           # pmirror's output at r, input driven ideally (pmirror .noise)
     in_nm: float = 0.0           # nmirror's output at z                    (nmirror .noise)
     en_ea: float = 0.0           # EA's input-referred voltage noise, V/rtHz  (EA .noise)
-    a_dist: float = 0.5e-6       # amplitude (Ix-referred) of the distortion runs
-    h_pm: tuple = ()             # pmirror's complex h_k/h_1, k = 2..5, at a_dist (transient)
-    h_nm: tuple = ()             # nmirror's, at M' a_dist                   (transient)
+    a_dist: float = 0.5e-6       # amplitudes (Ix-referred) of the distortion runs, A1
+    a_dist2: float = 0.0         # and A2 (0: one run only)
+    h_pm: tuple = ()             # pmirror's complex h_k/h_1, k = 2..5, at A1 (transient)
+    h_nm: tuple = ()             # nmirror's, at M' A1                       (transient)
+    h_pm2: tuple = ()            # the same at A2                             (transient)
+    h_nm2: tuple = ()
     extra: dict = field(default_factory=dict)
 
     def as_dict(self):
         d = asdict(self)
-        for k in ("h_pm", "h_nm"):
+        for k in ("h_pm", "h_nm", "h_pm2", "h_nm2"):
             d[k] = [[z.real, z.imag] for z in getattr(self, k)]
         return d
 
     @classmethod
     def from_dict(cls, d):
         d = dict(d)
-        for k in ("h_pm", "h_nm"):
+        for k in ("h_pm", "h_nm", "h_pm2", "h_nm2"):
             d[k] = tuple(complex(a, b) for a, b in d.get(k, ()))
         for k in ("pm", "nm"):
             d[k] = tuple(d[k])
@@ -150,16 +155,27 @@ def clip_level(p):
 
 
 def harmonic_ratios(amp, p):
-    """h_k(A)/h_1 for k = 2..5 of the two mirrors in cascade, referred to the input: each
-    block's h_k scales as (A/A0)^(k-1) from its own run at A0 (a polynomial term a_k x^k
-    gives h_k proportional to A^(k-1)); the two blocks' ratios add (small distortion)."""
+    """h_k(A)/h_1 for k = 2..5 of the two mirrors in cascade, referred to the input; the two
+    blocks' ratios add (small distortion). A block run at A1 only: h_k = a_k (A/A1)^(k-1),
+    the term a x^k of a polynomial. Run at A1 and A2 too: h_k = a_k r^(k-1) + b_k r^(k+1),
+    r = A/A1, with a x^k + b x^(k+2), a_k and b_k solved from the two runs, so the growth
+    of the distortion towards the clip is the block's own."""
     r = amp / p.a_dist
+    r2 = p.a_dist2 / p.a_dist if p.a_dist2 else 0.0
     out = []
     for k in range(2, 6):
         hk = 0j
-        for h in (p.h_pm, p.h_nm):
-            if len(h) >= k - 1:
-                hk += h[k - 2] * r ** (k - 1)
+        for h1, h2 in ((p.h_pm, p.h_pm2), (p.h_nm, p.h_nm2)):
+            if len(h1) < k - 1:
+                continue
+            if r2 and len(h2) >= k - 1:
+                # h(A1) = a + b, h(A2) = a r2^(k-1) + b r2^(k+1)
+                u, v = r2 ** (k - 1), r2 ** (k + 1)
+                b = (h2[k - 2] - h1[k - 2] * u) / (v - u)
+                a = h1[k - 2] - b
+                hk += a * r ** (k - 1) + b * r ** (k + 1)
+            else:
+                hk += h1[k - 2] * r ** (k - 1)
         out.append(hk)
     return out
 
