@@ -142,3 +142,10 @@ def test_main_exits_1_on_garbled_parameters(tmp_path, capsys):
                        "--docs", str(tmp_path), "--no-transistor"])
     assert rc == 1
     assert "garbled" in capsys.readouterr().err
+
+
+def test_loader_takes_zero_noise_and_defaults_for_absent_optional_fields(tmp_path):
+    d = json.loads(GOOD.read_text())
+    d["en_ea"] = 0.0
+    p = records.load_params(_case(tmp_path, json.dumps(d)), "tt")
+    assert p.en_ea == 0.0

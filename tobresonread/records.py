@@ -192,15 +192,17 @@ def resonance_record(p, volts=range(1, 21)):
 
 # ---------------------------------------------------------------- parameters
 
-def _is_noise(name):
-    """The noise densities (in_*, en_*) may be zero; every other block figure is > 0."""
-    return name.startswith(("in_", "en_"))
+# the figures that the model divides by or takes as a pole, ratio or load: > 0; every
+# other number (noise densities, a second distortion amplitude left at 0) only >= 0
+_POSITIVE = {"m_ratio", "n_ratio", "a0", "wa", "wa2", "gm4", "n4", "c_x", "r_l", "c_l",
+             "i1", "i_r", "a_dist"}
 
 
 def load_params(path, corner=None):
     """model.Params from the model bench's JSON at `path`; RecordsError if the file is
     missing, is not JSON, lacks or adds a field, holds a value that is not a finite
-    number (negative noise, or a non-positive block figure), or names another corner."""
+    number (negative, or not positive where the model divides by it), or names
+    another corner."""
     try:
         with open(path, encoding="utf-8") as fh:
             d = json.load(fh)
@@ -228,20 +230,20 @@ def load_params(path, corner=None):
 
     for fl in fields(model.Params):
         x = getattr(p, fl.name)
-        if fl.name in ("pm", "nm"):
+        if fl.name == "corner":
+            if not isinstance(x, str) or (corner is not None and x != corner):
+                raise bad("corner", f"= {x!r}, expected {corner!r}")
+        elif fl.name in ("pm", "nm"):
             if len(x) != 3:
                 raise bad(fl.name, "must hold (w0, q, wz)")
             for y in x:
                 number(fl.name, y, True)
-        elif fl.name in ("h_pm", "h_nm"):
+        elif isinstance(x, tuple):                 # harmonics h_k/h_1, complex
             for z in x:
                 if not (math.isfinite(z.real) and math.isfinite(z.imag)):
                     raise bad(fl.name, "holds a non-finite harmonic")
-        elif fl.name == "corner":
-            if not isinstance(x, str) or (corner is not None and x != corner):
-                raise bad("corner", f"= {x!r}, expected {corner!r}")
-        elif fl.name != "extra":
-            number(fl.name, x, not _is_noise(fl.name))
+        elif not isinstance(x, dict):              # extra is free-form
+            number(fl.name, x, fl.name in _POSITIVE)
     return p
 
 
@@ -409,6 +411,11 @@ def _plt():
     return plt
 
 
+def _footer(fig):
+    fig.text(0.995, 0.005, f"{COMMAND} (make records)", ha="right", va="bottom",
+             fontsize=5.5, color="0.4")
+
+
 def plot_resonance(rows, path):
     plt = _plt()
     good = [r for r in rows if r["flag"] == "ok"]
@@ -434,6 +441,7 @@ def plot_resonance(rows, path):
     ax.set_title("Resonance vs bias, tt: drive -26 dBm, cut to hold tip <= 0.1 gap",
                  fontsize=8)
     fig.tight_layout()
+    _footer(fig)
     fig.savefig(path)
     plt.close(fig)
 
@@ -463,6 +471,7 @@ def plot_thd(model_rows, points, path):
     ax.legend(fontsize=6.5, ncol=2, loc="upper left")
     ax.set_title("THD: model lines, extracted-top markers; -40 dB dashed", fontsize=8)
     fig.tight_layout()
+    _footer(fig)
     fig.savefig(path)
     plt.close(fig)
 
