@@ -1,11 +1,17 @@
 # tobresonread datasheet
 
 CCII− current-conveyor read-out for a capacitive NEMS resonator; SKY130 (sky130A),
-1.71–1.89 V, −20 to 85 °C. Measured figures are in the README's results table (the
-sign-off runs it names), on the Magic extraction of the drawn read-out with the schematic
-beside it; this page gives the pins, the operating conditions, the transimpedance a next
-stage sees and the porting note. The model's figures and curves are not built yet (use
-case 4).
+1.71–1.89 V, −20 to 85 °C. X holds the cantilever at V(y) = 0.5 V; Z gives 70 kΩ of
+transimpedance at the 1.5 MHz resonance into a next stage of at most 2 pF.
+
+Every figure below names the run that made it. All of 2026-12-23:
+- **extracted**: `signoff run signoff/tobresonread.toml` (last line `SIGNOFF PASS`), every
+  bench on the flat Magic extraction (C only) of the drawn top, the model bench on each
+  block's own extraction;
+- **schematic**: `signoff sim signoff/tobresonread.toml resonance ac thd noise loop supply
+  startup offset --schematic`, the same cells with their drawn junctions;
+- **records**: `make records` (tobresonread/records.py), its CSVs in docs/records/;
+- **curves**: `make plots` (tobresonread/plots.py, layout/plot.py).
 
 ## Pins
 
@@ -20,6 +26,47 @@ case 4).
 | zret | input | vdd | return of the internal 700 Ω load (lets a bench read Iz as a current) |
 
 Ix is positive into x. The output's small-signal sign: V(z) rises by 70 kΩ·Ix.
+
+## Operating conditions of the figures
+
+The benches (benches/) supply 10 µA into ibias and 0.5 V on y, tie zret to vdd through a
+0 V source, and put 1 pF of pad and 50 fF of cantilever on x and 2 pF on z. The resonance,
+noise and loop benches attach the bench resonator (benches/resonator.spice: 40 MΩ, 33 kH,
+0.34 aF in series, 275 aF across, at Vbias − Vref = 2 V), driven through 50 Ω with 15.8 mV
+peak on 2.5 V. The supply figure includes the 10 µA reference and the load's return.
+
+Full scale is class A: the first mirror's input carries I1 − Ix = 10 µA − Ix, and the
+second mirror's 10 µA − 10·Ix, so the read-out clips hard near Ix = +1 µA and is
+specified (THD ≤ −40 dB) at 0.5 µA peak.
+
+## The specification's rows at each corner
+
+Extracted, with the schematic in brackets; corners tt (1.80 V, 27 °C), ss_cold and ss_hot
+(1.71 V, −20 and 85 °C, high R and C), ff_cold and ff_hot (1.89 V, −20 and 85 °C, low R
+and C). Every binding row is met at every corner where the specification judges it.
+
+| row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| current_gain at 1.5 MHz (92–108) | 100.11 (100.15) | 98.47 (98.52) | 99.87 (99.93) | 100.23 (100.27) | 100.43 (100.48) |
+| bandwidth, MHz (≥ 10) | 24.1 (25.6) | 25.4 (26.8) | 21.1 (22.2) | 27.3 (29.1) | 22.1 (23.6) |
+| input_impedance, kΩ (≤ 2) | 0.76 (0.74) | 0.60 (0.58) | 0.97 (0.94) | 0.60 (0.58) | 0.96 (0.93) |
+| thd at 0.5 µA, dB (≤ −40) | −42.9 (−43.4) | −43.9 (−44.3) | −41.4 (−41.9) | −44.2 (−44.8) | −42.5 (−43.0) |
+| input_noise, pA/√Hz (≤ 2) | 1.43 (1.42) | 1.31 (1.31) | 1.48 (1.48) | 1.38 (1.38) | 1.56 (1.56) |
+| loop_phase_margin, ° (≥ 55) | 63.6 (64.9) | 62.4 (63.8) | 62.8 (64.1) | 63.0 (64.3) | 63.1 (64.5) |
+| model_gain_agreement, dB (≤ 0.5) | 0.029 | 0.026 | 0.039 | 0.021 | 0.030 |
+| dynamic_range (stretch), dB (≥ 70) | 79.7 | 81.0 | 78.8 | 80.6 | 78.4 |
+
+At tt only (as the specification sets them), extracted (schematic): resonance at 1.5025
+MHz (1.5025), 19.92 dB over the output at 1.45 MHz (19.92), 28.04 µV at the peak (28.05);
+supply current 407.1 µA (407.1), the 10 µA reference and the load's return included.
+Offset (stretch), 100 mismatch samples at tt: −7.07 to +6.07 mV at mean ± 3σ (−7.24 to
++5.90). Noise is specified on the schematic; the extraction, which adds capacitance and no
+noise source, reads the same to 0.01 pA/√Hz.
+
+The project's own rows in the same runs: the local loops' phase margins (≥ 55°) 60.1°
+(pmirror, ss_cold) and 61.5° (nmirror, ff_cold) at worst; |V(x) − V(y)| 40 µs after a
+1 µs supply ramp with the reference 10 µs late, at most 0.72 mV (ss_cold; ≤ 10 mV); the
+second mirror's bias at mean − 3σ 8.14 µA (≥ 7 µA).
 
 ## Transimpedance seen by the next stage
 
@@ -36,6 +83,55 @@ The spread at 1.5 MHz is the 700 Ω res_high_po load's own corner (the current g
 98.5–100.4): a next stage that needs a set gain takes its reference from a resistor of
 the same kind. The small peaking comes from the gate lines' local loops.
 
+## Curves
+
+The transimpedance into 2 pF (left) and the input impedance at x, the read-out's own pin,
+with the specified 100 kHz–2 MHz band shaded (right); extracted, five corners (curves):
+
+![Transimpedance](transimpedance.png) ![Input impedance](zin.png)
+
+The input-referred current noise density (noise bench, extracted, five corners; curves)
+and the resonance at the output at tt (resonance bench, extracted; curves):
+
+![Noise density](noise.png) ![Resonance](resonance.png)
+
+THD against the input amplitude at 1.5 MHz, the model's lines and the transistors' points
+on the extracted top (records; docs/records/thd.csv). The read-out is class A: the
+second mirror's 10 µA of bias runs out near Ix = +1 µA, past which it clips hard:
+
+![THD against amplitude](records_thd.png)
+
+The resonance records from Vbias − Vref = 1 to 20 V (records; docs/records/resonance.csv):
+the bench resonator scaled by the coupling (Rres, Lres ∝ 1/V², Cres ∝ V², so f and Q stay
+at 1.50253 MHz and 7788), driven at −26 dBm unless the tip would pass 0.1 of the 650 nm
+gap, where the drive is cut to hold it there. The specification's own point (2 V, −26 dBm)
+already moves the tip 0.18 of the gap (119 nm), past that linear range, so the record
+drives 8.65 mV there; the output at the peak then grows as V (15.4 µV at 2 V, 76 µV at
+10 V). Pull-in is at 19.98 V: the 20 V point is flagged and left off the plot.
+
+![Resonance records](records_resonance.png)
+
+## The model against the transistors
+
+tobresonread/model.py holds the read-out's equations; its parameters are fitted, at each
+corner, to each block simulated alone on its own extraction (the model bench); the whole
+read-out's extraction is simulated only to compare. Extracted run:
+
+| corner | gain at 1.5 MHz, model / transistors | bandwidth, MHz | Zin max, kΩ | noise, pA/√Hz | full scale, µA | THD of the transistors at it |
+|---|---|---|---|---|---|---|
+| tt | 100.44 / 100.11 | 24.4 / 24.1 | 0.73 / 0.76 | 1.44 / 1.43 | 0.623 | −40.2 dB |
+| ss_cold | 98.77 / 98.47 | 26.1 / 25.4 | 0.58 / 0.60 | 1.32 / 1.31 | 0.664 | −40.2 dB |
+| ss_hot | 100.33 / 99.87 | 21.7 / 21.1 | 0.93 / 0.97 | 1.50 / 1.48 | 0.581 | −39.5 dB |
+| ff_cold | 100.47 / 100.23 | 27.2 / 27.3 | 0.57 / 0.60 | 1.39 / 1.38 | 0.667 | −40.8 dB |
+| ff_hot | 100.78 / 100.43 | 22.2 / 22.1 | 0.92 / 0.96 | 1.58 / 1.56 | 0.587 | −40.7 dB |
+
+Full scale is the model's: the smaller of its −40 dB point and 0.9 of the clip at
+I_r/M' (design review R7); each mirror's distortion is taken from its own runs at 0.5 and
+0.85 µA, so the model's growth towards the clip is the blocks'. The transistors' THD at
+that full scale (one transient of the extracted top) lands within 0.5 dB of the −40 dB it
+was chosen for. Dynamic range is that full scale's rms over the model's input noise in
+1 kHz at 1.5 MHz: 78.4 dB (ff_hot) to 81.0 dB (records; docs/records/dynamic_range.csv).
+
 ## Layout
 
 The whole read-out is one klayout.db script (layout/draw.py, `make gds`); 177 × 191 µm of
@@ -48,17 +144,15 @@ port, so x is short; z and zret leave on the far right.
 
 ![Layout of the top cell](layout.png)
 
-## Operating conditions of the figures
+## Faults planted to test the project
 
-The benches (benches/) supply 10 µA into ibias and 0.5 V on y, tie zret to vdd through a
-0 V source, and put 1 pF of pad and 50 fF of cantilever on x and 2 pF on z. The resonance,
-noise and loop benches attach the bench resonator (benches/resonator.spice: 40 MΩ, 33 kH,
-0.34 aF in series, 275 aF across, at Vbias − Vref = 2 V), driven through 50 Ω with 15.8 mV
-peak on 2.5 V. The supply figure includes the 10 µA reference and the load's return.
-
-Full scale is class A: the first mirror's input carries I1 − Ix = 10 µA − Ix, and the
-second mirror's 10 µA − 10·Ix, so the read-out clips hard near Ix = +1 µA and is
-specified (THD ≤ −40 dB) at 0.5 µA peak.
+Two circuit faults (tests/faults/; each a patch whose first lines say it is a deliberate
+test bug, made alike in the cell and its drawing): the pmirror's tenth output left open,
+caught by the current gain at every corner; the error amplifier's inputs swapped at the
+top, caught by the model's gain agreement (every block is as designed, so only the
+comparison with the drawn top sees it). One layout fault: ccii_ea's output left in two
+pieces in the drawing, caught by LVS. The specification's logic fault has nothing to plant
+in: the read-out holds no logic.
 
 ## Porting note
 
@@ -105,8 +199,15 @@ changed, and why:
    copies a PMOS diode of its own size drawn beside it, fed by one unit of the bias array:
    a current crosses between blocks, not the pb voltage (design review L4).
 
+9. **Drawn in one script, matched by construction.** The mirrors' units and the bias
+   array are drawn as common-centroid rows with dummies (the original's mirrors were
+   drawn as single wide devices, 50/5 and N × 50/5), and every device carries its drawn
+   junctions in the cells, so the schematic predicts the extraction (the figures above
+   differ by at most 1.5 MHz of bandwidth and 0.6 dB of THD).
+
 The present figures against those of the original (context only), on the extraction of the
-drawn read-out: bandwidth 21.1 MHz worst into 2 pF; input impedance at most 0.97 kΩ;
-input current noise 1.31–1.56 pA/√Hz, where a 10 µA branch at 1.8 V cannot run the
-overdrives that 5 V allowed; 407.1 µA at tt from 1.8 V, the two followers, the cascode
-lines and MAS's local diode included.
+drawn read-out: bandwidth 21.1 MHz worst into 2 pF (the original: 7.5 MHz into 30 pF);
+input impedance at most 0.97 kΩ in band (under 3 kΩ); input current noise 1.31–1.56 pA/√Hz
+(0.5 pA/√Hz), where a 10 µA branch at 1.8 V cannot run the overdrives that 5 V allowed;
+407.1 µA at tt from 1.8 V (230 µA from 5 V), the two followers, the cascode lines and
+MAS's local diode included.

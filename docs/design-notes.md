@@ -1,7 +1,8 @@
 # Design notes
 
 Each design failure met while building the read-out, with its cause and fix, in the order
-met: notes 1–11 on the first-cut schematic, notes 12 onward while drawing it. Figures name
+met: notes 1–11 on the first-cut schematic, notes 12–22 while drawing it, notes 23–27
+while building the model. Figures name
 the run that showed them: `signoff sim ... BENCH --corner C` (on the schematic before the
 layout, on the extraction after, unless a note says which), a drc/lvs/pex run of a scratch
 configuration on one leaf, or a scratch ngspice run where said. Scratch runs and
@@ -194,6 +195,50 @@ configurations are not in the repository.
 - Cause: M4's drain was held at a fixed 1.0 V.
 - Fix: its drain is held at vdd − 0.8 V, about where the pmirror's follower holds d at
   each supply.
+
+## 23. The model's input impedance 35 % low
+- Seen: model bench at the five corners: the model's largest Zin 0.39–0.65 kΩ against the
+  transistors' 0.60–0.97 kΩ.
+- Cause: the error amplifier's gain was fitted to v(out)/v(inn), which is 180° at DC (inn
+  inverts); the fit matched its magnitude with a wrong phase, so |n + A(f)| came out large.
+- Fix: A(f) = −v(out)/v(inn), positive at DC: the model's Zin within 5 % at every corner
+  (0.58–0.93 against 0.60–0.97 kΩ), its bandwidth within 3 %.
+
+## 24. I1's and the K sink's noise are not independent
+- Seen: the model bench's first bias run (tt): 1.20 pA/√Hz from I1 alone and 8.95 pA/√Hz
+  from the K sink at r; summed as independent they would give the model more noise than the
+  whole read-out's 1.43 pA/√Hz.
+- Cause: both copy the reference through the ibias line, so their noise is largely the
+  reference's, which cancels at r, where M·I1 meets K·Iref.
+- Fix: the bias block's noise is simulated as it meets at r, M·I1 − K (two current-
+  controlled sources summed into 1 Ω): the model's noise within 1.5 % of the transistors'.
+
+## 25. The model's full scale a little too large
+- Seen: model bench, one distortion run of each mirror at 0.5 µA: at the model's full scale
+  (0.62–0.76 µA, where its THD reaches −40 dB) the extracted top's transient read −38.0 to
+  −39.8 dB.
+- Cause: with one run, each harmonic could only scale as A^(k−1) (one polynomial term);
+  the mirrors' distortion grows faster towards the clip, where the second mirror's input
+  swings down to a few µA.
+- Fix: a second run of each mirror at 0.85 µA and two terms a x^k + b x^(k+2) a harmonic:
+  full scale 0.58–0.67 µA, and the transistors' THD there −39.5 to −40.8 dB.
+
+## 26. The model bench crashed on a broken read-out
+- Seen: the second circuit fault (the error amplifier's inputs swapped at the top), model
+  bench at tt: "|h| does not fall 3 dB below |h(100000)|": the bench exited 1 and printed
+  no gain_error_db, and sign-off takes a crash for no catch.
+- Cause: the comparison's transistor bandwidth and THD were measured with the block
+  figures' strictness, though they are only printed beside the model's.
+- Fix: where the whole read-out's response cannot give a comparison figure, it is left out
+  with a note on stderr; the block runs still stop the bench on any failure, and
+  gain_error_db always prints (104 dB under that fault).
+
+## 27. The noise bench's density sweep read the wrong plot
+- Seen: noise bench, tt: "no such vector inoise_spectrum" after a second .noise in decades.
+- Cause: after a swept .noise the current plot is its integrated noise (noise3 here);
+  the single-point run before it made only noise1.
+- Fix: `setplot noise2` before the sweep is written; in_pa still comes from the single
+  point, unchanged (1.4255 pA/√Hz at tt).
 
 ## Open against the architecture's targets (not rows of the specification)
 All on the extraction, `signoff run signoff/tobresonread.toml` of 2026-12-23.
