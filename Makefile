@@ -12,7 +12,7 @@ CONFIGS := signoff/tobresonread_analog.toml signoff/tobresonread.toml signoff/to
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: resonance test pytest gds signoff bench plots records
+.PHONY: resonance test deps pytest gds signoff bench plots records
 
 resonance: gds
 	signoff sim $(CONFIG) resonance --corner tt
@@ -22,8 +22,13 @@ test: gds pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
+# the Python packages the project imports (requirements.txt), so that on a fresh machine
+# `make resonance` and `make test` need nothing else but the machine's own tools
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # the drawn read-out: build/gds/CELL.gds for the five leaves and the top (never committed)
-gds:
+gds: deps
 	python3 layout/draw.py build/gds
 
 signoff:

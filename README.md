@@ -136,7 +136,8 @@ output.
 
 It needs `signoff`, the project's sign-off tool, which comes with the machine, together
 with ngspice, Magic, netgen and the sky130A kit under `$PDK_ROOT`, and Python with numpy,
-scipy, pytest, matplotlib and klayout (`python3 -m pip install -r requirements.txt`).
+scipy, pytest, matplotlib and klayout, which both commands below install from
+requirements.txt first (`make deps`).
 
     make resonance     # the main job: the read-out at typical with the bench resonator
     make test          # the tests: the GDS, pytest, then signoff run of every configuration
