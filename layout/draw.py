@@ -39,7 +39,6 @@ V1 = 0.15        # via (met1-met2) square
 V2 = 0.20        # via2 (met2-met3) square
 M1W = 0.26       # met1 column width: a via with 0.055 either side
 M2W = 0.30       # met2 strap width
-M3W = 0.40       # met3 wire width
 TAPW = 0.41      # tap strip width (licon 0.17 with 0.12 either side)
 
 
@@ -227,11 +226,6 @@ def res_hpo(c, w, l, x0, y0):
     return heads
 
 
-def res_width(w):
-    """The x extent that a res_hpo takes with its keep-out (0.4 from other poly)."""
-    return w
-
-
 def mos_width(l, nf):
     return nf * l + (nf + 1) * SD
 
@@ -288,10 +282,6 @@ def hstrap(c, xs, y, width=M2W):
     c.box("met2", min(xs) - 0.16, y - width / 2, max(xs) + 0.16, y + width / 2)
     for x in xs:
         via1(c, x, y)
-
-
-def vwire(c, x, y1, y2, layer="met3", width=M3W):
-    c.box(layer, x - width / 2, y1, x + width / 2, y2)
 
 
 def hwire(c, y, x1, x2, layer="met2", width=M2W):
