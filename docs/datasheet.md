@@ -203,7 +203,7 @@ changed, and why:
    array are drawn as common-centroid rows with dummies (the original's mirrors were
    drawn as single wide devices, 50/5 and N × 50/5), and every device carries its drawn
    junctions in the cells, so the schematic predicts the extraction (the figures above
-   differ by at most 1.5 MHz of bandwidth and 0.6 dB of THD).
+   differ by at most 1.9 MHz of bandwidth (ff_cold) and 0.6 dB of THD).
 
 The present figures against those of the original (context only), on the extraction of the
 drawn read-out: bandwidth 21.1 MHz worst into 2 pF (the original: 7.5 MHz into 30 pF);
