@@ -22,6 +22,7 @@ Prints gain_error_db (|model - transistors| of the current gain at 1.5 MHz), dr_
 fs_thd_db, and beside each other the model's and the transistors' gain_1m5, bw_mhz,
 zin_max_kohm and in_pa. A failed or garbled simulation exits 1, never a figure.
 """
+import dataclasses
 import json
 import math
 import os
@@ -371,7 +372,7 @@ def compare(p, header, netlist, work, vdd):
     tr_gain = abs(measure.value_at(f, g, F0))
     md_gain = abs(complex(model.current_gain(F0, p)))
     band = (f_i >= 1e5) & (f_i <= 2e6)
-    pin = model.Params(**{**p.__dict__, "c_x": p.extra["c_pin"]})
+    pin = dataclasses.replace(p, c_x=p.extra["c_pin"])   # the pin alone: no pad, no cantilever
     tr_bw = _measured("bandwidth", measure.bandwidth_3db, f_z, vz, 1e5)
     out = {
         "gain_error_db": abs(20 * math.log10(md_gain / tr_gain)),
