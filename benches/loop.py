@@ -154,7 +154,7 @@ def open_loops(body):
     return out
 
 
-def deck(header, netlist_path, vdd):
+def deck(header, netlist_path, vdd, cpad="1p"):
     """The loop deck: the supplied netlist, the opened flat top, the probes."""
     ports, body = flat_top(open(netlist_path).read())
     extra = []
@@ -180,13 +180,14 @@ def deck(header, netlist_path, vdd):
         f"X1 vdd 0 ibias y x z zret {' '.join(extra)} {TOP}_open", *probes,
         f".include {os.path.join(ROOT, 'benches', 'resonator.spice')}",
         "Vdrv vd 0 dc 2.5", "Rs vd drv 50", "Xres drv x 0 resonator vpol=2",
-        "Cpad x 0 1p", "Cl z 0 2p",
+        f"Cpad x 0 {cpad}", "Cl z 0 2p",
         ".control", "set num_threads=1", "set numdgt=12", *runs, *lets, ".endc", ".end", ""])
 
 
 def main():
     work = os.environ["SIGNOFF_DIR"]
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"])
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDD"],
+                os.environ.get("SIGNOFF_CPAD", "1p"))
     path = os.path.join(work, "loop.sp")
     with open(path, "w") as fh:
         fh.write(text)
