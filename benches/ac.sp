@@ -1,8 +1,4 @@
-* ac: current gain at 1.5 MHz, transimpedance bandwidth and input impedance of the read-out
-* AC current Ix = 1 into x, with the 1 pF pad and the 50 fF cantilever on x; 2 pF load on z.
-* Iz = i(Vzr) - i(Vcl): the current through the 700 Ohm load less the load capacitor's,
-* which is the current the output mirror sinks at z. Zin is v(x) over the current into the
-* read-out's own pin (through Vxs), so the pad does not help it.
+* ac: current gain, transimpedance bandwidth and input impedance
 .include cells/tobresonread.spice
 Vdd vdd 0 {vdd}
 Iref vdd ibias 10u

@@ -1,9 +1,4 @@
-* blk_bias: ccii_bias alone. 10 uA into ibias; I1's drain held at 0.5 V (x), the K sink's
-* at 0.85 V (r), the unit A's at 0.9 V (the nmirror's local diode). Prints
-*   i1_ratio   I1/Iref
-*   k_ratio    K sink / (10 Iref)
-*   a_ratio    unit A / Iref
-* and the lines' levels nb_v, ncas_v, pb_v, rb_v (figures for the model, no rows).
+* blk_bias: ccii_bias alone, i1, k and unit a at their drain levels
 .include cells/ccii_bias.spice
 Vdd vdd 0 {vdd}
 Iref vdd ibias 10u

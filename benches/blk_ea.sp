@@ -1,8 +1,4 @@
-* blk_ea: ccii_ea alone, biased by ccii_bias. inp at 0.5 V; inn follows out less 0.65 V
-* through a 1 GOhm, 1 F low-pass (a DC servo standing in for M4's V_GS, open at AC), with
-* the AC drive in series; out loaded by 0.3 pF (M4's gate). Prints
-*   ea_gain_db  |v(out)/v(inn)| at 10 Hz
-*   ea_ugf_mhz  where that gain falls to 1
+* blk_ea: ccii_ea alone, dc gain and unity-gain frequency
 .include cells/ccii_bias.spice
 .include cells/ccii_ea.spice
 Vdd vdd 0 {vdd}

@@ -1,6 +1,4 @@
-* blk_input: ccii_input (M4) alone: x held at 0.5 V, d at vdd - 0.8 V (about where the
-* pmirror's follower holds it), the gate swept. Prints
-*   gm4_us  dI/dV_G of M4 where its current is 10 uA (its idle point)
+* blk_input: m4 alone, gm at 10 ua
 .include cells/ccii_input.spice
 Vx x 0 0.5
 Vd d 0 {vdd - 0.8}

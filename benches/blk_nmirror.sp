@@ -1,7 +1,4 @@
-* blk_nmirror: ccii_nmirror alone, its lines (ncas, nb, rb, ia) from ccii_bias. A 1 A AC
-* current into r (no DC: MAS gives the second mirror its 10 uA); zret at vdd through a 0 V
-* source, z loaded by 2 pF. Prints nm_ratio (|i(zret)/i(r)| at 10 kHz); the post script,
-* nm_pole_mhz (its -3 dB point).
+* blk_nmirror: ccii_nmirror alone, current ratio r to zret
 .include cells/ccii_bias.spice
 .include cells/ccii_nmirror.spice
 Vdd vdd 0 {vdd}

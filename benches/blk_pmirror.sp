@@ -1,6 +1,4 @@
-* blk_pmirror: ccii_pmirror alone, nb from ccii_bias. d sinks 10 uA (M4's idle current)
-* with a 1 A AC drive; r held at 0.85 V (where the nmirror's flipped follower holds it).
-* Prints pm_ratio (|i(r)/i(d)| at 10 kHz); the post script, pm_pole_mhz (its -3 dB point).
+* blk_pmirror: ccii_pmirror alone, current ratio d to r
 .include cells/ccii_bias.spice
 .include cells/ccii_pmirror.spice
 Vdd vdd 0 {vdd}

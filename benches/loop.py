@@ -1,21 +1,3 @@
-"""loop bench: phase margins of the x loop and of the two mirrors' local loops, by Tian's
-method, with the pad and the resonator (driver behind 50 Ohm, Vbias - Vref = 2 V) attached.
-
-A deck cannot open a net inside a cell, so this command writes its own deck from the
-netlist that signoff supplies ($SIGNOFF_NETLIST, after $SIGNOFF_HEADER). The bench's cell
-is the top, tobresonread: once it is drawn, the netlist holds its flat extraction; on the
-schematic it holds the five leaves, which this bench joins as cells/tobresonread.spice
-does, naming inner nets as the extraction does (xpm/pg becomes xpm_pg). Either way the
-loops are opened in one flat netlist by connection (design review L2), every finger of:
-- M4 (gate g, x on one side): its gates move to gl, the x loop's load side;
-- MF (gate d, vdd and xpm_pg on its sides): gates to dl, the pmirror's local loop;
-- MG (gate xnm_b, vdd and xnm_ng on its sides): gates to bl, the nmirror's local loop;
-and the widths moved must be M4's 80, MF's 120 and MG's 120 um, or the bench stops.
-Each loop gets Tian's probe: Vt in series (driver side -, load side +) and It into the load
-side. Tv = -v(driver)/v(load) with Vt alone; Ti = i_y/(It - i_y) with It alone, i_y the
-current back through Vt; T = (Tv Ti - 1)/(Tv + Ti + 2); PM = 180 + angle(T) at |T| = 1.
-Prints pm_deg, ugf_mhz, pm_pmirror_deg, pm_nmirror_deg; exits 1 if any step fails.
-"""
 import os
 import re
 import subprocess
@@ -28,7 +10,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "tobresonread"
 PORTS = ["vdd", "vss", "ibias", "y", "x", "z", "zret"]
 
-# (figure, driver-side net, load-side net, gate net, nets on its two sides, width in um)
+# a deck cannot open a net inside a cell, so the loops are opened here by connection in
+# the flat netlist signoff supplies: (figure, driver side, load side, gate net, nets on the
+# device's two sides, width that must move in um); tian's probe on each
 LOOPS = (
     ("pm_deg", "g", "gl", "g", {"x"}, 80.0),
     ("pm_pmirror_deg", "d", "dl", "d", {"vdd", "xpm_pg"}, 120.0),

@@ -1,7 +1,4 @@
-* noise: input-referred current noise at 1.5 MHz, from .noise (small-signal)
-* The input current source Iin drives x; the pad and the resonator (driver behind 50 Ohm
-* to ground, Vbias - Vref = 2 V) are attached, so their noise and loading count.
-* Output: v(z, zret), across the 700 Ohm load.
+* noise: input-referred current noise at 1.5 mhz
 .include benches/resonator.spice
 .include cells/tobresonread.spice
 Vdd vdd 0 {vdd}

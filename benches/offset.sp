@@ -1,9 +1,4 @@
-* offset: one mismatch sample (signoff runs 100, fixed seeds): X-to-Y offset, the second
-* mirror's bias and the current gain at 1.5 MHz.
-* vos_mv: mean of v(x) - v(y) over the last 2 us of a 25 us idle transient.
-* residual_ua: the second mirror's input bias at the end of it, read at the pin as
-*   i(zret)/N with N = 10 (design review R3; pins and nets only, review L1).
-* gain_1m5: |Iz/Ix| at 1.5 MHz from an AC point, as in the ac bench.
+* offset: x-to-y offset, second mirror bias and current gain of one mismatch sample
 .include cells/tobresonread.spice
 Vdd vdd 0 {vdd}
 Iref vdd ibias 10u

@@ -1,6 +1,3 @@
-"""Post scripts of the ac and thd benches: read what the deck wrote in $SIGNOFF_DIR
-and print the remaining figures with tobresonread.measure. Any MeasureError exits 1, so a
-broken or short record never gives a figure."""
 import os
 import sys
 

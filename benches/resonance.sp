@@ -1,7 +1,4 @@
-* resonance: the whole read-out with the bench resonator (use case 1)
-* Vbias - Vref = 2 V on the driver (2.5 V DC) with 15.8 mV peak (-26 dBm) behind 50 Ohm;
-* 1 pF pad on x; 2 pF next-stage load on z. AC sweep in 1 Hz steps across the peak, and
-* the point at 1.45 MHz for the rise.
+* resonance: the read-out with the bench resonator at vbias - vref = 2 v
 .include benches/resonator.spice
 .include cells/tobresonread.spice
 Vdd vdd 0 {vdd}

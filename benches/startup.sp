@@ -1,9 +1,4 @@
-* startup: power-up of the read-out. vdd ramps from 0 to its corner value in 1 us; the
-* 10 uA reference into ibias arrives 10 us later (at 11 us, in 100 ns). At 40 us:
-*   x_err_mv  |V(x) - V(y)|, mean over the last 1 us (the x loop has come up and holds x)
-*   idd_ua    mean vdd current over the last 1 us (the read-out is at its idle point)
-* Pad and cantilever on x, 2 pF on z. Gear integration (a slow vdd ramp at ff_hot stops
-* under the trapezoidal method: known traps of this kit in ngspice).
+* startup: vdd ramp in 1 us, reference 10 us late, x error and idd at 40 us
 .include cells/tobresonread.spice
 .options method=gear reltol=1e-4
 Vdd vdd 0 pwl(0 0 1u {vdd})
