@@ -24,4 +24,9 @@ XM8   out ol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.
 * compensation: the loop's dominant pole at out; MOS capacitor (nfet inverted at 1.15 V),
 * two 10 um fingers
 XCC   vss out vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* end dummies of the pair (on tail) and of the loads (on vdd), all terminals tied, off
+XMPD1 tail tail tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMPD2 tail tail tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMLD1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMLD2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends ccii_ea

@@ -351,7 +351,7 @@ def hbox(c, layer, y, x1, x2, w=0.3):
 
 
 # --- ccii_pmirror's geometry ---
-P = 5.52           # unit pitch: 4.82 of unit and 0.70 of gap (the pg channel fits in one)
+P = 5.52           # unit pitch: 4.82 of unit and 0.70 of gap
 WU, LU = 11.3, 4.24
 WC, LC = 5.0, 0.5     # cascode finger width: two fingers of 5 um make its 10 um
 YC0 = 12.5         # cascode row's diffusion bottom (1.2 over the unit row)
@@ -429,15 +429,19 @@ def ccii_ea(ly, pins=True):
     bottom (gates below), PMOS row on top (gates above); between them a channel of met2
     tracks, the lower half for the NMOS row's nets, the upper half for the PMOS row's;
     nets of both rows (fl, fr, ol, out) join at the left end. The pair XM1/XM2 is drawn in
-    four halves, A B B A, in its own n-well tied to the tail; the rest of the PMOS in a
-    vdd well. A p-tap ring (vss) round the whole; ports on the right edge."""
+    four halves, A B B A, in its own n-well tied to the tail, a dummy at each end; the
+    loads likewise between two dummies in the vdd well with the tail source. Each well
+    reaches 2 um past every active diffusion. A p-tap ring (vss) round the whole; ports on
+    the right edge."""
     c = Cell(ly, "ccii_ea")
-    # ports' tracks alternate with inner ones, so the pads stand 1.4 apart in one column
-    lower = ["vss", "fl", "nb", "fr", "ncas", "ol", "out"]
-    upper = ["out", "inn", "ol", "inp", "fr", "pb", "fl", "vdd", "tail"]
+    # each half's tracks mirrored about its middle one (fl against fr, ol against out,
+    # inp against inn); ports' tracks alternate with inner ones, so the pads stand 1.4
+    # apart in one column
+    lower = ["vss", "ol", "fl", "nb", "fr", "out", "ncas"]
+    upper = ["out", "ol", "inp", "fl", "pb", "fr", "inn", "tail", "vdd"]
     pitch = 0.7
     ylo = {n: 1.0 + k * pitch for k, n in enumerate(lower)}
-    y0u = 1.0 + len(lower) * pitch + 0.4
+    y0u = 1.0 + len(lower) * pitch + 0.7
     yup = {n: y0u + k * pitch for k, n in enumerate(upper)}
     yp = y0u + len(upper) * pitch + 0.6          # PMOS diffusions' lower edge
     # --- NMOS row: (name, w per finger, l, nf, [column nets], gate net)
@@ -446,16 +450,20 @@ def ccii_ea(ly, pins=True):
             ("XM4", 7.5, 2.0, 1, ["vss", "fr"], "nb"),
             ("XM5", 5.0, 0.5, 2, ["fl", "ol", "fl"], "ncas"),
             ("XM6", 5.0, 0.5, 2, ["fr", "out", "fr"], "ncas")]
-    prow = [("XM7", 5.0, 2.0, 2, ["vdd", "ol", "vdd"], "ol"),
+    # dummies: every terminal on their well's net
+    prow = [("XMLD1", 5.0, 2.0, 1, ["vdd", "vdd"], "vdd"),
+            ("XM7", 5.0, 2.0, 2, ["vdd", "ol", "vdd"], "ol"),
             ("XM8", 5.0, 2.0, 2, ["vdd", "out", "vdd"], "ol"),
+            ("XMLD2", 5.0, 2.0, 1, ["vdd", "vdd"], "vdd"),
             ("XMT", 10.0, 1.0, 4, ["vdd", "tail", "vdd", "tail", "vdd"], "pb"),
             None,                                  # the well boundary
+            ("XMPD1", 5.0, 0.35, 2, ["tail"] * 3, "tail"),
             ("XM1a", 5.0, 0.35, 7, ["tail", "fl"] * 4, "inp"),
             ("XM2a", 5.0, 0.35, 7, ["tail", "fr"] * 4, "inn"),
             ("XM2b", 5.0, 0.35, 7, ["tail", "fr"] * 4, "inn"),
-            ("XM1b", 5.0, 0.35, 7, ["tail", "fl"] * 4, "inp")]
+            ("XM1b", 5.0, 0.35, 7, ["tail", "fl"] * 4, "inp"),
+            ("XMPD2", 5.0, 0.35, 2, ["tail"] * 3, "tail")]
     gap = 1.2
-    spans = {n: [] for n in set(lower) | set(upper)}   # x of connections per (half, net)
     lo_x, up_x = {n: [] for n in lower}, {n: [] for n in upper}
     x = 0.0
     for name, wf, l, nf, nets, gnet in nrow:
@@ -472,15 +480,14 @@ def ccii_ea(ly, pins=True):
         lo_x[gnet].append(xr)
         x += mos_width(l, nf) + gap
     nright = x - gap
+    # PMOS row; each well's extent: 2 um past an active diffusion, 1 um past a dummy's
     x, well, wells = 2.4, [], []
     for dev in prow:
         if dev is None:
             wells.append(well)
-            well, x = [], x + 1.6
+            well, x = [], x + 3.2                  # the two wells 1.4 apart
             continue
         name, wf, l, nf, nets, gnet = dev
-        if not well:
-            well.append(x)
         m = mos(c, "p", wf, l, nf, x, yp, gate_top=True)
         for xc, net in zip(m.sd_x, nets):
             _column_to(c, xc, yup[net] - 0.15, yp)
@@ -492,24 +499,26 @@ def ccii_ea(ly, pins=True):
         c.box("met1", xr - 0.15, yup[gnet] - 0.15, xr + 0.15, gy + 0.15)
         via1(c, xr, yup[gnet])
         up_x[gnet].append(xr)
+        e = 1.0 if set(nets) == {gnet} else 2.0
+        well.append((x - e, x + mos_width(l, nf) + e, yp + wf, m.gate[3]))
         x += mos_width(l, nf) + gap
-        well.append(x - gap)
-        well.append(m.gate[3])
     wells.append(well)
-    pright = x - gap
     # n-wells with an n-tap strip along their top, tied down to vdd or tail on the left
     top = 0.0
-    for (wx1, *rest), net in zip(wells, ("vdd", "tail")):
-        wx2, wtop = max(rest[0::2]), max(rest[1::2])
-        ty1 = wtop + 0.45
-        tap_strip(c, "n", wx1, ty1, wx2, ty1 + TAPW)
-        c.box("nwell", wx1 - 0.9, yp - 0.4, wx2 + 0.4, ty1 + TAPW + 0.4)
-        xr = wx1 - 1.5
+    for well, net in zip(wells, ("vdd", "tail")):
+        wx1, wx2 = min(d[0] for d in well), max(d[1] for d in well)
+        ty1 = max(d[3] for d in well) + 0.55
+        ttop = ty1 + TAPW + 0.4
+        tap_strip(c, "n", wx1 + 1.0, ty1, wx2 - 1.0, ty1 + TAPW)
+        hbox(c, "li", ty1 + TAPW / 2, wx1 + 0.95, wx2 - 0.95, 0.17)     # li.5 at its ends
+        c.box("nwell", wx1, yp - 2.0, wx2, max(ttop, max(d[2] for d in well) + 2.0))
+        xr = wx1 - 0.5
         c.box("met1", xr - 0.15, yup[net] - 0.15, xr + 0.15, ty1 + TAPW / 2 + 0.15)
-        c.box("met1", xr - 0.15, ty1 + TAPW / 2 - 0.15, wx1 + 0.3, ty1 + TAPW / 2 + 0.15)
+        c.box("met1", xr - 0.15, ty1 + TAPW / 2 - 0.15, wx1 + 1.3, ty1 + TAPW / 2 + 0.15)
         via1(c, xr, yup[net])
         up_x[net].append(xr)
-        top = max(top, ty1 + TAPW + 0.4)
+        top = max(top, ttop)
+    pright = wells[-1][-1][1] + 0.4
     # nets of both rows joined at the left end
     xl = -2.0
     for k, net in enumerate(["fl", "fr", "ol", "out"]):
@@ -520,16 +529,16 @@ def ccii_ea(ly, pins=True):
         lo_x[net].append(xr)
         up_x[net].append(xr)
     left = xl - 3 * 0.7 - 0.6
-    right = max(nright, pright) + 0.8
+    right = max(nright + 0.8, pright)
     # the ring, and the ports in one column on the right edge
     ybot = min(-12.0 - 0.65 - 0.6, -10.0)
     r = ring(c, "p", left, ybot, right, top + 0.6)
     px = r[2] + 0.8
     for half, ys, xs in (("lo", ylo, lo_x), ("up", yup, up_x)):
+        # fl and fr tracks over the same length
+        xs["fl"] = xs["fr"] = xs["fl"] + xs["fr"]
         for net, y in ys.items():
-            if not xs[net]:
-                continue
-            port = net in ("vss", "nb", "ncas", "vdd", "pb", "inp", "inn") or (net == "out" and half == "lo")
+            port = net in ("vss", "nb", "ncas", "vdd", "pb", "inp", "inn") or (net == "out" and half == "up")
             x2 = px if port else max(xs[net])
             hwire(c, y, min(xs[net]) - 0.16, x2 + 0.16)
             if port:
@@ -543,8 +552,9 @@ def ccii_bias(ly, pins=True):
     """ccii_bias: the matched array, its resistors, the cascodes and the line generators.
     
     Row of the matched array (nfet 10/4, one finger a unit, source left, drain right):
-        D K1 K2 K3 K4 K5 I1 R B A K6 K7 K8 K9 K10 D        (pitch 5.2 um)
-    each unit's 20 kOhm res_high_po (w=1 l=60) straight below its source, dummies at both ends.
+        D K1 K2 K3 K4 K5 B I1 R A K6 K7 K8 K9 K10 D        (pitch 5.2 um)
+    I1 and the reference at the centre, on the K units' centroid; each unit's 20 kOhm
+    res_high_po (w=1 l=60) straight below its source, dummies at both ends.
     A channel above the row's gate line (ibias, met1) carries kcas, pb, kd, rd on met1; drains
     reach it on met2 stubs. XMRC and XMKC sit above the channel, right of A; i1 and ik go
     straight up to pads on the top edge. The line generators stand on the left, over the two
@@ -565,7 +575,7 @@ def ccii_bias(ly, pins=True):
     Y_KCAS, Y_PB, Y_KD, Y_RD = YM + 11.1, YM + 11.7, YM + 12.3, YM + 12.9
     Y_DV = YM + W - 0.3         # drain via height in the row
 
-    names = ["D", "K1", "K2", "K3", "K4", "K5", "I1", "R", "B", "A",
+    names = ["D", "K1", "K2", "K3", "K4", "K5", "B", "I1", "R", "A",
              "K6", "K7", "K8", "K9", "K10", "D"]
     units = []
     for k, nm in enumerate(names):
@@ -765,7 +775,7 @@ def ccii_pmirror(ly, pins=True):
       joined on met2; gate bars on top on the pc strap. r runs on met2 in the gap between the
       rows, under the cascodes' poly ends, from a short met1 stub on each drain (the drains'
       li1 alone runs beside the gates: 16 fF of wiring on r, 22 fF with full met1). pg comes
-      up one met1 channel left of XM5; d leaves XM6's drain on its right.
+      up on met1 over the middle of XM5's gate; d leaves XM6's drain on its right.
     - NMOS (y 19.3..41.0), in a p-tap ring (vss): the follower XMF (12 fingers of 10 um, vdd
       on the seven outer/even columns, pg on the six inner ones), XCD beside it with both gate
       bars on one met1 d strip, XMFS (6 fingers of 5 um, pg on the three inner columns),
@@ -830,13 +840,10 @@ def ccii_pmirror(ly, pins=True):
     ypg = (units[0].gate[1] + units[0].gate[3]) / 2
     gxs = [(units[k].gate[0] + units[k].gate[2]) / 2 for k in active]
     hstrap(c, gxs, ypg)
-    # pg channel: met1 up the gap left of XM5, a jog over the row gap, up the cascode row
-    xch = x0[kin] - 0.35
-    xpg = x0[kin] + 2.0
-    via1(c, xch, ypg)
-    vbox(c, "met1", xch, ypg - 0.145, 11.85)
-    hbox(c, "met1", 11.7, xch - 0.15, xpg + 0.15)
-    vbox(c, "met1", xpg, 11.55, ycross)
+    # pg channel: met1 straight up the middle of XM5's gate, over its own poly, so the
+    # outputs on either side stand equally far from it
+    xpg = x0[kin] + SD + LU / 2
+    vbox(c, "met1", xpg, ypg - 0.145, ycross)
     via1(c, xpg, ycross)
 
     # r strap over the cascodes' drains; d from XM6's drain
@@ -990,7 +997,8 @@ def ccii_nmirror(ly, pins=True):
       b is MA's outer columns, XMG's gate bar and a stub to XRZ; XRL beside row 2 at z;
     - XRZ lying along the top of band 3 (a horizontal res_high_po), b at its right end;
     - the n-well on top: MAD and MAS side by side in an n-tap ring (vdd).
-    Ports: left ncas, r, rb; right zret, z, nb; top vdd, ia; bottom vss."""
+    Ports: left ncas, r, rb, nb (nb's route runs under row 1, clear of b, bz and ng); right
+    zret, z; top vdd, ia; bottom vss."""
     c = Cell(ly, "ccii_nmirror")
     P = 3.4                        # unit pitch in both rows
     N = 13                         # D + 11 + D
@@ -1021,10 +1029,10 @@ def ccii_nmirror(ly, pins=True):
         m = mos_li(c, "n", 10.0, 0.5, 2, x0, CY, gate_top=False)
         casc.append(m)
         s1, d, s2 = m.sd_x
-        if k in (0, N - 1):
-            tie_gate_li(c, m, x0, False)
-            ring_x = RL if k == 0 else RR
-            hstrap(c, [s1, d, s2, ring_x], 10.6)
+        if k in (0, N - 1):                 # dummy: columns onto its gate bar, the bar onto
+            g = m.gate                        # the p-tap strip below
+            m1(c, s1 - 0.13, g[1], s2 + 0.13, CY + 0.1)
+            m1(c, d - 0.13, 7.2, d + 0.13, g[1] + 0.05)
             continue
         ud = units[k].sd_x[1]
         via1(c, ud, 5.75)
@@ -1082,20 +1090,22 @@ def ccii_nmirror(ly, pins=True):
 
     # XMG: 12 fingers of 10, gate b on top, ng on the inner columns, vdd on the outer
     mg = mos_li(c, "n", 10.0, 0.5, 12, 25.4, BY, gate_top=True)
-    # XMGS: 4 fingers of 5/2, gate nb on top, ng inner, vss outer
-    ms = mos_li(c, "n", 5.0, 2.0, 4, 36.0, BY, gate_top=True)
+    # XMGS: 4 fingers of 5/2, gate nb below, ng inner, vss outer
+    ms = mos_li(c, "n", 5.0, 2.0, 4, 36.0, BY, gate_top=False)
     hstrap(c, mg.drn() + ms.drn(), 21.4)                 # ng
     NGX = 30.55
     m2(c, NGX - 0.15, ng_y, NGX + 0.15, 21.4)           # ng down a gap of row 2
     via1(c, NGX, ng_y)
     hstrap(c, mg.src(), 30.4)                            # vdd, up to the n-ring below
     hstrap(c, ms.src() + [RR], 25.8)                     # vss onto the ring
+    # nb: from XMGS's gate bar down past the right dummies, then under row 1 (level with
+    # every unit alike) to the left edge, the side that faces the top's channel
     sg = ms.gate
-    nby = (sg[1] + sg[3]) / 2
-    m1(c, sg[2] - 0.1, sg[1], 46.33, sg[3])
-    via1_end(c, 46.2, nby)
-    m2(c, 46.2, nby - 0.15, PR, nby + 0.15)
-    pad(c, "nb", PR, nby, pins)
+    nbx, nby, nbl = N * P - 0.35, (sg[1] + sg[3]) / 2, -0.3
+    via1(c, nbx, nby)
+    m2(c, nbx - 0.15, nbl - 0.15, nbx + 0.15, nby)
+    m2(c, PL, nbl - 0.15, nbx + 0.15, nbl + 0.15)
+    pad(c, "nb", PL, nbl, pins)
 
     # b: MA's outer columns up to a met1 line into XMG's gate bar
     bg = mg.gate

@@ -240,6 +240,26 @@ configurations are not in the repository.
 - Fix: `setplot noise2` before the sweep is written; in_pa still comes from the single
   point, unchanged (1.4255 pA/√Hz at tt).
 
+## 80. li.5 at the ends of the error amplifier's new n-tap strips
+- Seen: `signoff run signoff/tobresonread_analog.toml --only drc,lvs` after the wells were
+  widened to 2 um round every active finger: li.5 in ccii_ea (KLayout 2, Magic 8) and
+  the same in the top, at both ends of the vdd well's n-tap strip.
+- Cause: the strips now start 1 um inside each well's edge, at a length where the centred
+  licon row leaves its end licons 0.06 um from the end of the li.
+- Fix: the li carried 0.05 um past each end of the strip; drc and lvs pass.
+
+## 81. nb's new route loaded one output of the nmirror
+- Seen: pex of ccii_nmirror alone (`signoff extract signoff/tobresonread_analog.toml`)
+  once nb's port had moved to the channel side: 0.79 fF from nb onto the tenth unit's
+  drain, 0.02 to 0.16 fF onto the others.
+- Cause: the route came down the gap between the tenth and eleventh units, 0.26 um from
+  the tenth unit's drain riser, the fault that the pg channel had in the pmirror.
+- Fix: it comes down right of the last dummies (the dummy cascodes now reach vss through
+  their gate bars and the p-tap strip, not a met2 strap to the ring) and runs under row 1,
+  level with every unit: 0.02 to 0.08 fF onto each unit's drain, none onto b or bz.
+  nb takes 2.67 fF from ng (1.75 before), because XMGS's gate bar now faces the ng strap.
+  That is well under XMGS's own gate-drain overlap.
+
 ## Open against the architecture's targets (not rows of the specification)
 All on the extraction, `signoff run signoff/tobresonread.toml` of 2026-12-23.
 - THD −41.4 dB at ss_hot, the worst corner, against the −46 dB target (notes 6, 10, 19).
