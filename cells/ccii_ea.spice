@@ -25,4 +25,10 @@ XM8   out ol vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.
 XRC   out cz vss sky130_fd_pr__res_high_po w=1 l=15
 * nfet mos capacitor, inverted at about 1.15 v
 XCC   vss cz vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* dummies, all terminals tied
+XMPD1 tail tail tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMPD2 tail tail tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMLD1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMLD2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends ccii_ea
