@@ -25,7 +25,7 @@ L = {
     "polyres": (66, 13),
     "met1pin": (68, 16), "met1lbl": (68, 5), "met2pin": (69, 16), "met2lbl": (69, 5),
     "met3pin": (70, 16), "met3lbl": (70, 5), "via3": (70, 44), "met4": (71, 20),
-    "met4pin": (71, 16), "met4lbl": (71, 5),
+    "met4pin": (71, 16), "met4lbl": (71, 5), "dnwell": (64, 18),
 }
 
 # --- a few rule values used below (um) ---
@@ -163,12 +163,14 @@ class Mos:
         return self.sd_x[1::2]
 
 
-def mos(c, kind, w, l, nf, x0, y0, gate_top=True, sd_m1=True):
+def mos(c, kind, w, l, nf, x0, y0, gate_top=True, sd_m1=True, drain_contact=None):
     """A MOS of nf fingers of width w and length l, its diffusion's lower left corner at
     (x0, y0). Columns alternate source, drain, source, ... from the left; the first is a
     source. The gates join in a poly bar GATE_PAD above (or below) the diffusion,
     contacted on li1 and met1 along its length. nsdm or psdm 0.125 around the diffusion;
-    a pfet's n-well is the caller's (one well for a group of devices)."""
+    a pfet's n-well is the caller's (one well for a group of devices). drain_contact, if
+    given, is the length of the drains' contacts and li1, at the end away from the gate
+    bar."""
     pitch = l + SD
     width = nf * l + (nf + 1) * SD
     c.box("diff", x0, y0, x0 + width, y0 + w)
@@ -195,8 +197,16 @@ def mos(c, kind, w, l, nf, x0, y0, gate_top=True, sd_m1=True):
     for k in range(nf + 1):
         xc = x0 + SD / 2 + k * pitch
         sd_x.append(snap(xc))
-        licon_row(c, xc - CT / 2, y0 + 0.06, xc + CT / 2, y0 + w - 0.06, False)
-        c.box("li", xc - CT / 2, y0 + 0.0, xc + CT / 2, y0 + w)
+        cy1, cy2, ly1, ly2 = y0, y0 + w, y0, y0 + w
+        if drain_contact and k % 2 == 1:      # li1 0.05 past the contacts' inner end (li.5)
+            if gate_top:
+                cy2 = y0 + drain_contact
+                ly2 = cy2 + 0.05
+            else:
+                cy1 = y0 + w - drain_contact
+                ly1 = cy1 - 0.05
+        licon_row(c, xc - CT / 2, cy1 + 0.06, xc + CT / 2, cy2 - 0.06, False)
+        c.box("li", xc - CT / 2, ly1, xc + CT / 2, ly2)
         if sd_m1:
             mcon_row(c, xc - CT / 2, y0, xc + CT / 2, y0 + w, False)
             c.box("met1", xc - M1W / 2, y0, xc + M1W / 2, y0 + w)
@@ -342,6 +352,19 @@ def res_hpo_h(c, w, l, x0, y0):
     return heads
 
 
+def box_with_holes(c, layer, outer, holes):
+    """A box on `layer` with rectangular holes cut out of it (a well with isolated wells)."""
+    dbu = c.ly.dbu
+
+    def ibox(b):
+        return kdb.Box(*[int(round(snap(v) / dbu)) for v in b])
+
+    region = kdb.Region(ibox(outer))
+    for h in holes:
+        region -= kdb.Region(ibox(h))
+    c.c.shapes(c.ly.layer(*L[layer])).insert(region)
+
+
 def vbox(c, layer, x, y1, y2, w=0.3):
     c.box(layer, x - w / 2, y1, x + w / 2, y2)
 
@@ -351,13 +374,12 @@ def hbox(c, layer, y, x1, x2, w=0.3):
 
 
 # --- ccii_pmirror's geometry ---
-P = 5.52           # unit pitch: 4.82 of unit and 0.70 of gap
-WU, LU = 11.3, 4.24
+P = 4.2            # unit pitch: 2.78 of unit and 1.42 of gap (d runs down the gap beside XM5)
+WU, LU = 22.0, 2.2
 WC, LC = 5.0, 0.5     # cascode finger width: two fingers of 5 um make its 10 um
-YC0 = 12.5         # cascode row's diffusion bottom (1.2 over the unit row)
+YC0 = WU + 1.6     # cascode row's diffusion bottom, an n-tap strip between the rows (LU.3)
 YCT = YC0 + WC     # its top
 ORDER = ["D", "O1", "O2", "O3", "O4", "O5", "I", "O6", "O7", "O8", "O9", "O10", "D"]
-# --- NMOS geometry ---
 
 
 def tie_gate_li(c, m, x0, gate_top):
@@ -397,21 +419,33 @@ def m2(c, x1, y1, x2, y2):
 # ---------------------------------------------------------------- blocks
 
 def ccii_input(ly, pins=True):
-    """M4: nfet 80/0.5 in 8 fingers of 10 um (ports vss x g d). x, the sensitive node, takes
-    the four inner columns (shared by two fingers each), d the five others; each on a met2
-    strap across the fingers; the gate bar on top; a p-tap ring (vss); ports on the right."""
+    """M4: nfet 80/0.5 in 8 fingers of 10 um (ports vss x g d), the gate bar at the bottom.
+    d, the node that follows vdd, takes the four inner columns on li1 alone, carried past the
+    diffusion's top onto a met1 bar, so that little of d runs beside the gates; x takes the
+    five others, with met1, on a met2 strap across the fingers. A p-tap ring (vss); ports
+    on the right, g at the bottom (towards the error amplifier in the top) and d at the
+    top (towards the pmirror)."""
     c = Cell(ly, "ccii_input")
     w, l, nf = 10.0, 0.5, 8
-    m = mos(c, "n", w, l, nf, 0.0, 0.0)
+    # d contacted over the top 2 um of each column only: its li1 beside the gates gave 2.1
+    # fF to g; at 2.5 uA a column the diffusion below drops under 5 mV
+    m = mos(c, "n", w, l, nf, 0.0, 0.0, gate_top=False, sd_m1=False, drain_contact=2.0)
     width = mos_width(l, nf)
-    hstrap(c, m.drn(), 2.0)          # x
-    hstrap(c, m.src(), 8.0)          # d
+    for x in m.src():
+        mcon_row(c, x - CT / 2, 0.0, x + CT / 2, w, False)
+        c.box("met1", x - M1W / 2, 0.0, x + M1W / 2, w)
+    hstrap(c, m.src(), 5.0)                      # x
+    yd = w + 0.4
+    for x in m.drn():
+        c.box("li", x - CT / 2, w - 0.01, x + CT / 2, yd + 0.165)
+        mcon_li_m1(c, x, yd)
+    hbox(c, "met1", yd, m.drn()[0] - 0.13, m.drn()[-1] + 0.13)
     gy = (m.gate[1] + m.gate[3]) / 2
-    r = ring(c, "p", -0.6, -0.6, width + 0.6, m.gate[3] + 0.6)
+    r = ring(c, "p", -0.6, m.gate[1] - 0.6, width + 0.6, yd + 0.9)
     px = r[2] + 0.8
-    for net, y, x1 in (("x", 2.0, max(m.drn())), ("d", 8.0, max(m.src())),
-                       ("g", gy, m.gate[2] - 0.2), ("vss", 5.0, r[2] - TAPW / 2)):
-        if net in ("g", "vss"):
+    for net, y, x1 in (("x", 5.0, max(m.src())), ("d", yd, m.drn()[-1]),
+                       ("g", gy, m.gate[2] - 0.2), ("vss", 2.5, r[2] - TAPW / 2)):
+        if net != "x":
             via1(c, x1, y)
         hwire(c, y, x1, px)
         pad(c, net, px, y, pins)
@@ -431,8 +465,9 @@ def ccii_ea(ly, pins=True):
     nets of both rows (fl, fr, ol, out) join at the left end. The pair XM1/XM2 is drawn in
     four halves, A B B A, in its own n-well tied to the tail, a dummy at each end; the
     loads likewise between two dummies in the vdd well with the tail source. Each well
-    reaches 2 um past every active diffusion. A p-tap ring (vss) round the whole; ports on
-    the right edge."""
+    reaches 2 um past every active diffusion. XRC, the compensation's zero, lies under the
+    folding devices between XCC's gate (cz) and the out track. A p-tap ring (vss) round the
+    whole; ports on the right edge."""
     c = Cell(ly, "ccii_ea")
     # each half's tracks mirrored about its middle one (fl against fr, ol against out,
     # inp against inn); ports' tracks alternate with inner ones, so the pads stand 1.4
@@ -445,7 +480,7 @@ def ccii_ea(ly, pins=True):
     yup = {n: y0u + k * pitch for k, n in enumerate(upper)}
     yp = y0u + len(upper) * pitch + 0.6          # PMOS diffusions' lower edge
     # --- NMOS row: (name, w per finger, l, nf, [column nets], gate net)
-    nrow = [("XCC", 10.0, 12.0, 2, ["vss", "vss", "vss"], "out"),
+    nrow = [("XCC", 10.0, 12.0, 2, ["vss", "vss", "vss"], "cz"),
             ("XM3", 7.5, 2.0, 1, ["vss", "fl"], "nb"),
             ("XM4", 7.5, 2.0, 1, ["vss", "fr"], "nb"),
             ("XM5", 5.0, 0.5, 2, ["fl", "ol", "fl"], "ncas"),
@@ -472,6 +507,10 @@ def ccii_ea(ly, pins=True):
             _column_to(c, xc, 0.0, ylo[net] + 0.15)
             via1(c, xc, ylo[net])
             lo_x[net].append(xc)
+        if gnet == "cz":
+            mcc = m
+            x += mos_width(l, nf) + gap
+            continue
         xr = x - 0.6                               # gate riser in the gap on the left
         gy = (m.gate[1] + m.gate[3]) / 2
         c.box("met1", xr - 0.15, gy - 0.15, m.gate[0] + 0.1, gy + 0.15)
@@ -480,6 +519,17 @@ def ccii_ea(ly, pins=True):
         lo_x[gnet].append(xr)
         x += mos_width(l, nf) + gap
     nright = x - gap
+    # XRC under the folding devices: cz onto XCC's gate bar at its left end, out up to the
+    # lower out track at its right end
+    hl, hr = res_hpo_h(c, 1.0, 15.0, mcc.box[2] + 1.075, -12.3)
+    yh = (hl[1] + hl[3]) / 2
+    xcz = mcc.gate[2] - 0.3
+    c.box("met1", xcz - 0.15, yh - 0.17, xcz + 0.15, mcc.gate[3])
+    hbox(c, "met1", yh, xcz - 0.15, hl[0] + 0.1, 0.34)
+    xo = (hr[0] + hr[2]) / 2
+    vbox(c, "met1", xo, yh, ylo["out"] + 0.15)
+    via1(c, xo, ylo["out"])
+    lo_x["out"].append(xo)
     # PMOS row; each well's extent: 2 um past an active diffusion, 1 um past a dummy's
     x, well, wells = 2.4, [], []
     for dev in prow:
@@ -764,26 +814,29 @@ def ccii_bias(ly, pins=True):
 
 def ccii_pmirror(ly, pins=True):
     """ccii_pmirror drawn (ports vdd vss d r nb).
-    
-    Two parts, stacked in y (block 76.7 x 43.0 um with its pads):
-    - PMOS (y -1.7..19.3), in one n-well inside an n-tap ring (vdd). Row 1: the eleven
-      11.3/4.24 units, one finger each, D O O O O O I O O O O O D (input XM5 at the centre);
-      gate bars at the bottom on the pg strap (met2), sources on a 4 um vdd strap (met2) fed
-      from both sides of the ring. Row 2, above: the eleven cascodes 10/0.5 in the same order,
-      two fingers of 5 um each (sources outside, the drain on the middle column); each unit's
+
+    Three parts, stacked in y:
+    - PMOS (y -1.7..30), in one n-well inside an n-tap ring (vdd). Row 1: the eleven 22/2.2
+      units, one finger each, D O O O O O I O O O O O D (input XM5 at the centre); gate bars at
+      the bottom on the pg strap (met2), sources on a 4 um vdd strap (met2) fed from both
+      sides of the ring. Row 2, above: the eleven cascodes 10/0.5 in the same order, two
+      fingers of 5 um each (sources outside, the drain on the middle column); each unit's
       drain column runs straight up into its cascode's first source column, the two sources
       joined on met2; gate bars on top on the pc strap. r runs on met2 in the gap between the
       rows, under the cascodes' poly ends, from a short met1 stub on each drain (the drains'
-      li1 alone runs beside the gates: 16 fF of wiring on r, 22 fF with full met1). pg comes
-      up on met1 over the middle of XM5's gate; d leaves XM6's drain on its right.
-    - NMOS (y 19.3..41.0), in a p-tap ring (vss): the follower XMF (12 fingers of 10 um, vdd
-      on the seven outer/even columns, pg on the six inner ones), XCD beside it with both gate
-      bars on one met1 d strip, XMFS (6 fingers of 5 um, pg on the three inner columns),
+      li1 alone runs beside the gates). pg comes up on met1 over the middle of XM5's gate; d
+      goes down on met1 from XM6's drain through the gap beside XM5, inside the n-well.
+    - Below, one deep n-well (64/18) whose n-well ring is the same n-well as the PMOS part's:
+      two isolated p-wells side by side, split by an n-well bar under d's route. The left
+      one holds the follower XMF (12 fingers of 10 um, vdd on the seven even columns, pg on
+      the six odd ones, gate bar d at the bottom) and its p-tap (pg); the right one holds XCD
+      (14/14, gate vdd at the top, both columns and the p-tap below on d). d leaves on met1
+      along XCD's tap, over the n-well, to its pad: every wire of d lies over the n-well,
+      XCD's own well or vdd metal.
+    - Above, in a p-tap ring (vss): XMFS (6 fingers of 5 um, pg on the three odd columns),
       XMPCS, and XRPC as three horizontal res_high_po segments of 50.22 um joined at
-      alternate ends (res_hpo_h below: res_hpo of layout/draw.py turned horizontal).
-    The rings are crossed on met2; d runs on met1 in the lane between them. Pads: vdd on the
-    n-ring's bottom side, vss on the p-ring's top side, r and nb at the right edge, d at the
-    left, in the notch beside the p-ring."""
+      alternate ends (res_hpo_h).
+    Pads on the right edge (d, vdd, r, nb), vss on the p-ring's top side."""
     c = Cell(ly, "ccii_pmirror")
     n = len(ORDER)
     x0 = [k * P for k in range(n)]
@@ -802,17 +855,22 @@ def ccii_pmirror(ly, pins=True):
     active = [k for k in range(n) if ORDER[k] != "D"]
     kin = ORDER.index("I")
 
-    # n-tap ring (vdd) and the n-well
+    # n-tap ring (vdd)
     ypc = YCT + 0.475                            # cascode gate bars' centre line (pc strap)
     ycross = ypc + 0.575                         # ring-crossing vias, under the ring's top side
     rin = (-0.9, -1.3, xc[-1] + 1.87 + 0.9, ycross + 0.35)
     nr = ring(c, "n", *rin)
-    c.box("nwell", nr[0] - 0.25, nr[1] - 0.25, nr[2] + 0.25, nr[3] + 0.25)
     ring_l, ring_r = rin[0] - TAPW / 2, rin[2] + TAPW / 2      # met1 centre lines of the sides
-    ring_b, ring_t = rin[1] - TAPW / 2, rin[3] + TAPW / 2
+    ring_b = rin[1] - TAPW / 2
+    xr_pad = nr[2] + 0.85                        # the pads' column
 
-    # vdd strap over the unit row: 4 um of met2 (2.9 Ohm end to end), vias on every source
-    # column, both columns of the dummies and the ring's two sides
+    # n-tap strip (li1) between the rows, joined to the ring's sides: the units' middle is
+    # then within 15 um of a tap (LU.3)
+    tap_strip(c, "n", rin[0], WU + 0.595, rin[2], WU + 0.595 + TAPW, m1=False)
+    hbox(c, "li", WU + 0.595 + TAPW / 2, ring_l, ring_r, 0.17)
+
+    # vdd strap over the unit row: 4 um of met2, vias on every source column, both columns
+    # of the dummies and the ring's two sides; out to the vdd pad on the right
     c.box("met2", ring_l - 0.2, 3.5, ring_r + 0.2, 7.5)
     vys = [3.8 + 0.485 * j for j in range(8)]
     for k in range(n):
@@ -823,6 +881,7 @@ def ccii_pmirror(ly, pins=True):
     for x in (ring_l, ring_r):
         for y in vys:
             via1(c, x, y)
+    hbox(c, "met2", 5.5, ring_r, xr_pad, 0.6)
 
     # unit drain -> cascode source (straight up in met1); cascode sources joined on met2
     for k in range(n):
@@ -846,91 +905,105 @@ def ccii_pmirror(ly, pins=True):
     vbox(c, "met1", xpg, ypg - 0.145, ycross)
     via1(c, xpg, ycross)
 
-    # r strap over the cascodes' drains; d from XM6's drain
+    # r strap over the cascodes' drains
     # r runs in the row gap, under the cascodes' poly ends: it crosses only the unit-cascode
     # links, no gate (in the cascode row it took 5 fF from pc and 13 fF from the links)
     yr = YC0 - 0.3
-    xr_pad = nr[2] + 0.85
     c.box("met2", cascs[active[0]].drn()[0] - 0.16, yr - 0.15, xr_pad, yr + 0.15)
     for k in active:
         if k != kin:
             xd = cascs[k].drn()[0]
             c.box("met1", xd - 0.13, yr - 0.145, xd + 0.13, YC0 + 0.1)
             via1(c, xd, yr)
-    xd6 = cascs[kin].drn()[0]
-    xdv = xc[kin] + 1.87 + 0.68                  # d's vertical, right of XM6
-    yde = YC0 + 3.8
-    via1(c, xd6, yde)
-    hbox(c, "met2", yde, xd6 - 0.16, xdv + 0.16)
-    via1(c, xdv, yde)
-    vbox(c, "met1", xdv, yde - 0.15, ycross)
-    via1(c, xdv, ycross)
 
-    # pc strap over the cascodes' gate bars
-    xpc = 69.46                                  # pc's vertical (from XRPC's end)
+    # d: XM6's drain column straight down the gap between XM5 and the next unit, under the
+    # pg strap, onto met2 across the ring's bottom side
+    xd = cascs[kin].drn()[0]
+    ydv = ypg - 0.475
+    vbox(c, "met1", xd, ydv, YC0 + 0.1, M1W)
+    via1(c, xd, ydv)
+
+    # pc strap over the cascodes' gate bars (its vertical comes down from XRPC's end)
+    xr0 = 0.0                                    # XRPC's left end
+    xpc = xr0 + 50.22 + 2 * 2.16 - 1.08          # its right heads' centre line
     c.box("met2", cascs[active[0]].drn()[0] - 0.16, ypc - 0.15, xpc + 0.15, ypc + 0.15)
     for k in active:
         via1(c, cascs[k].drn()[0], ypc)
 
-    # ---------------- NMOS part ----------------
-    YA0 = nr[3] + 2.2 + TAPW + 1.4               # bottom of the NMOS devices' diffusion
-    pin = (15.0, YA0 - 1.4, 72.0, YA0 + 11.38 + 4.0 + 1.0 + 0.8)   # p-ring's inner box
-    pr = ring(c, "p", *pin)
-    pring_b = pin[1] - TAPW / 2
-    pring_r = pin[2] + TAPW / 2
-    pring_t = pin[3] + TAPW / 2
-    ygap = (nr[3] + pr[1]) / 2                   # met1 lane between the two rings
+    # deep n-well: two holes in the n-well, XMF's (pg) left of d's route and XCD's (d) right
+    hy2 = rin[1] - TAPW - 0.45                   # holes' top: 0.45 under the ring's n-tap
+    cdw, cdl = 14.0, 14.0
+    ydt = hy2 - 0.85                             # both devices' diffusion top
+    ty2 = ydt - cdw - 0.4                        # XCD's tap strip under it
+    ty1 = ty2 - TAPW
+    hy1 = ty1 - 0.2
+    sep = (xd - 0.625, xd + 0.625)               # the n-well bar between the holes
+    mfw = mos_width(0.5, 12)
+    hole_f = (sep[0] - mfw - 1.33, hy1, sep[0], hy2)
+    hole_c = (sep[1], hy1, sep[1] + mos_width(cdl, 1) + 0.92, hy2)
+    dnw = (hole_f[0] - 1.05, hy1 - 1.05, hole_c[2] + 1.05, hy2 + 1.05)
+    c.box("dnwell", *dnw)
+    box_with_holes(c, "nwell", (nr[0] - 0.25, dnw[1] - 0.5, nr[2] + 0.25, nr[3] + 0.25),
+                   [hole_f, hole_c])
 
-    # XMF: 12 fingers of 10 um; vdd on the 7 even columns (outer), pg on the 6 odd ones
-    xmf = 33.9
-    mf = mos(c, "n", 10.0, 0.5, 12, xmf, YA0, gate_top=True)
-    # XCD: 7/7 MOS capacitor, its gate bar level with XMF's
-    xcd = xmf - 1.2 - (7.0 + 2 * 0.29)
-    cd = mos(c, "n", 7.0, 7.0, 1, xcd, YA0 + 3.0, gate_top=True)
-    # XMFS: 6 fingers of 5 um, l = 2 (total 30 um); pg on the 3 inner columns
-    xfs = xmf + 9.77 + 1.0
-    fs = mos(c, "n", 5.0, 2.0, 6, xfs, YA0, gate_top=False)
+    # XMF: gate bar (d) at the bottom; vdd columns up to a met1 plate on the ring's bottom
+    # side, pg columns on a met2 strap with the well's tap strip on the left
+    mf = mos(c, "n", 10.0, 0.5, 12, sep[0] - 0.37 - mfw, ydt - 10.0, gate_top=False)
+    for x in mf.src():
+        c.box("met1", x - 0.13, ydt - 0.01, x + 0.13, ydt + 0.3)
+    c.box("met1", mf.src()[0] - 0.13, ydt + 0.25, mf.src()[-1] + 0.13, ring_b + 0.15)
+    xtf = hole_f[0] + 0.15 + TAPW / 2
+    tap_strip(c, "p", hole_f[0] + 0.15, mf.y1 + 0.1, hole_f[0] + 0.15 + TAPW, mf.y2 - 0.1)
+    vbox(c, "li", xtf, mf.y1 + 0.05, mf.y2 - 0.05, 0.17)
+    ypga = (mf.y1 + mf.y2) / 2
+    hstrap(c, mf.drn() + [xtf], ypga)
+    xpgl = mf.drn()[3]                           # up to the pg strap
+    vbox(c, "met2", xpgl, ypga, ypg)
+
+    # XCD: gate bar (vdd) at the top, a met1 plate onto the ring; columns down to the tap
+    cd = mos(c, "n", cdw, cdl, 1, sep[1] + 0.45, ydt - cdw, gate_top=True)
+    c.box("met1", cd.gate[0], cd.gate[1], cd.gate[2], ring_b + 0.15)
+    tap_strip(c, "p", hole_c[0] + 0.15, ty1, hole_c[2] - 0.15, ty2)
+    ytd = (ty1 + ty2) / 2
+    hbox(c, "li", ytd, hole_c[0] + 0.1, hole_c[2] - 0.1, 0.17)
+    for x in cd.sd_x:
+        c.box("met1", x - 0.13, ytd, x + 0.13, cd.y1 + 0.01)
+
+    # d: down the n-well bar to XMF's gate bar and XCD's left column, out along XCD's tap
+    yfg = (mf.gate[1] + mf.gate[3]) / 2
+    vbox(c, "met2", xd, yfg, ydv)
+    via1(c, xd, yfg)
+    hbox(c, "met1", yfg, mf.gate[2] - 0.1, cd.sd_x[0] + 0.13)
+    hbox(c, "met1", ytd, hole_c[2] - 0.2, xr_pad - 0.4)
+    via1_end(c, xr_pad - 0.55, ytd)
+    hbox(c, "met2", ytd, xr_pad - 0.55, xr_pad)
+
+    # NMOS part above, in a p-tap ring (vss)
+    YA0 = nr[3] + 0.9 + TAPW + 1.4               # bottom of the NMOS devices' diffusion
+    seg0 = 6.6                                   # XRPC's first segment over YA0
+    pin = (rin[0], YA0 - 1.4, rin[2], YA0 + seg0 + 5.0 + 0.8)
+    pr = ring(c, "p", *pin)
+    pring_l, pring_r = pin[0] - TAPW / 2, pin[2] + TAPW / 2
+    pring_t = pin[3] + TAPW / 2
+
+    # XMFS: 6 fingers of 5 um, l = 2 (total 30 um); pg on the 3 odd columns
+    fs = mos(c, "n", 5.0, 2.0, 6, 10.0, YA0, gate_top=False)
     # XMPCS: 2/2, left column vss, right column pc
     xps = xpc - 0.6 - 2.58
     ps = mos(c, "n", 2.0, 2.0, 1, xps, YA0, gate_top=False)
     for x in ps.sd_x:                            # li 0.08 past the end licons at w = 2
         c.box("li", x - 0.085, YA0 - 0.03, x + 0.085, YA0 + 2.03)
     # XRPC: three horizontal segments of 50.22, 2.0 apart
-    lseg, xr0 = 50.22, 16.0
-    segs = [res_hpo_h(c, 1.0, lseg, xr0, YA0 + 11.38 + 2.0 * j) for j in range(3)]
-    c.box("rpm", xr0 - 0.2, YA0 + 11.38 - 0.2, xr0 + lseg + 4.32 + 0.2, YA0 + 11.38 + 5.2)
+    lseg = 50.22
+    segs = [res_hpo_h(c, 1.0, lseg, xr0, YA0 + seg0 + 2.0 * j) for j in range(3)]
+    c.box("rpm", xr0 - 0.2, YA0 + seg0 - 0.2, xr0 + lseg + 4.32 + 0.2, YA0 + seg0 + 5.2)
 
-    # d: XMF's and XCD's gate bars on one met1 strip
-    yd = (mf.gate[1] + mf.gate[3]) / 2
-    hbox(c, "met1", yd, cd.gate[0], mf.gate[2])
-    xdn = xmf - 0.6                              # d's vertical in the XCD-XMF gap
-    vbox(c, "met1", xdn, YA0 - 0.6, yd)
-    via1(c, xdn, YA0 - 0.45)
-    vbox(c, "met2", xdn, ygap - 0.15, YA0 - 0.45)
-    via1(c, xdn, ygap)
-    vbox(c, "met2", xdv, ycross, ygap + 0.15)
-    via1(c, xdv, ygap)
-    xdpad = pr[0] - 1.1
-    hbox(c, "met1", ygap, xdpad - 0.13, xdv + 0.13)
-    via1(c, xdpad, ygap)
-
-    # XMF's vdd: even columns down to a met1 bar, two met2 drops onto the n-ring's top side
-    ybar = YA0 - 0.45
-    for x in mf.src():
-        c.box("met1", x - 0.13, YA0 - 0.6, x + 0.13, YA0)
-    hbox(c, "met1", ybar, mf.src()[0] - 0.13, mf.src()[-1] + 0.13, 0.45)
-    for x in (37.2, 42.3):
-        via1(c, x, ybar)
-        vbox(c, "met2", x, ring_t, ybar)
-        via1(c, x, ring_t)
-
-    # pg: XMF odd columns and XMFS inner columns on a met2 strap; the channel from the units
-    # comes up into it, the resistor's pg end comes down into its left end
+    # pg: XMFS's odd columns on a met2 strap from XRPC's pg end to the channel from the units
     ypgn = YA0 + 3.0
     hl = segs[0][0]
     xpgr = (hl[0] + hl[2]) / 2
-    c.box("met2", xpgr - 0.15, ypgn - 0.15, fs.drn()[-1] + 0.16, ypgn + 0.15)
-    for x in mf.drn() + fs.drn():
+    c.box("met2", xpgr - 0.15, ypgn - 0.15, xpg + 0.15, ypgn + 0.15)
+    for x in fs.drn():
         via1(c, x, ypgn)
     vbox(c, "met2", xpg, ycross, ypgn)
     via1(c, xpgr, (hl[1] + hl[3]) / 2)
@@ -946,24 +1019,22 @@ def ccii_pmirror(ly, pins=True):
     hr = segs[2][1]
     yh = (hr[1] + hr[3]) / 2
     via1(c, xpc, yh)
-    vbox(c, "met2", xpc, YA0 + 7.7, yh)
-    via1(c, xpc, YA0 + 7.7)
-    vbox(c, "met1", xpc, YA0 + 0.05, YA0 + 7.7)
+    ypcv = YA0 + seg0 - 0.8                      # under the first segment
+    vbox(c, "met2", xpc, ypcv, yh)
+    via1(c, xpc, ypcv)
+    vbox(c, "met1", xpc, YA0 + 0.05, ypcv)
     hbox(c, "met1", YA0 + 1.73, ps.drn()[0] - 0.13, xpc + 0.15)
     via1(c, xpc, YA0 + 0.2)
     vbox(c, "met2", xpc, ypc - 0.15, YA0 + 0.2)
 
-    # vss: XMFS sources and XMPCS's left column on a met2 strap to the ring's right side;
-    # XCD's columns on a met1 bar to the ring's left side
+    # vss: XMFS's sources on a met2 strap to the ring's left side, XMPCS's to its right side
     yvs = YA0 + 1.2
-    c.box("met2", fs.src()[0] - 0.16, yvs - 0.15, pring_r + 0.16, yvs + 0.15)
-    for x in fs.src() + ps.src():
+    c.box("met2", pring_l - 0.16, yvs - 0.15, fs.src()[-1] + 0.16, yvs + 0.15)
+    for x in fs.src() + [pring_l]:
         via1(c, x, yvs)
-    via1(c, pring_r, yvs)
-    ycdv = YA0 + 3.0 - 0.45
-    for x in cd.sd_x:
-        c.box("met1", x - 0.13, ycdv - 0.15, x + 0.13, YA0 + 3.0)
-    hbox(c, "met1", ycdv, pin[0] - TAPW / 2 - 0.15, cd.sd_x[-1] + 0.13)
+    c.box("met2", ps.src()[0] - 0.16, yvs - 0.15, pring_r + 0.16, yvs + 0.15)
+    for x in ps.src() + [pring_r]:
+        via1(c, x, yvs)
 
     # nb: XMFS's and XMPCS's gate bars on met1, out over the ring's right side on met2
     ynb = (fs.gate[1] + fs.gate[3]) / 2
@@ -973,13 +1044,12 @@ def ccii_pmirror(ly, pins=True):
     hbox(c, "met2", ynb, xnb - 0.16, xr_pad)
 
     # pads
-    pad(c, "vdd", 36.0, ring_b, pins)
-    via1(c, 36.0, ring_b)
-    pad(c, "vss", 44.0, pring_t, pins)
-    via1(c, 44.0, pring_t)
+    pad(c, "vdd", xr_pad, 5.5, pins)
+    pad(c, "vss", 40.0, pring_t, pins)
+    via1(c, 40.0, pring_t)
     pad(c, "r", xr_pad, yr, pins)
     pad(c, "nb", xr_pad, ynb, pins)
-    pad(c, "d", xdpad, ygap, pins)
+    pad(c, "d", xr_pad, ytd, pins)
     return c
 
 
@@ -1255,9 +1325,9 @@ def tobresonread(ly, pins=True):
 
 
 # the upper row, left to right: (leaf, rotation in degrees so that its ports face down,
-# left edge); M4 stands over I1's pad (x), the pmirror's r pad over the K sink's (r)
-UPPER = [("ccii_ea", 270, -10.5), ("ccii_input", 270, 32.5), ("ccii_pmirror", 270, 45.4),
-         ("ccii_nmirror", 90, 91.4)]
+# left edge); M4 stands over I1's pad (x), the pmirror's d pad at its near end, beside M4's
+UPPER = [("ccii_ea", 270, -10.5), ("ccii_input", 270, 32.5), ("ccii_pmirror", 270, 46.6),
+         ("ccii_nmirror", 90, 114.8)]
 # stubs that step aside on met4 before they go down: (leaf, net) -> step in x
 JOG = {("ccii_nmirror", "ia"): 2.0}
 

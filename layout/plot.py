@@ -14,6 +14,7 @@ from matplotlib.collections import PolyCollection  # noqa: E402
 
 # (layer, datatype, colour, alpha), drawn in this order
 LAYERS = [
+    (64, 18, "#9090b0", 0.4, "dnwell"),
     (64, 20, "#c8c8a0", 0.5, "nwell"),
     (65, 20, "#3a9d3a", 0.7, "diff"),
     (65, 44, "#7fbf7f", 0.7, "tap"),

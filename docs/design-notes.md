@@ -260,6 +260,46 @@ configurations are not in the repository.
   nb takes 2.67 fF from ng (1.75 before), because XMGS's gate bar now faces the ng strap.
   That is well under XMGS's own gate-drain overlap.
 
+## 82. The pmirror's 22 µm units out of an n-tap's reach
+- Seen: `signoff run signoff/tobresonread_analog.toml --only drc,lvs,pex` once the units
+  were drawn 22/2.2: Magic's LU.3 (p-diffusion more than 15 µm from an n-tap) at 26 places
+  in ccii_pmirror, all near the middle of the unit row, and the same in the top.
+- Cause: the middle of the 22 µm units lay 15.2 µm from the ring's bottom side and 16 µm
+  from its top side.
+- Fix: an li1 n-tap strip across the gap between the unit and cascode rows, joined to the
+  ring's sides; the cascode row moved 0.4 µm up for it.
+
+## 83. The pc via shorted two of XRPC's three segments
+- Seen: the same run: lvs of ccii_pmirror, "XRPC1 is res_high_po W=1 L=150.66 in the
+  schematic and W=1 L=50.22 in the layout".
+- Cause: with the follower moved out of the p-tap ring, the resistors came 4.8 µm lower,
+  and the via that takes pc from the last segment's end down past XMPCS landed on the met1
+  joint of the first two segments. pc was joined to that joint, which shorted the second
+  and third segments.
+- Fix: the via sits under the first segment.
+
+## 84. li1 of the new n-tap strip too close to the ring's
+- Seen: drc after note 82: li.3 and li.c2 (Magic) where the strip meets the ring's sides.
+- Cause: the strip's li1 stopped 0.12 µm short of the ring's li1.
+- Fix: the strip's li1 runs on onto the ring's.
+
+## 85. d took 2.1 fF from g inside M4
+- Seen: pex of the drawn top (the same run; build/signoff/tobresonread_analog/netlists/)
+  once M4's junctions were swapped and d's columns had lost their met1: d 2.12 fF to g,
+  all of it inside ccii_input, and 0.35 fF to vss. `signoff sim signoff/tobresonread.toml
+  psrr` on the extraction gave 0.820 nA/mV at tt and 0.969 at ss_cold, against 0.769 and
+  0.943 on the schematic; with d's wiring capacitors taken out of that netlist, tt gave
+  0.792 (scratch ngspice run).
+- Cause: the li1 of d's four columns ran the full 10 µm beside two gates each.
+- Fix: d is contacted over the top 2 µm of each column only, its li1 ending there. Each
+  column carries 2.5 µA, so the diffusion below drops under 5 mV. d to g 0.63 fF; psrr
+  0.806 nA/mV at tt and 0.953 at ss_cold.
+
+## 86. li.5 at the ends of M4's shortened drain contacts
+- Seen: drc after note 85: li.5 at the lower end of each of d's contact rows (KLayout 4,
+  Magic 16).
+- Fix: the li1 runs 0.05 µm past the last contact, as in note 80.
+
 ## Open against the architecture's targets (not rows of the specification)
 All on the extraction, `signoff run signoff/tobresonread.toml` of 2026-12-23.
 - THD −41.4 dB at ss_hot, the worst corner, against the −46 dB target (notes 6, 10, 19).
