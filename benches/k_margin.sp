@@ -1,10 +1,11 @@
 * k_margin: the K stack's least saturation margin (V_DS - V_DSsat of its cascode and of a
 * K unit, in mV) over ten periods of the thd bench's drive (0.5 uA peak at 1.5 MHz into x),
 * i.e. in the trough of r (design review R4). Device quantities: schematic only, in the
-* levels configuration (review L1).
+* levels configuration (review L1). The reference current is the deck parameter ibias.
 .include cells/tobresonread.spice
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+.param ibias=10u
+Iref vdd ibias {ibias}
 Vy y 0 0.5
 Vzr vdd zret 0
 X1 vdd 0 ibias y x z zret tobresonread

@@ -1,7 +1,8 @@
 * levels: headroom of every stack at the settled idle point, at every corner
 * Each figure is the least saturation margin |V_DS| - |V_DSsat| - 50 mV (in mV) of the
 * devices named beside it, at the end of a 25 us transient with no input (architecture,
-* headroom table: each rule holds with 50 mV to spare when the figure is >= 0).
+* headroom table: each rule holds with 50 mV to spare when the figure is >= 0). The
+* reference current is the deck parameter ibias.
 *   i1_mv       I1 (drain at x = 0.5 V, over its 20 kOhm)
 *   k_mv        K sink: a K unit and its cascode
 *   m4_mv       the input cascode M4 (x to d)
@@ -11,11 +12,17 @@
 *   pg_sink_mv  the sink under the pmirror's follower (the PMOS gate line's floor)
 *   nmirror_mv  nmirror input unit and cascode, an output unit and its cascode
 *   fvf_mv      the nmirror's flipped follower and its PMOS source (b)
+*   rb_source_mv    the rb line's source XMRBP (the kcas chain's current too)
+*   pc_sink_mv      the sink under the pmirror's cascode line pc (XMPCS)
+*   kcas_replica_mv the K cascode's replica XMKR
+*   kcas_amp_mv     the amplifier that holds kd at V(x): tail, pair and loads
+*   lines_mv        the other line devices: units B and A, the nb and ncas sources
 * residual_ua: the second mirror's input bias at rest (id of its input unit), which the
 * residual M I1 - K Iref moves (design review R3).
 .include cells/tobresonread.spice
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+.param ibias=10u
+Iref vdd ibias {ibias}
 Vy y 0 0.5
 Vzr vdd zret 0
 X1 vdd 0 ibias y x z zret tobresonread
@@ -58,6 +65,30 @@ Cl z 0 2p
 .save @m.x1.xnm.xma.msky130_fd_pr__nfet_01v8[vds]
 .save @m.x1.xnm.xma.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.x1.xnm.xm9.msky130_fd_pr__nfet_01v8[id]
+.save @m.x1.xbias.xmrbp.msky130_fd_pr__pfet_01v8[vds]
+.save @m.x1.xbias.xmrbp.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.x1.xpm.xmpcs.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xpm.xmpcs.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xbias.xmkr.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xbias.xmkr.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xbias.xmkt.msky130_fd_pr__pfet_01v8[vds]
+.save @m.x1.xbias.xmkt.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.x1.xbias.xmkp.msky130_fd_pr__pfet_01v8[vds]
+.save @m.x1.xbias.xmkp.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.x1.xbias.xmkx.msky130_fd_pr__pfet_01v8[vds]
+.save @m.x1.xbias.xmkx.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.x1.xbias.xmkn.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xbias.xmkn.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xbias.xmko.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xbias.xmko.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xbias.xmb1.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xbias.xmb1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xbias.xma1.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xbias.xma1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xbias.xmnbp.msky130_fd_pr__pfet_01v8[vds]
+.save @m.x1.xbias.xmnbp.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.x1.xbias.xmncp.msky130_fd_pr__pfet_01v8[vds]
+.save @m.x1.xbias.xmncp.msky130_fd_pr__pfet_01v8[vdsat]
 .control
 set num_threads=1
 tran 10n 25u
@@ -97,6 +128,28 @@ let fvf_mv_0 = abs(@m.x1.xnm.xmas.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xnm
 let fvf_mv_1 = abs(@m.x1.xnm.xma.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xnm.xma.msky130_fd_pr__nfet_01v8[vdsat])
 let fvf_mv = 1000*(min(fvf_mv_0[length(fvf_mv_0)-1], fvf_mv_1[length(fvf_mv_1)-1])) - 50
 echo "fvf_mv = $&fvf_mv"
+let rb_source_mv_0 = abs(@m.x1.xbias.xmrbp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xbias.xmrbp.msky130_fd_pr__pfet_01v8[vdsat])
+let rb_source_mv = 1000*(rb_source_mv_0[length(rb_source_mv_0)-1]) - 50
+echo "rb_source_mv = $&rb_source_mv"
+let pc_sink_mv_0 = abs(@m.x1.xpm.xmpcs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xpm.xmpcs.msky130_fd_pr__nfet_01v8[vdsat])
+let pc_sink_mv = 1000*(pc_sink_mv_0[length(pc_sink_mv_0)-1]) - 50
+echo "pc_sink_mv = $&pc_sink_mv"
+let kcas_replica_mv_0 = abs(@m.x1.xbias.xmkr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xbias.xmkr.msky130_fd_pr__nfet_01v8[vdsat])
+let kcas_replica_mv = 1000*(kcas_replica_mv_0[length(kcas_replica_mv_0)-1]) - 50
+echo "kcas_replica_mv = $&kcas_replica_mv"
+let kcas_amp_mv_0 = abs(@m.x1.xbias.xmkt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xbias.xmkt.msky130_fd_pr__pfet_01v8[vdsat])
+let kcas_amp_mv_1 = abs(@m.x1.xbias.xmkp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xbias.xmkp.msky130_fd_pr__pfet_01v8[vdsat])
+let kcas_amp_mv_2 = abs(@m.x1.xbias.xmkx.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xbias.xmkx.msky130_fd_pr__pfet_01v8[vdsat])
+let kcas_amp_mv_3 = abs(@m.x1.xbias.xmkn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xbias.xmkn.msky130_fd_pr__nfet_01v8[vdsat])
+let kcas_amp_mv_4 = abs(@m.x1.xbias.xmko.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xbias.xmko.msky130_fd_pr__nfet_01v8[vdsat])
+let kcas_amp_mv = 1000*(min(min(min(min(kcas_amp_mv_0[length(kcas_amp_mv_0)-1], kcas_amp_mv_1[length(kcas_amp_mv_1)-1]), kcas_amp_mv_2[length(kcas_amp_mv_2)-1]), kcas_amp_mv_3[length(kcas_amp_mv_3)-1]), kcas_amp_mv_4[length(kcas_amp_mv_4)-1])) - 50
+echo "kcas_amp_mv = $&kcas_amp_mv"
+let lines_mv_0 = abs(@m.x1.xbias.xmb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xbias.xmb1.msky130_fd_pr__nfet_01v8[vdsat])
+let lines_mv_1 = abs(@m.x1.xbias.xma1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xbias.xma1.msky130_fd_pr__nfet_01v8[vdsat])
+let lines_mv_2 = abs(@m.x1.xbias.xmnbp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xbias.xmnbp.msky130_fd_pr__pfet_01v8[vdsat])
+let lines_mv_3 = abs(@m.x1.xbias.xmncp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xbias.xmncp.msky130_fd_pr__pfet_01v8[vdsat])
+let lines_mv = 1000*(min(min(min(lines_mv_0[length(lines_mv_0)-1], lines_mv_1[length(lines_mv_1)-1]), lines_mv_2[length(lines_mv_2)-1]), lines_mv_3[length(lines_mv_3)-1])) - 50
+echo "lines_mv = $&lines_mv"
 let resv = @m.x1.xnm.xm9.msky130_fd_pr__nfet_01v8[id]
 let residual_ua = 1e6*resv[length(resv)-1]
 echo "residual_ua = $&residual_ua"

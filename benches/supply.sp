@@ -1,8 +1,10 @@
 * supply: mean current of the vdd source, which also feeds the ibias reference and zret,
-* over the last 5 us of a 25 us transient with no input (a settled idle point, not .op)
+* over the last 5 us of a 25 us transient with no input (a settled idle point, not .op);
+* the reference current is the deck parameter ibias
 .include cells/tobresonread.spice
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+.param ibias=10u
+Iref vdd ibias {ibias}
 Vy y 0 0.5
 Vzr vdd zret 0
 X1 vdd 0 ibias y x z zret tobresonread

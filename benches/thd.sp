@@ -1,10 +1,12 @@
 * thd: distortion for a 0.5 uA-peak sine at 1.5 MHz into x (pad and cantilever C on x),
 * settled for 8 us, then ten whole periods recorded; harmonics 2 to 9 by FFT in the post
 * script. Pins and nets only (review L1): the K stack's margin in the trough of r is read
-* by benches/k_margin.sp in the schematic-only levels configuration.
+* by benches/k_margin.sp in the schematic-only levels configuration. The reference current
+* is the deck parameter ibias, 10 uA unless a row sets it.
 .include cells/tobresonread.spice
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+.param ibias=10u
+Iref vdd ibias {ibias}
 Vy y 0 0.5
 Vzr vdd zret 0
 X1 vdd 0 ibias y x z zret tobresonread

@@ -248,3 +248,69 @@ All on the extraction, `signoff run signoff/tobresonread.toml` of 2026-12-23.
 - The pmirror's local loop keeps 60.1° at ss_cold, the nmirror's 61.5° at ff_cold: within
   the 60° target after extraction, with little to spare.
 - b carries 8.7 fF more wiring than its 20 fF budget (note 19).
+
+## 40. The K units' drains followed the poly, and r the reference current
+- Seen: `signoff sim signoff/tobresonread_levels.toml levels --at ibias=8u,10u,12u`
+  (schematic, before the change): the K units' drain kd at 0.426–0.575 V across the
+  corners against I1's 0.500 V; XMRBP, the rb line's source, 15 and 25 mV short of
+  V_DSsat at ss_cold and ss_hot; rb at 1.60–1.62 V there.
+- Cause: kcas was V_GS + 5 µA × 100 kΩ and rb was V_GS + 5 µA × 175 kΩ. Both levels
+  follow the poly corner (−15 to +17 %) and the reference current (±20 %), and rb, a fixed
+  1.6 V, leaves a PMOS source 0.1 V at 1.71 V. With kd held at 0.5 V, r = I·R would fall
+  below the K cascode's floor at ff with 8 µA and above XMRBP's ceiling at ss with 12 µA.
+- Fix: one chain rb – R1 – kcas – MKR – kr – R2 – vss, driven from rb by a two-stage
+  amplifier (pmos pair 10/0.35 in its own n-well, Miller capacitor a pfet 12/12 in
+  accumulation) that holds kd at V(x). rb − kcas is V(x)·R1/R2 (39 over 100 kΩ), so r sits
+  at 0.70–0.72 V at every corner and ibias, about 0.2 V over kd. Same levels run after:
+  kd within 5 mV of V(x), XMRBP 62 mV over its floor at worst (ss_cold, 12 µA), the K
+  cascode's trough margin 125 mV (k_margin, ff_hot). The amplifier's loop, broken at its
+  pair's gate in a scratch deck: 70–78° at 1.2–2.4 MHz over the five corners and 8–12 µA.
+
+## 41. Holding the replica's foot at V(x) let kd drift with the reference current
+- Seen: the first cut of note 40 sensed kr, the foot of the replica MKR: kd 0.479 V at
+  ss_hot with ibias 12 µA (scratch levels deck, schematic), and the K units 73 mV short.
+- Cause: the chain carries V(x)/R2, whatever ibias is, while the K cascode carries ten
+  times the reference: at 12 µA MKC runs 20 % denser than its replica.
+- Fix: the amplifier senses kd itself; kr is left near V(x) and only sets rb − kcas.
+
+## 42. The amplifier's tail left saturation at ss_cold
+- Seen: the same scratch deck, ss_cold, 10 µA: the tail 93 mV short of V_DSsat + 50 mV.
+- Cause: a pair of 8/1 with its body at vdd needed V_SG = 1.13 V at 1.71 V and −20 °C,
+  which put its source 0.08 V under vdd.
+- Fix: the pair 10/0.35 with its n-well at its source, as the error amplifier's: V_SG
+  about 1.0 V, the tail 39 mV over its floor at 10 µA and 22 mV at 12 µA (ss_cold).
+
+## 43. I1 and the K units short of saturation with ibias 20 % high
+- Seen: `signoff sim signoff/tobresonread_levels.toml levels --at ibias=12u`, ss_hot: I1
+  46 mV short of V_DSsat + 50 mV (4 mV over V_DSsat alone), the K units the same once kd
+  sat at V(x).
+- Cause: I1's V_DS is 0.5 V less its 20 kΩ drop, which 12 µA and the poly's +17 % at
+  ss_hot raise to 0.28 V, while V_DSsat rises with the current.
+- Fix: every array unit 14/4 over 16 kΩ (w=1 l=48): I1 38 mV over the floor at ss_hot,
+  12 µA. Noise at ff_hot (`signoff sim signoff/tobresonread.toml noise --schematic`) went
+  from 1.59 to 1.68 pA/√Hz with notes 44 and 45. Also tried: 10/4 over 15 kΩ (+22 mV),
+  10/4 over 12 kΩ (+64 mV, 1.76 pA/√Hz), 20/4 over 15 kΩ (+78 mV, 1.69 pA/√Hz, twice the
+  row).
+
+## 44. 15 µA into the second mirror took MAS into triode at 1.71 V and −20 °C
+- Seen: MAS 81/2 over MAD 54/2 (15 µA): MAS 3 mV short of V_DSsat + 50 mV at ss_cold
+  with 10 µA (levels). With the units 6/1.5 and MAS 108/2 it still ran short in the
+  peaks of b: `signoff sim signoff/tobresonread.toml thd --schematic --corner ss_cold
+  --at ibias=12u` gave −39.3 dB, and a scratch deck of the thd bench's drive read MAS
+  32 mV short.
+- Cause: the mirror's units at 1.5 times the current raise ng by about 30 mV, and b =
+  ng + V_GS(MG) with it, eating MAS's V_SD.
+- Fix: the units 6/1.5 (ng about 20 mV lower), MAS 108/2 over MAD 72/2 (12 and 8 fingers
+  of 9 µm, one density), MG's sink halved to 20 µA (b another 25 mV lower): THD −47.2 dB
+  there, MAS 20 mV over its floor at rest and 7 mV under it in the peaks. Tried and left:
+  units 8/2 (nmirror loop 45°), MG wider (the loop bench checks its 120 µm), MG 0.35 µm
+  long (V_GS higher, MAS worse).
+
+## 45. The nmirror's local loop lost its margin at 15 µA
+- Seen: `signoff sim signoff/tobresonread.toml loop --schematic`: pm_nmirror_deg 56.7°
+  at ff_cold with MAS at 15 µA, 54.0° once MG's sink was halved.
+- Cause: the mirror's gm rose with its current, so the loop crossed higher, while the
+  pole at ng fell with MG's gm.
+- Fix: C_b 5/5 → 5.9/5.9 and R_Z 30 → 25 µm: 60.9° at ff_cold, 60.9–64.5° over the
+  corners. A longer R_Z lost margin (40 µm: 51.9° with 5/5). THD at ss_hot with 8 µA
+  −42.5 dB, against −38.2 dB before note 44.
