@@ -7,10 +7,12 @@ each leaf's own extraction and the top's flat one. At its corner it
    and $SIGNOFF_NETLIST; ccii_bias supplies the lines where a block needs them):
    - bias: I1, the K sink and unit A at their drains' levels; their noise as it meets at r
      (M I1 - K); the capacitance at I1's drain;
-   - ea: its AC gain inn to out and its input capacitance, its input-referred noise;
-   - m4: gm4 and its slope factor at 10 uA, its capacitance at x;
-   - pmirror: its AC current transfer d to r, its output noise at r, its harmonics at
-     10 uA +- A1 and +- A2, 1.5 MHz;
+   - m4: gm4, its slope factor and output conductance at 10 uA with d at the pmirror's
+     level, its capacitance at x and at g;
+   - ea: its AC gain inn to out, loaded by M4's capacitance at g (its C_gd multiplied as
+     d swings against g), its input capacitance and its input-referred noise;
+   - pmirror: its AC current transfer d to r, d's level and resistance, its output
+     noise at r, its harmonics at 10 uA +- A1 and +- A2, 1.5 MHz;
    - nmirror: its AC current transfer r to z (z at AC ground), z's admittance (R_L, C_z),
      its output noise at z, its bias at rest, its harmonics at M' A1 and M' A2, 1.5 MHz;
 2. fits the model's parameters to those runs (model.fit_ea, model.fit_mirror,
@@ -18,9 +20,12 @@ each leaf's own extraction and the top's flat one. At its corner it
 3. simulates the whole read-out on the top's extraction only to compare: its AC (current
    gain at 1.5 MHz, transimpedance bandwidth, Zin), its .noise at 1.5 MHz, and one
    transient at the model's full scale. No parameter is taken from these.
-Prints gain_error_db (|model - transistors| of the current gain at 1.5 MHz), dr_db,
-fs_thd_db, and beside each other the model's and the transistors' gain_1m5, bw_mhz,
-zin_max_kohm and in_pa. A failed or garbled simulation exits 1, never a figure.
+Prints the model against the transistors: gain_error_db (the current gain at 1.5 MHz),
+bw_error_pct (the transimpedance's -3 dB bandwidth), zin_error_pct (the largest Zin over
+100 kHz-2 MHz) and noise_error_db (the input noise at 1.5 MHz), each |model -
+transistors|; dr_db, fs_thd_db, and beside each other the model's and the transistors'
+gain_1m5, bw_mhz, zin_max_kohm and in_pa. A failed or garbled simulation exits 1, never a
+figure; a comparison the whole read-out cannot give is left unprinted, so its row fails.
 """
 import dataclasses
 import json
@@ -40,6 +45,7 @@ F0 = 1.5e6
 A_DIST = 0.5e-6          # Ix-referred amplitudes of the blocks' distortion runs: the thd
 A_DIST2 = 0.85e-6        # row's, and one near the clip (I_r/M' is 0.96-1.04 uA)
 C_PAD, C_CANT = 1e-12, 50e-15
+C_LOAD = 2e-12
 
 BIAS = "Xb vdd 0 ibias i1 ik nb ncas pb rb ia ccii_bias\nIref vdd ibias 10u"
 HOLD = "Vi1 i1 0 0.5\nVik ik 0 0.85"
@@ -75,14 +81,14 @@ let c_i1 = imag(-i(Vi1))/(2*pi*1e6)
 echo "c_i1 = $&c_i1"
 .endc
 """,
-    # the error amplifier with M4's gate load; inn follows out less 0.65 V through a DC
-    # servo (1 GOhm, 1 F), the AC drive in series
+    # the error amplifier with M4's gate load from the m4 and pm runs; inn follows out less
+    # 0.65 V through a DC servo (1 GOhm, 1 F), the AC drive in series
     "ea": f"""{BIAS}
 {HOLD}
 Via ia 0 {{via}}
 Vinp inp 0 0.5
 X1 vdd 0 inp inn out pb nb ncas ccii_ea
-Cg out 0 0.3p
+Cg out 0 {{c_g}}
 Bfb nfb 0 v = v(out) - 0.65
 Rfb nfb nf1 1e9
 Cfb nf1 0 1
@@ -100,11 +106,12 @@ let en_ea = inoise_spectrum
 echo "en_ea = $&en_ea"
 .endc
 """,
-    # M4 alone: the gate swept for 10 uA (gm4), then x swept at that gate (gms = n gm4),
-    # then C at x with g and d at AC ground
+    # M4 alone, d at the pmirror's level: the gate swept for 10 uA (gm4), then x swept at
+    # that gate (gms = n gm4), then d (gds4); C at x, then at g, with the other two at AC
+    # ground, and the gate's charge against d (C_gd; the drain's against g is larger)
     "m4": """Vx x 0 dc 0.5 ac 0
-Vd d 0 {vd}
-Vg g 0 1.0
+Vd d 0 dc {vd} ac 0
+Vg g 0 dc 1.0 ac 0
 X1 0 x g d ccii_input
 .control
 set num_threads=1
@@ -120,13 +127,28 @@ let gsv = -deriv(idx)
 meas dc gms find gsv at=0.5
 let n4 = gms/dc1.gm4
 echo "n4 = $&n4"
+dc Vd {vd_lo} {vd_hi} 0.5m
+let idd = -i(Vd)
+let gdsv = deriv(idd)
+meas dc gds4 find gdsv at={vd}
 alter Vx acmag=1
 ac lin 1 1e6 1e6
 let c_m4 = imag(-i(Vx))/(2*pi*1e6)
 echo "c_m4 = $&c_m4"
+alter Vx acmag=0
+alter Vg acmag=1
+ac lin 1 1e6 1e6
+let c_g = imag(-i(Vg))/(2*pi*1e6)
+echo "c_g = $&c_g"
+alter Vg acmag=0
+alter Vd acmag=1
+ac lin 1 1e6 1e6
+let c_gd = imag(i(Vg))/(2*pi*1e6)
+echo "c_gd = $&c_gd"
 .endc
 """,
-    # pmirror: 10 uA out of d with the AC drive; r held at 0.85 V
+    # pmirror: 10 uA out of d with the AC drive; r held at 0.85 V; d's level and its
+    # resistance, which M4's output conductance works against
     "pm": f"""{BIAS}
 {HOLD}
 Via ia 0 {{via}}
@@ -137,9 +159,14 @@ X1 vdd 0 d r nb ccii_pmirror
 .control
 set num_threads=1
 set numdgt=12
+op
+let vd = v(d)
+echo "vd = $&vd"
 ac dec 50 1e4 1e10
 let ir = -i(Vr)
 wrdata pm_ac.dat ir
+let r_d = -real(v(d)[0])
+echo "r_d = $&r_d"
 noise v(nr) Id lin 1 {F0} {F0}
 let in_pm = onoise_spectrum
 echo "in_pm = $&in_pm"
@@ -274,9 +301,8 @@ class BenchError(RuntimeError):
 def run(name, header, netlist, work, vdd, params=None):
     """Write and run one deck; return the figures it echoed as name -> float."""
     v0 = float(vdd)
-    # the levels a deck holds: MAD's diode (ia), d (where the pmirror's follower holds it)
-    # and z at rest (vdd less 70 mV)
-    levels = {"via": v0 - 0.9, "vd": v0 - 0.8, "vz": v0 - 0.07}
+    # the levels a deck holds: MAD's diode (ia) and z at rest (vdd less 70 mV)
+    levels = {"via": v0 - 0.9, "vz": v0 - 0.07}
     body = DECKS[name]
     for k, v in {**levels, **(params or {})}.items():
         body = body.replace("{" + k + "}", repr(float(v)))
@@ -330,12 +356,21 @@ def fit(header, netlist, work, vdd, corner):
     """Simulate the blocks and fit the model: returns model.Params."""
     i1, ik, ia, in_bias, c_i1 = need(run("bias", header, netlist, work, vdd),
                                      "i1", "ik", "ia", "in_bias", "c_i1")
-    en_ea, c_ea = need(run("ea", header, netlist, work, vdd), "en_ea", "c_ea")
-    f_ea, v_out = measure.read_complex(os.path.join(work, "ea_ac.dat"))
-    a0, wa, wa2 = model.fit_ea(f_ea, -v_out)       # A = -v(out)/v(inn): inn inverts
-    gm4, n4, c_m4 = need(run("m4", header, netlist, work, vdd), "gm4", "n4", "c_m4")
-    (in_pm,) = need(run("pm", header, netlist, work, vdd), "in_pm")
+    in_pm, vd, r_d = need(run("pm", header, netlist, work, vdd), "in_pm", "vd", "r_d")
     m_ratio, pm = model.fit_mirror(*measure.read_complex(os.path.join(work, "pm_ac.dat")))
+    gm4, n4, gds4, c_m4, c_g, c_gd = need(
+        run("m4", header, netlist, work, vdd, {"vd": vd, "vd_lo": vd - 0.02,
+                                               "vd_hi": vd + 0.02}),
+        "gm4", "n4", "gds4", "c_m4", "c_g", "c_gd")
+    if not c_g > c_gd > 0:
+        raise BenchError(f"m4: C at g = {c_g!r}, g to d = {c_gd!r}: not capacitances")
+    # d swings gm4' r_d times g, inverted, so C_gd loads g that much more (Miller)
+    gm_d = gm4 / (1 + gds4 * r_d) * r_d
+    c_load = c_g + c_gd * gm_d
+    en_ea, c_ea = need(run("ea", header, netlist, work, vdd, {"c_g": c_load}), "en_ea",
+                       "c_ea")
+    f_ea, v_out = measure.read_complex(os.path.join(work, "ea_ac.dat"))
+    a0, wa, wa2, wa3, wza = model.fit_ea(f_ea, -v_out)   # A = -v(out)/v(inn): inn inverts
     h_pm = [tran_harmonics("pm_tran", "pm_tran.dat", header, netlist, work, vdd, {"amp_pm": a})
             for a in (A_DIST, A_DIST2)]
     iz0, in_nm, c_z, g_z = need(run("nm", header, netlist, work, vdd), "iz0", "in_nm", "c_z", "g_z")
@@ -345,11 +380,12 @@ def fit(header, netlist, work, vdd, corner):
     i_mas = iz0 / n_ratio          # the second mirror's bias at rest with no residual
     return model.Params(
         corner=corner, m_ratio=m_ratio, n_ratio=n_ratio, pm=pm, nm=nm, a0=a0, wa=wa,
-        wa2=wa2, gm4=gm4, n4=n4, c_x=C_PAD + C_CANT + c_m4 + c_ea + c_i1,
-        r_l=1.0 / g_z, c_z=c_z, i1=i1, i_r=i_mas + m_ratio * i1 - ik,
+        wa2=wa2, wa3=wa3, wza=wza, gm4=gm4, n4=n4, gds4=gds4, r_d=r_d,
+        c_x=C_PAD + C_CANT + c_m4 + c_ea + c_i1, r_l=1.0 / g_z, c_z=c_z, c_l=C_LOAD, i1=i1, i_r=i_mas + m_ratio * i1 - ik,
         in_bias=in_bias, in_pm=in_pm, in_nm=in_nm, en_ea=en_ea, a_dist=A_DIST,
         a_dist2=A_DIST2, h_pm=h_pm[0], h_nm=h_nm[0], h_pm2=h_pm[1], h_nm2=h_nm[1],
-        extra={"c_pin": c_m4 + c_ea + c_i1, "i_mas": i_mas, "ia": ia})
+        extra={"c_pin": c_m4 + c_ea + c_i1, "c_g": c_g, "c_gd": c_gd, "c_ea_load": c_load,
+               "vd": vd, "i_mas": i_mas, "ia": ia})
 
 
 def _measured(what, fn, *args):
@@ -361,6 +397,19 @@ def _measured(what, fn, *args):
     except measure.MeasureError as exc:
         print(f"model: {what} of the transistors not measured: {exc}", file=sys.stderr)
         return None
+
+
+def errors(figs):
+    """The model's bw, Zin and noise against the transistors': bw_error_pct, zin_error_pct
+    and noise_error_db, each |model - transistors|, the first two in % of the
+    transistors'. A figure the transistors did not give leaves its error out."""
+    out = {}
+    for name, key in (("bw_error_pct", "bw_mhz"), ("zin_error_pct", "zin_max_kohm")):
+        tr = figs.get("tr_" + key)
+        if tr is not None:
+            out[name] = 100 * abs(figs["model_" + key] - tr) / tr
+    out["noise_error_db"] = abs(20 * math.log10(figs["model_in_pa"] / figs["tr_in_pa"]))
+    return out
 
 
 def compare(p, header, netlist, work, vdd):
@@ -385,6 +434,7 @@ def compare(p, header, netlist, work, vdd):
     (in_tr,) = need(run("top_noise", header, netlist, work, vdd), "in_tr")
     out["model_in_pa"] = model.noise_density(p) * 1e12
     out["tr_in_pa"] = in_tr * 1e12
+    out.update(errors(out))
     fs = model.full_scale(p)
     out["full_scale_ua"] = fs * 1e6
     out["dr_db"] = model.dynamic_range_db(p)

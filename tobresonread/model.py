@@ -5,13 +5,15 @@ Every parameter is a figure of one block, simulated alone at one corner by the m
 response, which the bench only compares with. Units are SI (A, V, F, S, Hz); s = j 2 pi f.
 
     current gain    G(f)  = M N (1 + eps) X(f) P(f) Q(f) O(f)
-    x loop          X(f)  = 1 / (1 + s C_x / (gm4 (n + A(f))))
-    error amplifier A(f)  = A0 / ((1 + s/wa)(1 + s/wa2))
+    M4              gm4'  = gm4 / (1 + gds4 r_d)   (d moves r_d a unit of its current)
+    x loop          X(f)  = 1 / (1 + s C_x / (gm4' (n + A(f))))
+    error amplifier A(f)  = A0 (1 + s/wza) / ((1 + s/wa)(1 + s/wa2)(1 + s/wa3))
     mirrors         P(f), Q(f) = (1 + s/wz) / (1 + s/(q w0) + (s/w0)^2)   (unity at DC)
     output          O(f)  = (1 + s R_L C_L) / (1 + s R_L (C_L + C_z))
-    input impedance Zin(f) = 1 / (gm4 (n + A(f)) + s C_x)
+    input impedance Zin(f) = 1 / (gm4' (n + A(f)) + s C_x)
     transimpedance  Zt(f) = R_L G(f) / (1 + s R_L (C_L + C_z))
-    input noise     i_n^2 = (i_bias^2 + i_pm^2)/M'^2 + i_nm^2/(M' N')^2 + (e_ea w C_x)^2
+    input noise     i_n^2 = (i_bias^2 + i_pm^2)/|M' X P|^2 + i_nm^2/|M' N' X P Q|^2
+                            + |e_ea s C_x A / (n + A)|^2
     distortion      y(t)  = A cos(w t) + sum_k A |h_k(A)| cos(k w t + phi_k), with
                     h_k(A) = a_k (A/A1)^(k-1) + b_k (A/A1)^(k+1) for each mirror (the terms
                     of a polynomial a x^k + b x^(k+2)), a_k and b_k from its runs at A1 and
@@ -24,7 +26,7 @@ M' = M (1 + eps_p) and N' = N (1 + eps_n) are the mirrors' DC ratios as simulate
 M N (1 + eps) = M' N'.
 """
 import math
-from dataclasses import dataclass, field, asdict
+from dataclasses import dataclass, asdict, fields
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -32,34 +34,39 @@ from scipy.optimize import least_squares
 
 @dataclass
 class Params:
-    """One corner's block figures (the bench that measures each is named beside it)."""
-    corner: str = "tt"
-    m_ratio: float = 10.0        # pmirror: i(r)/i(d) at 10 kHz              (pmirror AC)
-    n_ratio: float = 10.0        # nmirror: i(z)/i(r) at 10 kHz, z at AC ground (nmirror AC)
-    pm: tuple = (1e9, 0.7, 1e12)  # pmirror's (w0, q, wz) in rad/s           (pmirror AC fit)
-    nm: tuple = (1e9, 0.7, 1e12)  # nmirror's (w0, q, wz)                    (nmirror AC fit)
-    a0: float = 1000.0           # error amplifier's DC gain               (EA AC)
-    wa: float = 1e4              # its dominant pole, rad/s                 (EA AC fit)
-    wa2: float = 1e9             # its second pole, rad/s                   (EA AC fit)
-    gm4: float = 240e-6          # M4's gm at 10 uA                        (M4 DC sweep)
-    n4: float = 1.3              # M4's slope factor, gms/gm                (M4 DC sweep)
-    c_x: float = 1.2e-12         # all capacitance on x: pad, cantilever, M4, EA input, I1
-    r_l: float = 700.0           # the load, zret to z                     (nmirror op)
-    c_z: float = 50e-15          # the mirror's own capacitance at z        (nmirror AC)
-    c_l: float = 2e-12           # the next stage (the specification's 2 pF)
-    i1: float = 10e-6            # I1                                      (bias op)
-    i_r: float = 10e-6           # second mirror's bias, I_MAS + M' I1 - K Iref   (bias op)
-    in_bias: float = 0.0         # noise densities at 1.5 MHz, A/rtHz: M I1 - K at r (bias .noise)
-    in_pm: float = 0.0           # pmirror's output at r, input driven ideally (pmirror .noise)
-    in_nm: float = 0.0           # nmirror's output at z                    (nmirror .noise)
-    en_ea: float = 0.0           # EA's input-referred voltage noise, V/rtHz  (EA .noise)
-    a_dist: float = 0.5e-6       # amplitudes (Ix-referred) of the distortion runs, A1
-    a_dist2: float = 0.0         # and A2 (0: one run only)
-    h_pm: tuple = ()             # pmirror's complex h_k/h_1, k = 2..5, at A1 (transient)
-    h_nm: tuple = ()             # nmirror's, at M' A1                       (transient)
-    h_pm2: tuple = ()            # the same at A2                             (transient)
-    h_nm2: tuple = ()
-    extra: dict = field(default_factory=dict)
+    """One corner's block figures (the bench that measures each is named beside it). No
+    field has a default: a figure the bench did not give is no figure."""
+    corner: str
+    m_ratio: float       # pmirror: i(r)/i(d) at 10 kHz                     (pmirror AC)
+    n_ratio: float       # nmirror: i(z)/i(r) at 10 kHz, z at AC ground     (nmirror AC)
+    pm: tuple            # pmirror's (w0, q, wz) in rad/s                   (pmirror AC fit)
+    nm: tuple            # nmirror's (w0, q, wz)                            (nmirror AC fit)
+    a0: float            # error amplifier's DC gain                        (EA AC)
+    wa: float            # its dominant pole, rad/s                         (EA AC fit)
+    wa2: float           # its second pole, rad/s                           (EA AC fit)
+    wa3: float           # its third pole, rad/s                            (EA AC fit)
+    wza: float           # its zero, rad/s (far out of band when it has none)  (EA AC fit)
+    gm4: float           # M4's gm at 10 uA                                 (M4 DC sweep)
+    n4: float            # M4's slope factor, gms/gm                        (M4 DC sweep)
+    gds4: float          # M4's output conductance                          (M4 DC sweep)
+    r_d: float           # d's resistance, the pmirror's input at 10 kHz    (pmirror AC)
+    c_x: float           # all capacitance on x: pad, cantilever, M4, EA input, I1
+    r_l: float           # the load, zret to z                              (nmirror op)
+    c_z: float           # the mirror's own capacitance at z                (nmirror AC)
+    c_l: float           # the next stage (the specification's 2 pF)
+    i1: float            # I1                                               (bias op)
+    i_r: float           # second mirror's bias, I_MAS + M' I1 - K Iref     (bias op)
+    in_bias: float       # noise densities at 1.5 MHz, A/rtHz: M I1 - K at r  (bias .noise)
+    in_pm: float         # pmirror's output at r, input driven ideally      (pmirror .noise)
+    in_nm: float         # nmirror's output at z                            (nmirror .noise)
+    en_ea: float         # EA's input-referred voltage noise, V/rtHz        (EA .noise)
+    a_dist: float        # amplitudes (Ix-referred) of the distortion runs, A1
+    a_dist2: float       # and A2 (0: one run only)
+    h_pm: tuple          # pmirror's complex h_k/h_1, k = 2..5, at A1       (transient)
+    h_nm: tuple          # nmirror's, at M' A1                              (transient)
+    h_pm2: tuple         # the same at A2                                   (transient)
+    h_nm2: tuple
+    extra: dict          # the bench's side figures, not used by the equations
 
     def as_dict(self):
         d = asdict(self)
@@ -69,9 +76,17 @@ class Params:
 
     @classmethod
     def from_dict(cls, d):
+        """Params from as_dict's form; ValueError unless d holds exactly the fields."""
+        names = [f.name for f in fields(cls)]
+        missing = [k for k in names if k not in d]
+        extra = [k for k in d if k not in names]
+        if missing or extra:
+            raise ValueError("fields differ from the model's: "
+                             + "; ".join(([f"missing {', '.join(missing)}"] if missing else [])
+                                         + ([f"unknown {', '.join(extra)}"] if extra else [])))
         d = dict(d)
         for k in ("h_pm", "h_nm", "h_pm2", "h_nm2"):
-            d[k] = tuple(complex(a, b) for a, b in d.get(k, ()))
+            d[k] = tuple(complex(a, b) for a, b in d[k])
         for k in ("pm", "nm"):
             d[k] = tuple(d[k])
         return cls(**d)
@@ -82,10 +97,14 @@ def _s(f):
 
 
 def ea_gain(f, p):
-    """A(f) = A0 / ((1 + s/wa)(1 + s/wa2)): the error amplifier, inn to out, loaded by M4's
-    gate (A0, wa, wa2 from the EA's AC run)."""
+    """A(f) = A0 (1 + s/wza) / ((1 + s/wa)(1 + s/wa2)(1 + s/wa3)): the error amplifier,
+    inn to out, loaded by M4's gate (A0, the poles and the zero from the EA's AC run)."""
+    return _ea(f, p.a0, p.wa, p.wa2, p.wa3, p.wza)
+
+
+def _ea(f, a0, wa, wa2, wa3, wza):
     s = _s(f)
-    return p.a0 / ((1 + s / p.wa) * (1 + s / p.wa2))
+    return a0 * (1 + s / wza) / ((1 + s / wa) * (1 + s / wa2) * (1 + s / wa3))
 
 
 def mirror(f, w0, q, wz):
@@ -95,11 +114,17 @@ def mirror(f, w0, q, wz):
     return (1 + s / wz) / (1 + s / (q * w0) + (s / w0) ** 2)
 
 
+def m4_gm(p):
+    """gm4' = gm4 / (1 + gds4 r_d): M4's gate-to-drain transconductance in the read-out.
+    Its current moves d by r_d per ampere, and gds4 gives part of that back (about 5 %)."""
+    return p.gm4 / (1 + p.gds4 * p.r_d)
+
+
 def x_loop(f, p):
-    """X(f) = 1 / (1 + s C_x / (gm4 (n + A(f)))): the share of Ix that M4 carries. The loop
-    holds x, so Ix goes through M4 but for what C_x takes; near the loop's unity gain
-    (C_x against gm4 A) it rises a little before it falls (design review, smaller points)."""
-    return 1.0 / (1.0 + _s(f) * p.c_x / (p.gm4 * (p.n4 + ea_gain(f, p))))
+    """X(f) = 1 / (1 + s C_x / (gm4' (n + A(f)))): the share of Ix that M4 carries. The
+    loop holds x, so Ix goes through M4 but for what C_x takes; near the loop's unity gain
+    (C_x against gm4' A) it rises a little before it falls (design review, smaller points)."""
+    return 1.0 / (1.0 + _s(f) * p.c_x / (m4_gm(p) * (p.n4 + ea_gain(f, p))))
 
 
 def output(f, p):
@@ -122,9 +147,10 @@ def gain_epsilon(p):
 
 
 def zin(f, p):
-    """Zin(f) = 1 / (gm4 (n + A(f)) + s C_x): the x node as the read-out's own pin sees it
-    (C_x without the bench's pad and cantilever, which the caller passes in p.c_x or not)."""
-    return 1.0 / (p.gm4 * (p.n4 + ea_gain(f, p)) + _s(f) * p.c_x)
+    """Zin(f) = 1 / (gm4' (n + A(f)) + s C_x): the x node as the read-out's own pin sees
+    it (C_x without the bench's pad and cantilever, which the caller passes in p.c_x or
+    not)."""
+    return 1.0 / (m4_gm(p) * (p.n4 + ea_gain(f, p)) + _s(f) * p.c_x)
 
 
 def transimpedance(f, p):
@@ -136,16 +162,20 @@ def transimpedance(f, p):
 
 
 def noise_density(p, f=1.5e6):
-    """i_n = sqrt((i_bias^2 + i_pm^2)/M'^2 + i_nm^2/(M' N')^2 + (e_ea w C_x)^2), A/rtHz at x.
-    I1's noise moves M4's current as Ix does, so at r it meets the K sink's as M I1 - K
-    (i_bias, one term: the reference's noise, common to both, cancels there); the
-    pmirror's own noise reaches r, where M' Ix does; the nmirror's reaches z, where
-    M' N' Ix does; the error amplifier's input noise moves x and drives its capacitance.
-    Each term is the block's own .noise at 1.5 MHz; M4, inside the x loop, is not counted."""
+    """i_n, A/rtHz at x: each block's own .noise at f, referred to x through the gain from x
+    to where it enters. I1's noise moves M4's current as Ix does, so at r it meets the K
+    sink's as M I1 - K (i_bias, one term: the reference's noise, common to both, cancels
+    there) and is referred from r with the pmirror's own, by M' X P; the nmirror's enters
+    at z, by M' N' X P Q. The error amplifier's input noise e moves x against the loop,
+    and M4 carries the current that C_x takes: s C_x e A / (n + A) at the input. M4, inside
+    the x loop, is not counted (it is referred to x times s C_x / (gm4' (n + A)))."""
     w = 2 * math.pi * f
-    return math.sqrt((p.in_bias ** 2 + p.in_pm ** 2) / p.m_ratio ** 2
-                     + p.in_nm ** 2 / (p.m_ratio * p.n_ratio) ** 2
-                     + (p.en_ea * w * p.c_x) ** 2)
+    mx = abs(complex(p.m_ratio * x_loop(f, p) * mirror(f, *p.pm)))
+    mxn = mx * abs(complex(p.n_ratio * mirror(f, *p.nm)))
+    a = complex(ea_gain(f, p))
+    ea = p.en_ea * w * p.c_x * abs(a / (p.n4 + a))
+    return math.sqrt((p.in_bias ** 2 + p.in_pm ** 2) / mx ** 2 + p.in_nm ** 2 / mxn ** 2
+                     + ea ** 2)
 
 
 def clip_level(p):
@@ -219,8 +249,6 @@ def dynamic_range_db(p, bw=1e3):
     return 20 * math.log10((full_scale(p) / math.sqrt(2)) / (noise_density(p) * math.sqrt(bw)))
 
 
-# ---------------------------------------------------------------- fits
-
 def fit_mirror(f, h, fmax=200e6):
     """(ratio, (w0, q, wz)) of a mirror's AC current transfer h(f): the ratio at the first
     point, then the normalised response fitted, in the least-squares sense over f <= fmax
@@ -242,10 +270,12 @@ def fit_mirror(f, h, fmax=200e6):
     return ratio, tuple(float(v) for v in np.exp(best.x))
 
 
-def fit_ea(f, a, fmax=300e6):
-    """(A0, wa, wa2) of the error amplifier's AC gain a(f) = -v(out)/v(inn) (positive at
-    DC: inn is the inverting input), by ea_gain() in least squares on log|a| and the phase
-    over f <= fmax."""
+def fit_ea(f, a, fmax=100e6):
+    """(A0, wa, wa2, wa3, wza) of the error amplifier's AC gain a(f) = -v(out)/v(inn)
+    (positive at DC: inn is the inverting input), by ea_gain() in least squares on log|a|
+    and the phase over f <= fmax, the x loop's band. The zero starts at four places, from
+    3 MHz to 3 GHz, and the best fit is kept: with no zero in the data it goes out of
+    band; a compensation zero is found where it is. wa2 <= wa3."""
     f, a = np.asarray(f, float), np.asarray(a, complex)
     sel = f <= fmax
     a0 = abs(a[0])
@@ -253,13 +283,18 @@ def fit_ea(f, a, fmax=300e6):
     wa_guess = 2 * math.pi * (f[k[0]] if k.size else f[-1])
 
     def resid(x):
-        p = Params(a0=a0, wa=math.exp(x[0]), wa2=math.exp(x[1]))
-        m = ea_gain(f[sel], p)
+        m = _ea(f[sel], a0, *np.exp(np.clip(x, 0.0, 30.0)))    # 1 to 1e13 rad/s
         return np.concatenate([np.log(np.abs(m)) - np.log(np.abs(a[sel])),
                                np.angle(m / a[sel])])
 
-    r = least_squares(resid, [math.log(wa_guess), math.log(2 * math.pi * 100e6)], method="lm")
-    return a0, math.exp(r.x[0]), math.exp(r.x[1])
+    best = None
+    for fz in (3e6, 30e6, 300e6, 3e9):
+        x0 = np.log([wa_guess, 2 * math.pi * 100e6, 2 * math.pi * 300e6, 2 * math.pi * fz])
+        r = least_squares(resid, x0, method="lm")
+        if best is None or r.cost < best.cost:
+            best = r
+    wa, wa2, wa3, wza = (float(v) for v in np.exp(np.clip(best.x, 0.0, 30.0)))
+    return a0, wa, min(wa2, wa3), max(wa2, wa3), wza
 
 
 def normalised_harmonics(h):

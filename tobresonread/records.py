@@ -2,11 +2,12 @@
 
     python3 -m tobresonread.records            (make records: all three records)
 
-1. resonance at tt, Vbias - Vref = 1..20 V: the bench resonator scaled by the coupling
-   (Rres, Lres as (2/V)^2, Cres as (V/2)^2, design review R6) behind 50 Ohm, into the
-   read-out's x node (model.zin) and out through model.transimpedance; the cantilever's
-   tip amplitude over the gap, the pull-in margin and the electrostatic softening from
-   the mechanics (Table I and eqs. (1)-(4) of the original paper);
+1. resonance at tt, Vbias - Vref = 1..20 V: the bench resonator at V (Rres, Lres as
+   (2/V)^2 with the damping and mass fixed, Cres = eta^2 / (k0 - k_e(V)), so f falls with
+   V^2) behind 50 Ohm, into the read-out's x node (model.zin) and out through
+   model.transimpedance; the cantilever's tip amplitude over the gap, its static
+   deflection, the pull-in margin, from the mechanics (Table I and eq. (4) of the
+   original paper);
 2. full-scale distortion at the five corners: model.thd_db from 0.05 to 2 uA, and a few
    transistor points of the extracted top beside it (copies of benches/thd.sp at other
    amplitudes, run by `signoff sim` on a scratch configuration in build/records/);
@@ -48,11 +49,12 @@ class RecordsError(RuntimeError):
     """A record cannot be made: missing or garbled parameters, a failed simulation."""
 
 
-# ---------------------------------------------------------------- the resonator
+# the resonator
 
 # Table I of the original paper: the cantilever's width, length, height and gap
 W, L, H, D = 265e-9, 14.5e-6, 580e-9, 650e-9
 EPS0 = 8.8541878128e-12
+C_STAT = EPS0 * H * L / D      # the plate capacitance of eq. (4), 0.115 fF
 # the bench resonator at its reference bias (benches/resonator.spice)
 V_BENCH = 2.0
 R_RES, L_RES, C_RES = 40e6, 33e3, 0.34e-18
@@ -62,7 +64,8 @@ C_PAD = 1e-12
 R_SRC = 50.0                   # the driver's source resistance
 DRIVE = 15.8e-3                # -26 dBm, V peak
 TIP_MAX = 0.1                  # of the gap: the linear model's end (design review R6)
-F0 = 1.0 / (2 * math.pi * math.sqrt(L_RES * C_RES))
+STATIC_MAX = 0.01              # f moved this much by the static deflection: the law's end
+NEAR_PULL_IN = 0.9             # of V_PI
 
 
 def eta(v):
@@ -70,9 +73,17 @@ def eta(v):
     return EPS0 * H * L * v / D ** 2
 
 
+def k_e(v, gap=D):
+    """k_e = eps0 H L V^2 / gap^3 (= eta^2 / C_STAT at the drawn gap): the electrostatic
+    spring, the slope of the plate's force eps0 H L V^2 / (2 gap^2). The paper's equations
+    did not survive its text; this is recomputed from its Table I and eq. (4)."""
+    return EPS0 * H * L * v ** 2 / gap ** 3
+
+
 def k0():
-    """k0 = eta^2 / Cres at the bench's 2 V: the spring constant (bias-independent)."""
-    return eta(V_BENCH) ** 2 / C_RES
+    """k0 = eta(2 V)^2 / Cres + k_e(2 V): the mechanical spring. Table IV's Cres was taken
+    at 2 V, from a spring already softened by k_e(2 V)."""
+    return eta(V_BENCH) ** 2 / C_RES + k_e(V_BENCH)
 
 
 def meff():
@@ -80,22 +91,52 @@ def meff():
     return L_RES * eta(V_BENCH) ** 2
 
 
+def f_mech():
+    """sqrt(k0 / meff) / 2 pi: the resonance with no bias."""
+    return math.sqrt(k0() / meff()) / (2 * math.pi)
+
+
+def f_law(v):
+    """f(V) = f_mech sqrt(1 - k_e(V)/k0): the first-order softening (the paper's section V
+    reports f falling with the square of the bias)."""
+    return f_mech() * math.sqrt(1 - k_e(v) / k0())
+
+
 def pull_in_v():
     """V_PI = sqrt(8 k0 D^3 / (27 eps0 H L)): the parallel-plate pull-in voltage."""
     return math.sqrt(8 * k0() * D ** 3 / (27 * EPS0 * H * L))
 
 
-def softening(v):
-    """-(4/27)(V/V_PI)^2: the relative frequency shift of the electrostatic spring
-    (first order; the bench's coupling scaling leaves it out)."""
-    return -4.0 / 27.0 * (v / pull_in_v()) ** 2
+def static_deflection(v):
+    """u = x/D, the beam's rest under the bias: the stable root (u < 1/3) of
+    u (1 - u)^2 = k_e(V) / (2 k0), where k0 x meets the plate's force. None past pull-in."""
+    c = k_e(v) / (2 * k0())
+    if c > 4 / 27:
+        return None
+    lo, hi = 0.0, 1 / 3
+    for _ in range(80):
+        mid = 0.5 * (lo + hi)
+        if mid * (1 - mid) ** 2 < c:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def f_static(v):
+    """The resonance with the spring taken at the deflected gap D (1 - u), which the
+    first-order law leaves out; None past pull-in."""
+    u = static_deflection(v)
+    if u is None:
+        return None
+    return f_mech() * math.sqrt(max(0.0, 1 - k_e(v, D * (1 - u)) / k0()))
 
 
 def bvd(v):
-    """(Rres, Lres, Cres) at V: the bench's values scaled by the coupling, as (2/V)^2,
-    (2/V)^2 and (V/2)^2, so that f and Q stay put and the motional current grows as V^2."""
+    """(Rres, Lres, Cres) at V: Rres = b / eta^2 with the damping b fixed, Lres = meff /
+    eta^2, Cres = eta^2 / (k0 - k_e(V)); the bench's own values at 2 V."""
     e2 = (v / V_BENCH) ** 2
-    return R_RES / e2, L_RES / e2, C_RES * e2
+    return R_RES / e2, L_RES / e2, eta(v) ** 2 / (k0() - k_e(v))
 
 
 def response(f, v, drive, p):
@@ -132,13 +173,14 @@ def _crossing(f, y, target, k, step):
 
 def find_peak(v, drive, p):
     """(f_peak, q, f_lo, f_hi) of |i_m| at V, and the fine grid used: a 5 Hz grid over
-    F0 +- 10 kHz finds the peak, then a grid of at least 400 points a -3 dB width over
-    4 widths each side measures it (Q 8000 at 1.5 MHz is a 190 Hz width)."""
-    fc = np.linspace(F0 - 10e3, F0 + 10e3, 4001)
+    f_law(V) +- 10 kHz finds the peak, then a grid of at least 400 points a -3 dB width
+    over 4 widths each side measures it (Q 8000 at 1.5 MHz is a 190 Hz width)."""
+    fl = f_law(v)
+    fc = np.linspace(fl - 10e3, fl + 10e3, 4001)
     yc = np.abs(response(fc, v, drive, p)[0])
     k = int(np.argmax(yc))
     if k in (0, len(fc) - 1):
-        raise RecordsError(f"V = {v:g}: no peak within {F0:.0f} +- 10 kHz")
+        raise RecordsError(f"V = {v:g}: no peak within {fl:.0f} +- 10 kHz")
     half = yc[k] / math.sqrt(2)
     width = _crossing(fc, yc, half, k, 1) - _crossing(fc, yc, half, k, -1)
     ff = np.linspace(fc[k] - 4 * width, fc[k] + 4 * width, 3201)   # width / 400 a step
@@ -158,8 +200,10 @@ def find_peak(v, drive, p):
 def resonance_point(v, p, drive=None):
     """One row of the resonance record at V = Vbias - Vref. drive=None applies the rule:
     -26 dBm, scaled down where it would take the tip past 0.1 of the gap (design review
-    R6); a number forces that drive (V peak). Flags: pull-in (V >= V_PI) and a tip past
-    0.1 of the gap at the drive used: both are past the linear model."""
+    R6); a number forces that drive (V peak). Flags: pull-in (V >= V_PI), near pull-in
+    (V >= 0.9 V_PI), a static deflection that moves f by more than 1 % from the
+    first-order law, and a tip past 0.1 of the gap at the drive used: all past the
+    linear model."""
     if p.c_x < C_PAD + C_CANT:
         raise RecordsError(f"p.c_x = {p.c_x:.3g} F holds less than the pad and the "
                            "cantilever: the model's x node must carry them")
@@ -173,15 +217,22 @@ def resonance_point(v, p, drive=None):
     tip = tip_m(im, v, fp)
     vz = np.abs(response(ff, v, d, p)[2])
     vpi = pull_in_v()
+    u, fs = static_deflection(v), f_static(v)
     flags = []
     if v >= vpi:
         flags.append(f"pull-in (V >= V_PI = {vpi:.3f} V)")
+    elif v >= NEAR_PULL_IN * vpi:
+        flags.append(f"near pull-in (V >= {NEAR_PULL_IN:g} V_PI)")
+    if fs is not None and abs(fs / f_law(v) - 1) > STATIC_MAX:
+        flags.append(f"static deflection {u:.3f} of the gap moves f by "
+                     f"{100 * (fs / f_law(v) - 1):+.1f} %")
     if tip > TIP_MAX * D * (1 + 1e-9):
         flags.append(f"tip {tip / D:.3f} of the gap > {TIP_MAX:g}")
     return {
-        "V": float(v), "drive_mv": d * 1e3, "f_peak_hz": fp, "q": q,
+        "V": float(v), "drive_mv": d * 1e3, "f_peak_hz": fp, "f_law_hz": f_law(v), "q": q,
         "peak_uv": float(np.max(vz)) * 1e6, "tip_nm": tip * 1e9, "tip_over_gap": tip / D,
-        "pullin_v": vpi, "margin_v": vpi - v, "softening_ppm": softening(v) * 1e6,
+        "static_over_gap": u, "f_static_hz": fs, "pullin_v": vpi, "margin_v": vpi - v,
+        "softening_ppm": (f_law(v) / f_mech() - 1) * 1e6,
         "flag": "; ".join(flags) or "ok",
     }
 
@@ -190,19 +241,19 @@ def resonance_record(p, volts=range(1, 21)):
     return [resonance_point(v, p) for v in volts]
 
 
-# ---------------------------------------------------------------- parameters
+# parameters
 
 # the figures that the model divides by or takes as a pole, ratio or load: > 0; every
 # other number (noise densities, a second distortion amplitude left at 0) only >= 0
-_POSITIVE = {"m_ratio", "n_ratio", "a0", "wa", "wa2", "gm4", "n4", "c_x", "r_l", "c_l",
-             "i1", "i_r", "a_dist"}
+_POSITIVE = {"m_ratio", "n_ratio", "a0", "wa", "wa2", "wa3", "wza", "gm4", "n4", "c_x",
+             "r_l", "c_l", "i1", "i_r", "a_dist"}
 
 
 def load_params(path, corner=None):
     """model.Params from the model bench's JSON at `path`; RecordsError if the file is
     missing, is not JSON, lacks or adds a field, holds a value that is not a finite
-    number (negative, or not positive where the model divides by it), or names
-    another corner."""
+    number (negative, or not positive where the model divides by it), lacks a harmonic
+    of a distortion run, or names another corner."""
     try:
         with open(path, encoding="utf-8") as fh:
             d = json.load(fh)
@@ -239,22 +290,29 @@ def load_params(path, corner=None):
             for y in x:
                 number(fl.name, y, True)
         elif isinstance(x, tuple):                 # harmonics h_k/h_1, complex
+            # k = 2..5 of each run; the second run's only where there is one
+            want = 0 if fl.name.endswith("2") and p.a_dist2 == 0 else 4
+            if len(x) != want:
+                raise bad(fl.name, f"holds {len(x)} harmonics, not {want}")
             for z in x:
                 if not (math.isfinite(z.real) and math.isfinite(z.imag)):
                     raise bad(fl.name, "holds a non-finite harmonic")
-        elif not isinstance(x, dict):              # extra is free-form
+        elif fl.name == "extra":                   # free-form, but a table
+            if not isinstance(x, dict):
+                raise bad("extra", f"= {x!r} is not a table")
+        else:
             number(fl.name, x, fl.name in _POSITIVE)
     return p
 
 
-def bench_params(corners=CORNERS, run=True, out=f"{SCRATCH}/model"):
+def bench_params(corners=CORNERS, run=True, out=f"{SCRATCH}/model", jobs=2):
     """{corner: Params} from the model bench: `signoff sim` at the corners (run=True),
     then each corner's JSON. The bench writes the JSON from its block fits before it
     compares with the whole read-out, and signoff empties the folder first: a failed run
     is reported, and the JSON judges (missing or garbled: RecordsError)."""
     if run:
         cmd = ["signoff", "sim", CONFIG, "model", "--corner", ",".join(corners),
-               "--out", out]
+               "--out", out, "-j", str(jobs)]
         print("records: " + " ".join(cmd), flush=True)
         r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
         if r.returncode != 0:
@@ -266,7 +324,7 @@ def bench_params(corners=CORNERS, run=True, out=f"{SCRATCH}/model"):
             for c in corners}
 
 
-# ---------------------------------------------------------------- distortion
+# distortion
 
 MODEL_AMPS = np.geomspace(0.05e-6, 2e-6, 30)
 TRANSISTOR_AMPS = (0.2e-6, 0.5e-6, 0.9e-6, 1.2e-6)
@@ -330,13 +388,13 @@ def write_thd_config(amps=TRANSISTOR_AMPS, where=SCRATCH):
     return path
 
 
-def transistor_thd(corners=CORNERS, amps=TRANSISTOR_AMPS, out=f"{SCRATCH}/thd"):
+def transistor_thd(corners=CORNERS, amps=TRANSISTOR_AMPS, out=f"{SCRATCH}/thd", jobs=2):
     """{(corner, amp): (thd_db or None, why)} of the extracted top: the scratch benches
     run by one `signoff sim`, then tobresonread.measure.thd_db on each wrdata record
     (ten whole periods, harmonics 2..9, as benches/post.py thd)."""
     config = write_thd_config(amps)
     cmd = ["signoff", "sim", config, *[_bench_name(a) for a in amps],
-           "--corner", ",".join(corners), "--out", out]
+           "--corner", ",".join(corners), "--out", out, "-j", str(jobs)]
     print("records: " + " ".join(cmd), flush=True)
     r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     return read_transistor_thd(corners, amps, out, r.returncode)
@@ -367,7 +425,7 @@ def model_thd(amp, p):
         return float("-inf")
 
 
-# ---------------------------------------------------------------- output
+# output
 
 def _fmt(x):
     if x is None:
@@ -400,8 +458,9 @@ def write_csv(path, header, columns, rows):
             w.writerow([_fmt(row[c]) for c in columns])
 
 
-RES_COLUMNS = ["V", "drive_mv", "f_peak_hz", "q", "peak_uv", "tip_nm", "tip_over_gap",
-               "pullin_v", "margin_v", "softening_ppm", "flag"]
+RES_COLUMNS = ["V", "drive_mv", "f_peak_hz", "f_law_hz", "q", "peak_uv", "tip_nm",
+               "tip_over_gap", "static_over_gap", "f_static_hz", "pullin_v", "margin_v",
+               "softening_ppm", "flag"]
 
 
 def _plt():
@@ -418,28 +477,30 @@ def _footer(fig):
 
 def plot_resonance(rows, path):
     plt = _plt()
-    good = [r for r in rows if r["flag"] == "ok"]
-    left = [r for r in rows if r["flag"] != "ok"]
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
-    v = [r["V"] for r in good]
-    ax.plot(v, [r["peak_uv"] for r in good], "o-", color="C0", ms=3, label="peak |v(z)|")
-    ax.set_xlabel("Vbias - Vref (V)")
-    ax.set_ylabel("peak |v(z)| (uV)", color="C0")
-    ax.set_xlim(0, 21)
+    fig, (ax, bx) = plt.subplots(2, 1, figsize=(5, 4.6), dpi=100, sharex=True,
+                                 gridspec_kw={"height_ratios": [3, 2]})
+    v = np.linspace(0.5, 20.5, 201)
+    ax.plot(v, [f_law(x) / 1e6 for x in v], "-", color="0.5", lw=0.8,
+            label="f_mech sqrt(1 - k_e/k0)")
+    vs = v[v < pull_in_v()]
+    ax.plot(vs, [f_static(x) / 1e6 for x in vs], ":", color="C3", lw=1,
+            label="spring at the deflected gap")
+    for r in rows:
+        ok = r["flag"] == "ok"
+        ax.plot(r["V"], r["f_peak_hz"] / 1e6, "o", color="C0", ms=3.5,
+                mfc="C0" if ok else "none")
+        bx.plot(r["V"], r["peak_uv"], "o", color="C0", ms=3.5, mfc="C0" if ok else "none")
+    ax.plot([], [], "o", color="C0", ms=3.5, label="record (open: flagged)")
+    ax.set_ylabel("resonance (MHz)")
+    ax.set_ylim(1.2, 1.52)
     ax.grid(True, alpha=0.3)
-    ax2 = ax.twinx()
-    ax2.plot(v, [r["tip_over_gap"] for r in good], "s--", color="C1", ms=3,
-             label="tip / gap")
-    ax2.set_ylabel("tip amplitude / 650 nm gap", color="C1")
-    ax2.set_ylim(0, 0.12)
-    h1, l1 = ax.get_legend_handles_labels()
-    h2, l2 = ax2.get_legend_handles_labels()
-    if left:
-        l2[-1] += "\nleft out: " + ", ".join(f"{r['V']:g} V ({r['flag'].split(' (')[0]})"
-                                             for r in left)
-    ax.legend(h1 + h2, l1 + l2, loc="lower right", fontsize=7)
+    ax.legend(fontsize=7, loc="lower left")
     ax.set_title("Resonance vs bias, tt: drive -26 dBm, cut to hold tip <= 0.1 gap",
                  fontsize=8)
+    bx.set_xlabel("Vbias - Vref (V)")
+    bx.set_ylabel("peak |v(z)| (uV)")
+    bx.set_xlim(0, 21)
+    bx.grid(True, alpha=0.3)
     fig.tight_layout()
     _footer(fig)
     fig.savefig(path)
@@ -476,29 +537,29 @@ def plot_thd(model_rows, points, path):
     plt.close(fig)
 
 
-# ---------------------------------------------------------------- the records
+# the records
 
 def record_resonance(p, docs, head):
     rows = resonance_record(p)
     failed = [f"V = {r['V']:g} V: {r['flag']}" for r in rows if r["flag"] != "ok"]
     header = head + [
-        "record: resonance at tt, Vbias - Vref = 1..20 V; bench resonator scaled by the "
-        "coupling (benches/resonator.spice), 50 Ohm source, model.zin and "
-        "model.transimpedance",
+        "record: resonance at tt, Vbias - Vref = 1..20 V; the bench resonator at V "
+        "(benches/resonator.spice), 50 Ohm source, model.zin and model.transimpedance",
         f"mechanics: Table I W L H D = 265 nm 14.5 um 580 nm 650 nm; eta(2 V) = "
-        f"{eta(V_BENCH):.4g} C/m, k0 = {k0():.4g} N/m, meff = {meff():.4g} kg; "
-        f"V_PI = {pull_in_v():.4f} V",
+        f"{eta(V_BENCH):.4g} C/m, k0 = {k0():.4g} N/m, k_e(V) = {k_e(1.0):.4g} N/m V^2, "
+        f"meff = {meff():.4g} kg; f at no bias {f_mech():.1f} Hz; V_PI = {pull_in_v():.4f} V",
         "drive -26 dBm (15.8 mV peak), scaled down where the tip would pass 0.1 of the gap",
-        "f_peak_hz, q: |i_motional| peak and -3 dB width; peak_uv: largest |v(z)|; "
-        "softening_ppm: -(4/27)(V/V_PI)^2, not in the bench's scaling",
-        "failed (past the linear model, not plotted): " + ("; ".join(failed) or "none"),
+        "f_peak_hz, q: |i_motional| peak and -3 dB width; f_law_hz: f_mech sqrt(1 - k_e/k0); "
+        "peak_uv: largest |v(z)|; static_over_gap, f_static_hz: the beam's rest under the "
+        "bias and f with the spring at that gap; softening_ppm: f_law/f_mech - 1",
+        "flagged (past the linear model, open markers): " + ("; ".join(failed) or "none"),
     ]
     write_csv(os.path.join(docs, "records", "resonance.csv"), header, RES_COLUMNS, rows)
     plot_resonance(rows, os.path.join(docs, "records_resonance.png"))
     return rows
 
 
-def record_thd(params, docs, head, transistor=True):
+def record_thd(params, docs, head, transistor=True, jobs=2):
     mrows, prows = [], []
     for c, p in params.items():
         fs, clip = model.full_scale(p), model.clip_level(p)
@@ -509,7 +570,7 @@ def record_thd(params, docs, head, transistor=True):
                           "thd_db": model_thd(a, p), "flag": flag})
     failed = []
     if transistor:
-        for (c, a), (thd, why) in transistor_thd(tuple(params)).items():
+        for (c, a), (thd, why) in transistor_thd(tuple(params), jobs=jobs).items():
             prows.append({"corner": c, "source": "extracted", "amp_ua": a * 1e6,
                           "thd_db": thd, "flag": why or "ok"})
             if thd is None:
@@ -562,6 +623,7 @@ def main(argv=None):
     ap.add_argument("--docs", default="docs", help="where the CSVs and PNGs go")
     ap.add_argument("--no-transistor", action="store_true",
                     help="leave out the extracted top's THD points (no signoff run)")
+    ap.add_argument("--jobs", type=int, default=2, help="cores for signoff sim (2)")
     args = ap.parse_args(argv)
     docs = os.path.join(ROOT, args.docs)
     cmd = " ".join([COMMAND] + (argv if argv is not None else sys.argv[1:]))
@@ -572,16 +634,16 @@ def main(argv=None):
                 p = load_params(args.params)
                 p.corner = c
                 params[c] = p
-            where = f"{args.params} (hand-written, every corner alike: not a record)"
+            where = f"{args.params} (one file for every corner: not a record)"
         else:
-            params = bench_params()
+            params = bench_params(jobs=args.jobs)
             where = f"{SCRATCH}/model/spec/model/CORNER/model_params.json (the model bench)"
         head = [f"command: {cmd}" + ("  (make records)" if cmd == COMMAND else ""),
                 f"date: {datetime.date.today().isoformat()}  source: {_source()}",
                 f"parameters: {where}"]
         record_resonance(params["tt"], docs, head + ["corner: tt"])
         record_thd(params, docs, head + ["corners: " + " ".join(params)],
-                   transistor=not args.no_transistor)
+                   transistor=not args.no_transistor, jobs=args.jobs)
         record_dynamic_range(params, docs, head + ["corners: " + " ".join(params)])
     except RecordsError as exc:
         print(f"records: {exc}", file=sys.stderr)

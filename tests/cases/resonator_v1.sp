@@ -6,7 +6,7 @@ Xr drv cant 0 resonator vpol=1
 .control
 set num_threads=1
 set numdgt=12
-ac lin 6001 1501031.907 1504031.907
+ac lin 6001 1502703.232 1505703.232
 wrdata build/tests/resonator_v1.dat i(Vc)
 .endc
 .end

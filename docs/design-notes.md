@@ -248,3 +248,58 @@ All on the extraction, `signoff run signoff/tobresonread.toml` of 2026-12-23.
 - The pmirror's local loop keeps 60.1° at ss_cold, the nmirror's 61.5° at ff_cold: within
   the 60° target after extraction, with little to spare.
 - b carries 8.7 fF more wiring than its 20 fF budget (note 19).
+
+## 60. The model's Zin 9 % low once M4's gate load was measured
+- Seen: model bench at tt, with the error amplifier's deck loaded by M4's own C at g
+  (0.20 pF from ccii_input's extraction) in place of the fixed 0.3 pF: zin_error_pct
+  8.69 (0.698 against 0.764 kΩ). In the drawn top at 1 MHz the amplifier's gain read
+  11.33 against its deck's 11.95, and M4's transconductance from g 227.6 against 238 µS.
+- Cause: two terms that the 0.3 pF had hidden. d is 20.7 kΩ (the pmirror's input), so
+  M4's current moves d and its gds4 of 2.2 µS gives 4.5 % of it back; and d swings 4.7
+  times g, inverted, which multiplies M4's C_gd at g (Miller).
+- Fix: the pmirror's run gives d's level and resistance r_d; M4's run at that level gives
+  gds4 and C_gd; the model takes gm4' = gm4 / (1 + gds4 r_d), and the amplifier's deck
+  loads g with C_g + gm4' r_d C_gd. M4's run now holds d where the pmirror holds it
+  (1.12 V at tt), not at vdd − 0.8 V.
+
+## 61. The Miller load read three times too large
+- Seen: model bench at tt, first cut of note 60: zin_error_pct 9.89, now 0.840 against
+  0.764 kΩ (the model too high).
+- Cause: C_gd was read as the drain's current with the gate driven (69.5 fF). The
+  transistor model's capacitances are not reciprocal: what loads g is the gate's charge
+  against d, 22.9 fF.
+- Fix: the m4 deck drives d and reads the gate's current: Zin within 0.3 % at tt (0.766
+  against 0.764 kΩ).
+
+## 62. The noise tests passed with a noise term removed
+- Seen: pytest with the error amplifier's term taken out of model.noise_density: the
+  comparisons with the nodal solution still passed.
+- Cause: pytest.approx keeps an absolute tolerance of 1e-12 beside the relative one, and
+  a density in A/√Hz is about that size.
+- Fix: abs=0 wherever a figure is in A/√Hz, F or N. The same experiment then fails nine
+  tests; removing the x loop's term or flipping its sign fails 34.
+
+## 63. The records' resonance did not move with the bias
+- Seen: `make records` of 2026-12-23: f_peak 1.50253 MHz from 1 to 20 V, while the record's
+  own softening column reached −13.4 % at 19 V, and 19 V was marked ok.
+- Cause: the bench resonator scaled Cres with V² to keep f, so the electrostatic spring
+  that the original paper measures (f falling with the square of the bias) was left out.
+- Fix: Cres = η²/(k0 − k_e(V)) with k_e = ε0 H L V²/D³ from Table I, k0 set so that 2 V
+  gives Table IV's values, Rres and Lres ∝ 1/V² (damping and mass fixed), in both
+  benches/resonator.spice (vpol) and the records. The peak search is centred on the
+  predicted f; a static deflection that moves f by more than 1 % (from 12 V) and points
+  over 0.9 of pull-in are flagged. The resonance bench at 2 V is unchanged (1.5025 MHz,
+  19.92 dB, 28.04 µV).
+
+## 64. The amplifier's fit missed a compensation zero
+- Seen: the error amplifier's deck at tt with an ideal 5 kΩ in series with its
+  compensation capacitor (the trial of design review S3, on a scratch copy of its
+  extraction): a fit of two poles and a zero put the zero out of band and missed the
+  amplifier's gain by 2.8 % from 1 to 2 MHz, where Zin is judged.
+- Cause: that zero comes with a third pole (5 kΩ against the load at g), which two poles
+  and a zero cannot follow; fitted up to 300 MHz, the misfit above 50 MHz pulled the band.
+- Fix: three poles and a zero, fitted up to 100 MHz from four starting zeros. The trial
+  then fits within 0.4 % and 1.3° to 50 MHz (zero 18.0 MHz, poles 19.0 and 120 MHz), and
+  the amplifier as drawn within 0.4 % and 1.3°. Model bench, all five corners (`signoff sim
+  signoff/tobresonread.toml model -j 2`): bandwidth within 0.1–2.4 %, Zin within
+  0.03–1.1 %, noise within 0.013–0.044 dB, gain within 0.023–0.042 dB.
