@@ -17,6 +17,7 @@ LOOPS = (
     ("pm_deg", "g", "gl", "g", {"x"}, 80.0),
     ("pm_pmirror_deg", "d", "dl", "d", {"vdd", "xpm_pg"}, 120.0),
     ("pm_nmirror_deg", "xnm_b", "bl", "xnm_b", {"vdd", "xnm_ng"}, 120.0),
+    ("pm_kd_deg", "xbias_kd", "kdl", "xbias_kd", {"xbias_kn", "xbias_kt"}, 10.0),
 )
 
 

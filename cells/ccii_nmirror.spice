@@ -55,12 +55,12 @@ XMA  b  rb r  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=8.7 as=5.8 pd=61.74
 * zero near it. It is kept small: its current, drawn through MA, carries the harmonics of
 * V_GS(ng) into the mirror's input (docs/design-notes.md, note 6). At 15 uA the mirror's gm
 * is higher and MG's sink is halved, so 5/5 left 54 deg (ff_cold): 5.9/5.9 keeps 60 deg
-XRZ  b bz vss sky130_fd_pr__res_high_po w=1 l=25
-XCB  vss bz vss vss sky130_fd_pr__nfet_01v8 w=5.9 l=5.9 nf=1 ad=1.711 as=1.711 pd=12.38 ps=12.38
+XRZ  b bz vss sky130_fd_pr__res_high_po w=1 l=18
+XCB  vss bz vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * follower MG onto ng at 20 uA (two nb units), 120/0.5: gm about 0.47 mS against 0.55 pF;
 * 20 rather than 40 uA puts b about 20 mV lower (MAS's headroom). 12 fingers of 10 um, ng
 * on the 6 inner columns, vdd on the 7 outer
-XMG  vdd b ng vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=20.3 as=17.4 pd=144.06 ps=123.48
+XMG  vdd b ng ng sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=20.3 as=17.4 pd=144.06 ps=123.48
 * its sink: two 5/2 fingers (the nb unit's finger width) in one device, ng on the inner column
 XMGS ng nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * load: res_high_po w=1.41 l=1.84, 700 Ohm with its head
