@@ -3,7 +3,7 @@
 Vdd vdd 0 {vdd}
 Iref vdd ibias 10u
 Vi1 i1 0 0.5
-Vik ik 0 0.85
+Vik ik 0 0.7
 Via ia 0 0.9
 X1 vdd 0 ibias i1 ik nb ncas pb rb ia ccii_bias
 .control

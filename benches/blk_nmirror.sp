@@ -4,7 +4,7 @@
 Vdd vdd 0 {vdd}
 Iref vdd ibias 10u
 Vi1 i1 0 0.5
-Vik ik 0 0.85
+Vik ik 0 0.7
 Xb vdd 0 ibias i1 ik nb ncas pb rb ia ccii_bias
 Ir 0 r dc 0 ac 1
 Vzr vdd zret 0

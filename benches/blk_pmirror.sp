@@ -4,11 +4,11 @@
 Vdd vdd 0 {vdd}
 Iref vdd ibias 10u
 Vi1 i1 0 0.5
-Vik ik 0 0.85
+Vik ik 0 0.7
 Via ia 0 0.9
 Xb vdd 0 ibias i1 ik nb ncas pb rb ia ccii_bias
 Id d 0 dc 10u ac 1
-Vr r 0 0.85
+Vr r 0 0.7
 X1 vdd 0 d r nb ccii_pmirror
 .control
 set num_threads=1

@@ -48,7 +48,7 @@ C_PAD, C_CANT = 1e-12, 50e-15
 C_LOAD = 2e-12
 
 BIAS = "Xb vdd 0 ibias i1 ik nb ncas pb rb ia ccii_bias\nIref vdd ibias 10u"
-HOLD = "Vi1 i1 0 0.5\nVik ik 0 0.85"
+HOLD = "Vi1 i1 0 0.5\nVik ik 0 0.7"
 
 DECKS = {
     # I1, K and unit A at x's, r's and the local diode's levels. Their noise as it meets
@@ -57,7 +57,7 @@ DECKS = {
     "bias": f"""Xb vdd 0 ibias i1 ik nb ncas pb rb ia ccii_bias
 Iref vdd ibias dc 10u ac 1
 Vi1 i1 0 dc 0.5 ac 0
-Vik ik 0 0.85
+Vik ik 0 0.7
 Via ia 0 {{via}}
 F1 0 ns Vi1 10
 F2 ns 0 Vik 1
@@ -147,13 +147,13 @@ let c_gd = imag(i(Vg))/(2*pi*1e6)
 echo "c_gd = $&c_gd"
 .endc
 """,
-    # pmirror: 10 uA out of d with the AC drive; r held at 0.85 V; d's level and its
+    # pmirror: 10 uA out of d with the AC drive; r held at 0.7 V; d's level and its
     # resistance, which M4's output conductance works against
     "pm": f"""{BIAS}
 {HOLD}
 Via ia 0 {{via}}
 Id d 0 dc 10u ac 1
-Vr r 0 0.85
+Vr r 0 0.7
 Hnr nr 0 Vr 1
 X1 vdd 0 d r nb ccii_pmirror
 .control
@@ -176,7 +176,7 @@ echo "in_pm = $&in_pm"
 {HOLD}
 Via ia 0 {{via}}
 Id d 0 dc 10u sin(10u {{amp_pm}} {F0})
-Vr r 0 0.85
+Vr r 0 0.7
 X1 vdd 0 d r nb ccii_pmirror
 .save i(Vr)
 .control

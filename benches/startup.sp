@@ -15,6 +15,11 @@ set num_threads=1
 tran 10n 40u
 let err_mv = 1000*abs(v(x) - v(y))
 meas tran x_err_mv avg err_mv from=39u to=40u
+
+* settling after the reference
+meas tran t_settle when err_mv=1 fall=last
+let settle_us = 1e6*t_settle - 11
+echo "settle_us = $&settle_us"
 let idd_pos = -i(Vdd)*1e6
 meas tran idd_ua avg idd_pos from=39u to=40u
 .endc

@@ -1,8 +1,4 @@
-* thd: distortion for a 0.5 uA-peak sine at 1.5 MHz into x (pad and cantilever C on x),
-* settled for 8 us, then ten whole periods recorded; harmonics 2 to 9 by FFT in the post
-* script. Pins and nets only (review L1): the K stack's margin in the trough of r is read
-* by benches/k_margin.sp in the schematic-only levels configuration. The reference current
-* is the deck parameter ibias, 10 uA unless a row sets it.
+* thd: 0.5 ua peak at 1.5 mhz into x, ten periods after 8 us; harmonics in the post script
 .include cells/tobresonread.spice
 Vdd vdd 0 {vdd}
 .param ibias=10u
@@ -10,7 +6,8 @@ Iref vdd ibias {ibias}
 Vy y 0 0.5
 Vzr vdd zret 0
 X1 vdd 0 ibias y x z zret tobresonread
-Iin 0 x dc 0 sin(0 0.5u 1.5meg)
+.param idc=0
+Iin 0 x dc {idc} sin({idc} 0.5u 1.5meg)
 Cpad x 0 1p
 Ccant x 0 50f
 Cl z 0 2p
