@@ -429,3 +429,58 @@ All on the extraction, `signoff run signoff/tobresonread.toml` of 2026-12-23.
   the amplifier as drawn within 0.4 % and 1.3°. Model bench, all five corners (`signoff sim
   signoff/tobresonread.toml model -j 2`): bandwidth within 0.1–2.4 %, Zin within
   0.03–1.1 %, noise within 0.013–0.044 dB, gain within 0.023–0.042 dB.
+
+## 30. 1 mV of supply ripple read as 6 nA of input current
+The psrr bench (1.5 MHz on vdd, z read against zret) gave 5.0–6.8 nA/mV on the schematic.
+The pmirror's integrating capacitor returned d to vss while d follows vdd, so the ripple's
+current through it entered the mirror's input one for one. With an ideal 0.4 pF to vdd in
+its place the figure fell to 2.0–2.9 nA/mV. The rest was MF's body effect: its source pg
+follows vdd and its body sat at vss, so d had to move about 15 % more than vdd. With MF's
+body tied to pg (an isolated p-well over deep n-well) it fell to 0.62–1.0 nA/mV. Fix: MF in
+an isolated p-well at pg, and the capacitor an nfet 14/14 whose gate is vdd and whose
+source, drain and body are d, in a second isolated p-well, so that every junction of d's
+capacitor goes to the deep n-well (vdd). Run: `signoff sim signoff/tobresonread.toml psrr
+--schematic` of 2026-12-24.
+
+## 31. MOS capacitors that would not invert at d
+Two MOS capacitors from d to vdd were tried before the isolated nfet. A pfet with its gate on
+d and its well on vdd has only 0.77 V of V_SG at ss_cold, under |V_T|; the pmirror's local
+loop fell to 28–42°. A pfet with its gate on vdd and its well on d was meant to accumulate,
+but its p+ gate leaves it depleted at +0.8 V; the loop fell to 48°. Fix: note 30. Run:
+`signoff sim signoff/tobresonread.toml psrr loop --schematic` of 2026-12-24.
+
+## 32. A wrong capacitor found the nmirror's second operating point
+A netlist slip put the new capacitor's drain on vdd, so it drew 3 µA into d. The operating
+point then came out with ng at 0 V and r at 0.23 V, the nmirror off, and the loop bench
+stopped at 1 Hz. The nmirror has that zero-current state whatever the slip; the start-up
+bench, which ramps vdd and then the reference as a chip does, comes up in the right state at
+every corner. Fix: the capacitor's terminals. Run: `signoff sim signoff/tobresonread.toml
+loop --schematic` of 2026-12-24.
+
+## 33. The pc sink without headroom at ss_cold
+XMPCS, the 4 µA sink under the pmirror's cascode line, sat 63 mV under V_DSsat + 50 mV at
+ss_cold and 41 mV under with ibias at 12 µA. Its drain pc is pg less 0.2 V, and pg is vdd
+less V_SG of the mirror units. Fix: the units 22/2.2 in place of 11.3/4.24 (the same
+48 µm²), so V_ov falls from about 0.35 to 0.2 V and pg rises by 0.1 V; the units' own
+margin is unchanged, since it depends on the cascode line's drop and not on V_ov. The pc
+sink keeps 18.6 mV (ss_cold, 12 µA) and the units 21.4 mV (ff_cold, 8 µA) on the levels
+configuration. The cost is noise: 1.91 pA/√Hz at ff_hot on the schematic, from 1.68.
+Run: `signoff sim signoff/tobresonread_levels.toml levels` of 2026-12-24.
+
+## 34. The x loop under 55° with a 3 pF pad
+With 3 pF at x the x loop had 47.4–48.7° over the corners. Fix: 5 kΩ of res_high_po in
+series with the error amplifier's compensation capacitor, a zero near the crossover. The
+loop now has 68.4° (ff_hot) or more with 3 pF and 89° or more with 1 pF; Zin falls to
+0.87 kΩ at worst. Run: `signoff sim signoff/tobresonread.toml loop --at cpad=3p
+--schematic` of 2026-12-24.
+
+## 35. MAS's output conductance, then the nmirror's loop
+With 15 µA in MAS (note 44), supply ripple still read 1.00 nA/mV at ss_cold, 0.3 of it MAS's
+output conductance: b sits a fixed V_GS(MG) over ng, so MAS's V_SD moves with vdd, and MAS
+ran within 50 mV of triode. Fix: MG in an isolated p-well tied to ng, so b falls by MG's body
+effect (MAS keeps 193 mV at ss_cold; supply ripple 0.86 nA/mV). That took the nmirror's
+loop to 46°, because MG's gate-to-body capacitance had been part of b's integrating
+capacitance and MG's gain rose to one. A larger R_Z made it worse (33° at 40 squares: above
+the zero the loop's gain levels off at gm·R_Z over the ng and r poles). Fix: C_b 7.5/7.5 and
+R_Z of 18 squares: 65.3–66.8°; THD at 8 µA and ss_hot −41.8 dB. Run: `signoff sim
+signoff/tobresonread.toml loop thd psrr --schematic` of 2026-12-24.
