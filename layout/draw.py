@@ -352,14 +352,18 @@ def res_hpo_h(c, w, l, x0, y0):
     return heads
 
 
-def box_with_holes(c, layer, outer, holes):
-    """A box on `layer` with rectangular holes cut out of it (a well with isolated wells)."""
+def box_with_holes(c, layer, outers, holes):
+    """Boxes on `layer`, merged, with rectangular holes cut out of them (a well with
+    isolated wells)."""
     dbu = c.ly.dbu
 
     def ibox(b):
         return kdb.Box(*[int(round(snap(v) / dbu)) for v in b])
 
-    region = kdb.Region(ibox(outer))
+    region = kdb.Region()
+    for b in outers:
+        region += kdb.Region(ibox(b))
+    region.merge()
     for h in holes:
         region -= kdb.Region(ibox(h))
     c.c.shapes(c.ly.layer(*L[layer])).insert(region)
@@ -399,10 +403,10 @@ def via1_end(c, x, y):
     c.box("met1", x - 0.165, y - 0.15, x + 0.165, y + 0.15)
 
 
-def mos_li(c, kind, w, l, nf, x0, y0, gate_top=True):
+def mos_li(c, kind, w, l, nf, x0, y0, **options):
     """mos() with the gate bar's li1 carried 0.05 past the bar's ends, so the end licons
     are enclosed by 0.08 (li.5) at every finger count."""
-    m = mos(c, kind, w, l, nf, x0, y0, gate_top=gate_top)
+    m = mos(c, kind, w, l, nf, x0, y0, **options)
     g = m.gate
     c.box("li", g[0] - 0.05, g[1] + 0.065, g[2] + 0.05, g[3] - 0.065)
     return m
@@ -599,57 +603,65 @@ def ccii_ea(ly, pins=True):
 
 
 def ccii_bias(ly, pins=True):
-    """ccii_bias: the matched array, its resistors, the cascodes and the line generators.
-    
-    Row of the matched array (nfet 10/4, one finger a unit, source left, drain right):
+    """ccii_bias: the matched array, its resistors, the cascodes, the line generators and
+    the amplifier that holds kd at V(x).
+
+    Row of the matched array (nfet 14/4, one finger a unit, source left, drain right):
         D K1 K2 K3 K4 K5 B I1 R A K6 K7 K8 K9 K10 D        (pitch 5.2 um)
-    I1 and the reference at the centre, on the K units' centroid; each unit's 20 kOhm
-    res_high_po (w=1 l=60) straight below its source, dummies at both ends.
+    I1 and the reference at the centre, on the K units' centroid; each unit's 16 kOhm
+    res_high_po (w=1 l=48) straight below its source, dummies at both ends.
     A channel above the row's gate line (ibias, met1) carries kcas, pb, kd, rd on met1; drains
     reach it on met2 stubs. XMRC and XMKC sit above the channel, right of A; i1 and ik go
-    straight up to pads on the top edge. The line generators stand on the left, over the two
-    series chains XRKR (5 x 61.66) and XRRB (9 x 60.18): NMOS diodes in the row's band, their
-    PMOS sources above in one n-well, each PMOS drain dropping onto its NMOS diode's gate bar.
+    straight up to pads on the top edge. Above the channel, left of i1, the amplifier: its
+    loads XMKN and XMKO, then its pair XMKP (kd) and XMKX (i1) side by side in their own
+    n-well (kt). The line generators stand on the left over the chains XRKR (5 x 61.66) and
+    XRRB (2 x 59): NMOS diodes in a band level with the row's top, and above them in one
+    n-well the PMOS sources, the amplifier's tail XMKT and XMRBP (gate ko, drain rb). ko and
+    kt reach the amplifier on two met1 lanes over that n-well. XCK, the Miller capacitor,
+    lies in its own n-well (ko) beside XRRB, its gate bar on the rb line.
     One p-tap ring (vss) round all; the n-well has an n-tap strip (vdd)."""
     c = Cell(ly, "ccii_bias")
     P = 5.2                     # unit pitch
-    YM = 67.0                   # bottom of the matched row's diffusion
-    W, LU = 10.0, 4.0           # unit finger
-    RL, HEAD = 60.0, 2.16       # unit resistor body, head
+    W, LU = 14.0, 4.0           # unit finger
+    RL, HEAD = 48.0, 2.16       # unit resistor body, head
+    WC = 10.0                   # cascode and PMOS finger
+    YB = 73.5                   # top of the row and of the NMOS diodes: over XRKR (65.98)
+    YM = YB - W                 # bottom of the row
     # ring inner box
-    RX1, RY1, RX2, RY2 = -33.5, -1.0, 84.0, YM + 25.2
+    RX1, RY1, RX2, RY2 = -33.5, -1.0, 84.0, YB + 15.2
     yr_ring = RY1 - TAPW / 2    # bottom ring's met1 centre line
     ytop = RY2 + TAPW / 2       # top ring's centre line: the pads sit on it
 
     # channel lines (met1) above the row's gate line
-    Y_KCAS, Y_PB, Y_KD, Y_RD = YM + 11.1, YM + 11.7, YM + 12.3, YM + 12.9
-    Y_DV = YM + W - 0.3         # drain via height in the row
+    Y_KCAS, Y_PB, Y_KD, Y_RD = YB + 1.1, YB + 1.7, YB + 2.3, YB + 2.9
+    Y_DV = YB - 0.3             # drain via height in the row
 
     names = ["D", "K1", "K2", "K3", "K4", "K5", "B", "I1", "R", "A",
              "K6", "K7", "K8", "K9", "K10", "D"]
     units = []
+    yres = YM - 2.68 - (RL + 2 * HEAD)
     for k, nm in enumerate(names):
         x0 = k * P
         m = mos(c, "n", W, LU, 1, x0, YM)
         units.append((nm, m))
         xs = m.src()[0]
         # its resistor, straight below the source column
-        heads = res_hpo(c, 1.0, RL, xs - 0.5, 0.0)
-        bot, top = heads
+        bot, top = res_hpo(c, 1.0, RL, xs - 0.5, yres)
         col_down(c, xs, YM + 0.01, top[1] + 0.2)             # source to the top head
         c.box("met1", xs - 0.17, yr_ring, xs + 0.17, bot[3])  # bottom head to the vss ring
         if nm == "D":
             xd = m.drn()[0]
             diode_bar(c, m)                          # gate to drain
-            c.box("met1", xs - M1W / 2, YM - 0.75, xd + M1W / 2, YM - 0.45)
+            c.box("met1", xs - M1W / 2, YM - 0.9, xd + M1W / 2, YM - 0.6)
             col_down(c, xd, YM + 0.01, yr_ring)              # drain (and all) to the ring
-    # a p-tap strip (li1 only) under the row for latch-up (LU.2), tied at both dummies
-    YS1 = YM - 1.7
+    # a p-tap strip (li1 only) under the row for latch-up (LU.2), tied at both dummies; its
+    # contacts reach the 14 um units' tops with 0.3 um to spare
+    YS1 = YM - 0.95
     tap_strip(c, "p", -0.3, YS1, 15 * P + mos_width(LU, 1) + 0.3, YS1 + TAPW, m1=False)
     for k in (0, 15):
         mcon_li_m1(c, units[k][1].drn()[0], YS1 + TAPW / 2)
     # one nsdm over the whole row (the per-unit boxes sit 0.37 apart)
-    c.box("nsdm", -0.125, YM - 0.125, 15 * P + mos_width(LU, 1) + 0.125, YM + W + 0.125)
+    c.box("nsdm", -0.125, YM - 0.125, 15 * P + mos_width(LU, 1) + 0.125, YB + 0.125)
     # the gate line ibias: one met1 bar across K1..K10
     g1 = units[1][1].gate
     g2 = units[14][1].gate
@@ -661,12 +673,12 @@ def ccii_bias(ly, pins=True):
         vstub(c, x, Y_DV, Y_KD)
     hline(c, Y_KD, min(kdx) - 0.16, max(kdx) + 0.16)   # kd
 
-    # --- cascodes above the channel: XMRC (10/0.5) and XMKC (10 x 10/0.5)
-    YC = YM + 13.5
-    mrc = mos(c, "n", W, 0.5, 1, 53.0, YC)
+    # cascodes above the channel: XMRC (10/0.5) and XMKC (10 x 10/0.5)
+    YC = YB + 3.5
+    mrc = mos(c, "n", WC, 0.5, 1, 53.0, YC)
     # XMKC's columns on li1 only (met1 over them would add about 10 fF of side coupling
     # between ik and kd): met1 only where a column meets its strap
-    mkc = mos(c, "n", W, 0.5, 10, 55.5, YC, sd_m1=False)
+    mkc = mos(c, "n", WC, 0.5, 10, 55.5, YC, sd_m1=False)
     # kd: XMKC's six sources contacted at their foot, straight down to the kd line
     Y_KS = YC + 0.25
     for x in mkc.src():
@@ -701,27 +713,23 @@ def ccii_bias(ly, pins=True):
     # pb: B's drain up to the pb line
     vstub(c, xdr["B"], Y_DV, Y_PB)
 
-    # --- line generators, NMOS diodes in the row's band (tops at the row's top)
-    top = YM + W
-
+    # line generators, NMOS diodes in the band left of the row (tops at the row's top)
     def nmos_at(w, l, nf, x0):
-        return mos(c, "n", w, l, nf, x0, top - w)
+        return mos(c, "n", w, l, nf, x0, YB - w)
 
     mnb = nmos_at(5.0, 2.0, 1, -31.6)      # nb
     mnc = nmos_at(0.75, 4.0, 1, -28.3)     # ncas
     mkr = nmos_at(5.0, 0.5, 1, -22.645)    # kcas replica, source kr
-    mrbr = nmos_at(W, 0.5, 2, -2.645)      # rb replica, source rbr
     for m in (mnb, mnc, mkr):
         diode_bar(c, m)
-    col_up(c, mrbr, mrbr.drn()[0])
     # vss for XMNB, XMNC sources: down to a met1 line into the left ring
-    Y_VS = YM + 0.5
+    Y_VS = YB - 6.0
     for m in (mnb, mnc):
         col_down(c, m.src()[0], m.y1 + 0.01, Y_VS - 0.15)
     c.box("met1", RX1 - TAPW / 2 - 0.15, Y_VS - 0.15, mnc.src()[0] + M1W / 2, Y_VS + 0.15)
 
-    # --- series chains, w=1 segments at pitch 2.0, joined at alternate ends on met1
-    def chain(xstart, n, l):
+    # series chains, w=1 segments at pitch 2.0, joined at alternate ends on met1
+    def chain(xstart, n, l, to_vss=True):
         xs = [xstart - 2.0 * i for i in range(n)]
         hs = [res_hpo(c, 1.0, l, x - 0.5, 0.0) for x in xs]
         # one implant and rpm box over the whole chain
@@ -733,32 +741,27 @@ def ccii_bias(ly, pins=True):
             a, b = hs[i][end], hs[i + 1][end]
             yc = (a[1] + a[3]) / 2
             c.box("met1", xs[i + 1] - 0.17, yc - 0.3, xs[i] + 0.17, yc + 0.3)
-        # the last segment's bottom head to the vss ring
-        bl = hs[-1][0]
-        c.box("met1", xs[-1] - 0.17, yr_ring, xs[-1] + 0.17, bl[3])
+        if to_vss:                                 # the last segment's bottom head
+            bl = hs[-1][0]
+            c.box("met1", xs[-1] - 0.17, yr_ring, xs[-1] + 0.17, bl[3])
         return xs, hs
 
-    xk, hk = chain(-22.5, 5, 61.66)      # XRKR: kr at the top of the first segment
-    xr, hr = chain(-2.5, 9, 60.18)       # XRRB: rbr at the top of the first segment
+    xk, hk = chain(-22.5, 5, 61.66)                  # XRKR: kr atop the first segment
+    xr, hr = chain(-16.5, 2, 59.0, to_vss=False)     # XRRB: rb atop the first, kcas the second
     # kr: XMKR's source down to the chain's first top head
     col_down(c, mkr.src()[0], mkr.y1 + 0.01, hk[0][1][1] + 0.2)
-    # rbr: XMRBR's two sources joined below it, then down to the chain's first top head
-    s1, s2 = mrbr.src()
-    col_down(c, s1, mrbr.y1 + 0.01, hr[0][1][1] + 0.2)
-    col_down(c, s2, mrbr.y1 + 0.01, YM - 0.75)
-    c.box("met1", s1 - M1W / 2, YM - 0.75, s2 + M1W / 2, YM - 0.45)
 
-    # --- PMOS sources from vdd, one n-well, gates on the pb bar
-    YP = YM + 13.5
-    mnbp = mos(c, "p", W, 1.0, 2, -31.6, YP)    # nb
-    mncp = mos(c, "p", 10.39, 1.0, 1, -27.6, YP + W - 10.39)    # ncas (top-aligned)
-    mkcp = mos(c, "p", W, 1.0, 1, -23.2, YP)    # kcas
-    mpb = mos(c, "p", W, 1.0, 2, -12.0, YP)     # pb diode
-    mrbp = mos(c, "p", W, 1.0, 1, -3.145, YP)   # rb
-    pm = (mnbp, mncp, mkcp, mpb, mrbp)
-    hline(c, (mnbp.gate[1] + mnbp.gate[3]) / 2, mnbp.gate[0], mrbp.gate[2])   # pb bar
-    col_up(c, mpb, mpb.drn()[0])                                            # pb diode
-    c.box("psdm", mnbp.box[0], mnbp.box[1], mkcp.box[2], mnbp.box[3])
+    # PMOS from vdd in one n-well, gates on top: the pb bar across XMNBP..XMKT, XMRBP's on ko
+    YP = YB + 3.5
+    mnbp = mos(c, "p", WC, 1.0, 2, -31.6, YP)                  # nb
+    mncp = mos(c, "p", 10.39, 1.0, 1, -27.6, YP + WC - 10.39)  # ncas (top-aligned)
+    mpb = mos(c, "p", WC, 1.0, 2, -12.0, YP)                   # pb diode
+    mkt = mos(c, "p", 4.0, 1.0, 1, -7.9, YP + WC - 4.0)        # the amplifier's tail
+    mrbp = mos(c, "p", WC, 1.0, 1, -3.145, YP)                 # rb
+    pm = (mnbp, mncp, mpb, mkt, mrbp)
+    Y_BAR = (mrbp.gate[1] + mrbp.gate[3]) / 2
+    hline(c, Y_BAR, mnbp.gate[0], mkt.gate[2])                 # pb bar
+    col_up(c, mpb, mpb.drn()[0])                               # pb diode
     # n-tap strip under them (vdd), sources down to it
     YT1, YT2 = YP - 1.4, YP - 1.4 + TAPW
     tap_strip(c, "n", -32.3, YT1, -0.8, YT2)
@@ -766,38 +769,109 @@ def ccii_bias(ly, pins=True):
     for m in pm:
         for x in m.src():
             col_down(c, x, m.y1 + 0.01, Y_T)
-    c.box("nwell", -32.8, YP - 1.8, -0.3, YP + W + 1.2)
+    c.box("nwell", -32.8, YP - 1.8, -0.3, YP + WC + 1.2)
     # drains: on met2 down to the NMOS diode's gate bar, and up to a pad
     Y_PV = YP + 5.0
     pads = {}
-    for m, nd, name in ((mnbp, mnb, "nb"), (mncp, mnc, "ncas"), (mrbp, mrbr, "rb")):
+    for m, nd, name in ((mnbp, mnb, "nb"), (mncp, mnc, "ncas")):
         x = m.drn()[0]
         via1(c, x, Y_PV)
         yg = (nd.gate[1] + nd.gate[3]) / 2
         via1(c, x, yg)
         c.box("met2", x - M2W / 2, yg, x + M2W / 2, ytop)
         pads[name] = x
-    # kcas: XMKCP's drain onto XMKR's gate bar and the kcas line
-    x = mkcp.drn()[0]
-    yg = (mkr.gate[1] + mkr.gate[3]) / 2
-    via1(c, x, Y_PV)
-    via1(c, x, yg)
-    via1(c, x, Y_KCAS)
-    c.box("met2", x - M2W / 2, yg, x + M2W / 2, Y_PV)
-    hline(c, Y_KCAS, x - 0.16, x_kc + 0.16)       # kcas line
+    # kcas: XMKR's gate bar and XRRB's second top head up to the kcas line
+    vstub(c, -21.765, (mkr.gate[1] + mkr.gate[3]) / 2, Y_KCAS)
+    head = hr[1][1]
+    vstub(c, xr[1], (head[1] + head[3]) / 2, Y_KCAS)
+    hline(c, Y_KCAS, -21.765 - 0.16, x_kc + 0.16)
     # pb: XMPB's drain down to the pb line, up to its pad
     x = mpb.drn()[0]
     via1(c, x, Y_PV)
     via1(c, x, Y_PB)
     c.box("met2", x - M2W / 2, Y_PB, x + M2W / 2, ytop)
-    hline(c, Y_PB, x - 0.16, xdr["B"] + 0.16)      # pb line
+    hline(c, Y_PB, x - 0.16, xdr["B"] + 0.16)
     pads["pb"] = x
     # vdd: from the n-tap strip up to its pad
-    x_vdd = -6.5
+    x_vdd = -20.0
     via1(c, x_vdd, Y_T)
     c.box("met2", x_vdd - M2W / 2, Y_T, x_vdd + M2W / 2, ytop)
 
-    # --- guard ring (vss) and pads on its top side
+    # rb: XMRBP's drain down to a met1 line over XCK's gate bar into XRRB's first top head,
+    # and up to its pad
+    Y_RB = 64.0
+    x_rb = mrbp.drn()[0]
+    via1(c, x_rb, Y_PV)
+    via1(c, x_rb, Y_RB)
+    c.box("met2", x_rb - M2W / 2, Y_RB, x_rb + M2W / 2, ytop)
+    hline(c, Y_RB, xr[0] - 0.17, x_rb + 0.16)
+    c.box("met1", xr[0] - 0.17, hr[0][1][3] - 0.1, xr[0] + 0.17, Y_RB)
+    pads["rb"] = x_rb
+    # XCK: pfet 12/12, its gate bar on the rb line, its columns and n-tap below on ko
+    xck = -15.1
+    ck = mos(c, "p", 12.0, 12.0, 1, xck, Y_RB - 12.475)
+    cty2 = ck.y1 - 0.4
+    tap_strip(c, "n", xck, cty2 - TAPW, xck + mos_width(12.0, 1), cty2)
+    for x in ck.sd_x:
+        c.box("met1", x - M1W / 2, cty2 - TAPW / 2, x + M1W / 2, ck.y1 + 0.01)
+    c.box("nwell", xck - 0.3, cty2 - TAPW - 0.3, xck + mos_width(12.0, 1) + 0.3, ck.y2 + 0.3)
+
+    # the amplifier above the channel: XMKO, XMKN (gates on top, kn), then the pair XMKP,
+    # XMKX (gates below on kd and i1) in their n-well with its n-tap (kt) on top
+    YA = YB + 3.5
+    wp = mos_width(0.35, 2)
+    wn = mos_width(4.0, 1)
+    xkx = xdr["I1"] - 3.3 - wp
+    xkp = xkx - 0.8 - wp
+    mkx = mos(c, "p", 5.0, 0.35, 2, xkx, YA, gate_top=False)
+    mkp = mos(c, "p", 5.0, 0.35, 2, xkp, YA, gate_top=False)
+    xkn = xkp - 2.45 - wn
+    mkn = mos_li(c, "n", 2.0, 4.0, 1, xkn, YA)
+    mko = mos_li(c, "n", 2.0, 4.0, 1, xkn - 0.8 - wn, YA)
+    for x in mkn.sd_x + mko.sd_x:                # li 0.08 past the end licons at w = 2
+        c.box("li", x - 0.085, YA - 0.03, x + 0.085, YA + 2.03)
+    c.box("nwell", xkp - 2.0, YA - 2.0, xkx + wp + 2.0, YA + 7.0)
+    kty1 = YA + 5.5
+    tap_strip(c, "n", xkp - 0.3, kty1, xkx + wp + 0.3, kty1 + TAPW)
+    for m in (mkp, mkx):
+        for x in m.src():
+            c.box("met1", x - M1W / 2, YA + 4.99, x + M1W / 2, kty1 + TAPW / 2)
+    # kd and i1 onto the pair's gate bars
+    yg = (mkp.gate[1] + mkp.gate[3]) / 2
+    vstub(c, mkp.drn()[0], Y_KD, yg)
+    c.box("met1", mkx.gate[0], mkx.gate[1], xdr["I1"] + 0.13, mkx.gate[3])
+    via1(c, xdr["I1"], yg)
+    # kn: XMKP's drain to XMKN's (the diode) on met2, and the loads' gate bars joined
+    diode_bar(c, mkn)
+    m1(c, mko.gate[0], mko.gate[1], mkn.gate[2], mko.gate[3])
+    Y_KN, Y_KOS = YA + 1.5, YA + 0.5
+    hstrap(c, [mkn.drn()[0], mkp.drn()[0]], Y_KN)
+    # ko: XMKX's drain to XMKO's on met2, on up to the ko lane over the n-well on the left
+    x_kov = mko.box[0] - 0.5
+    hstrap(c, [mko.drn()[0], mkx.drn()[0]], Y_KOS)
+    m2(c, x_kov - M2W / 2, Y_KOS - M2W / 2, mko.drn()[0], Y_KOS + M2W / 2)
+    m2(c, x_kov - M2W / 2, Y_KOS - M2W / 2, x_kov + M2W / 2, Y_BAR)
+    via1(c, x_kov, Y_BAR)
+    hline(c, Y_BAR, mrbp.gate[0], x_kov + 0.16)
+    # ko also down beside XMRBP to XCK's right column
+    x_ck = -1.0
+    y_ck = ck.y1 + 6.0
+    vstub(c, x_ck, y_ck, Y_BAR)
+    hbox(c, "met1", y_ck, ck.sd_x[-1] - 0.13, x_ck + 0.13)
+    # the loads' sources up to the ring (vss)
+    for m in (mko, mkn):
+        x = m.src()[0]
+        via1(c, x, Y_KN)
+        via1(c, x, ytop)
+        vbox(c, "met2", x, Y_KN, ytop)
+    # kt: XMKT's drain up to a lane over the n-well, into the pair's n-tap
+    Y_KT = YP + WC + 1.0
+    x_kt = mkt.drn()[0]
+    vstub(c, x_kt, YP + WC - 2.0, Y_KT)
+    hline(c, Y_KT, x_kt - 0.16, mkp.src()[0] + 0.13)
+    c.box("met1", mkp.src()[0] - 0.13, kty1 + TAPW / 2, mkp.src()[0] + 0.13, Y_KT)
+
+    # guard ring (vss) and pads on its top side
     ring(c, "p", RX1, RY1, RX2, RY2)
     x_vss = 20.0
     via1(c, x_vss, ytop)
@@ -943,7 +1017,7 @@ def ccii_pmirror(ly, pins=True):
     hole_c = (sep[1], hy1, sep[1] + mos_width(cdl, 1) + 0.92, hy2)
     dnw = (hole_f[0] - 1.05, hy1 - 1.05, hole_c[2] + 1.05, hy2 + 1.05)
     c.box("dnwell", *dnw)
-    box_with_holes(c, "nwell", (nr[0] - 0.25, dnw[1] - 0.5, nr[2] + 0.25, nr[3] + 0.25),
+    box_with_holes(c, "nwell", [(nr[0] - 0.25, dnw[1] - 0.5, nr[2] + 0.25, nr[3] + 0.25)],
                    [hole_f, hole_c])
 
     # XMF: gate bar (d) at the bottom; vdd columns up to a met1 plate on the ring's bottom
@@ -1057,31 +1131,35 @@ def ccii_nmirror(ly, pins=True):
     """ccii_nmirror drawn (ports vdd vss r z zret ncas nb ia rb).
     
     Floor plan, bottom to top, all in one p-tap ring (vss):
-    - row 1: the eleven 6/2 units and two dummies, D O O O O O I O O O O O D, one finger each,
-      gates on top joined by the ng line; sources straight down onto the ring;
+    - row 1: the eleven 6/1.5 units and two dummies, D O O O O O I O O O O O D, one finger
+      each, gates on top joined by the ng line; sources straight down onto the ring;
     - row 2: their eleven 20/0.5 cascodes (two fingers, drain the inner column) in the same
       order and pitch, gates below on the ncas line; each unit's drain rises in met2 to its
       cascode's two sources; z drains join on a met1 strap above the row, r (the centre
       cascode) rises in met2 straight into MA, which sits above it;
-    - band 3: XCB, MA (r on its inner columns), XMG (gate b; ng on its inner columns), XMGS;
-      b is MA's outer columns, XMG's gate bar and a stub to XRZ; XRL beside row 2 at z;
+    - band 3: XCB, MA (r on its inner columns), XMG (gate b; ng on its inner columns) in an
+      isolated p-well over deep n-well, XMGS; b is MA's outer columns, XMG's gate bar and a
+      stub to XRZ; XRL beside row 2 at z;
     - XRZ lying along the top of band 3 (a horizontal res_high_po), b at its right end;
-    - the n-well on top: MAD and MAS side by side in an n-tap ring (vdd).
+    - the n-well on top: MAD (8 fingers) and MAS (12) side by side in an n-tap ring (vdd),
+      the same n-well running down round XMG's p-well.
     Ports: left ncas, r, rb, nb (nb's route runs under row 1, clear of b, bz and ng); right
     zret, z; top vdd, ia; bottom vss."""
     c = Cell(ly, "ccii_nmirror")
     P = 3.4                        # unit pitch in both rows
     N = 13                         # D + 11 + D
-    RX1, RY1, RX2, RY2 = -0.6, -0.6, 46.6, 47.9   # p-ring inner box
+    RX1, RY1, RX2, RY2 = -0.6, -0.6, 50.0, 47.9   # p-ring inner box
     RL, RR, RB, RT = RX1 - TAPW / 2, RX2 + TAPW / 2, RY1 - TAPW / 2, RY2 + TAPW / 2
     PL, PR, PB, PT = RX1 - TAPW - 0.6, RX2 + TAPW + 0.6, RY1 - TAPW - 0.6, RY2 + TAPW + 0.6
 
-    # ---- row 1: units (6/2, one finger), gates on top
+    # ---- row 1: units (6/1.5, one finger), gates on top, each drain under its cascode's
+    # right source
     UY = 0.0
+    LU = 1.5
     units = []
     for k in range(N):
-        u = k * P
-        m = mos_li(c, "n", 6.0, 2.0, 1, u, UY, gate_top=True)
+        u = k * P + 0.71 + mos_width(0.5, 2) - mos_width(LU, 1)
+        m = mos_li(c, "n", 6.0, LU, 1, u, UY, gate_top=True)
         units.append(m)
         s, d = m.sd_x
         m1(c, s - 0.13, RB, s + 0.13, UY + 0.1)          # source onto the ring (vss)
@@ -1158,11 +1236,21 @@ def ccii_nmirror(ly, pins=True):
     m2(c, PL, 22.45, 0.46, 22.75)
     pad(c, "rb", PL, 22.6, pins)
 
-    # XMG: 12 fingers of 10, gate b on top, ng on the inner columns, vdd on the outer
-    mg = mos_li(c, "n", 10.0, 0.5, 12, 25.4, BY, gate_top=True)
-    # XMGS: 4 fingers of 5/2, gate nb below, ng inner, vss outer
-    ms = mos_li(c, "n", 5.0, 2.0, 4, 36.0, BY, gate_top=False)
-    hstrap(c, mg.drn() + ms.drn(), 21.4)                 # ng
+    # XMG: 12 fingers of 10, gate b on top, ng on the inner columns, vdd on the outer, in an
+    # isolated p-well (a hole in the n-well over deep n-well) with its p-tap on ng; the n-well
+    # round it runs up into MAD's and MAS's, so the deep n-well's ring is on vdd
+    mgw = mos_width(0.5, 12)
+    xg = ma.box[2] + 3.125                       # MA 0.74 um from the n-well round it
+    mg = mos_li(c, "n", 10.0, 0.5, 12, xg, BY, gate_top=True)
+    hole = (xg - 0.96, BY - 0.4, xg + mgw + 0.37, BY + 10.85)
+    dnw = (hole[0] - 1.05, hole[1] - 1.05, hole[2] + 1.05, hole[3] + 1.05)
+    c.box("dnwell", *dnw)
+    xtg = hole[0] + 0.15 + TAPW / 2
+    tap_strip(c, "p", hole[0] + 0.15, BY + 0.1, hole[0] + 0.15 + TAPW, BY + 9.9)
+    vbox(c, "li", xtg, BY + 0.05, BY + 9.95, 0.17)
+    # XMGS: 2 fingers of 5/2, gate nb below, ng inner, vss outer
+    ms = mos_li(c, "n", 5.0, 2.0, 2, dnw[2] + 0.5 + 0.45, BY, gate_top=False)
+    hstrap(c, [xtg] + mg.drn() + ms.drn(), 21.4)         # ng
     NGX = 30.55
     m2(c, NGX - 0.15, ng_y, NGX + 0.15, 21.4)           # ng down a gap of row 2
     via1(c, NGX, ng_y)
@@ -1183,38 +1271,50 @@ def ccii_nmirror(ly, pins=True):
         m1(c, x - 0.13, BY + 9.9, x + 0.13, bg[3])
     m1(c, mb[0] - 0.13, bg[1], bg[0] + 0.1, bg[3])
 
-    # XCB (nfet 5/5 at bz), sources and drain on vss, left of band 3
-    mc = mos_li(c, "n", 5.0, 5.0, 1, 0.5, 23.6, gate_top=True)
+    # XCB (nfet 7.5/7.5 at bz), sources and drain on vss, left of band 3
+    mc = mos_li(c, "n", 7.5, 7.5, 1, 0.5, 23.6, gate_top=True)
     hstrap(c, mc.sd_x + [RL], 26.1)
 
-    # XRZ lying above band 3: b at its right end, bz at its left over XCB
-    hl, hr = res_hpo_h(c, 1.0, 30.0, 0.7, 32.6)
-    m1(c, 34.3, bg[1], 34.6, hr[3])                      # b stub from XMG's bar
+    # XRZ lying above band 3: bz at its left end over XCB, b at its right end over MA
+    hl, hr = res_hpo_h(c, 1.0, 18.0, 0.7, 32.6)
+    xzb = (hr[0] + hr[2]) / 2
+    m1(c, xzb - 0.15, bg[1], xzb + 0.15, hr[3])          # b stub from the line to XMG
     cg = mc.gate
     m1(c, 1.5, cg[1], 1.8, hl[3])                        # bz down to XCB's gate
 
-    # ---- n-well: MAD (left) and MAS side by side, 6 fingers of 9/2, gates (ia) on top
+    # ---- n-well: MAD (8 fingers) and MAS (12) of 9/2 side by side, gates (ia) on top
     PY = 36.6
-    mad = mos_li(c, "p", 9.0, 2.0, 6, 5.4, PY, gate_top=True)
-    mas = mos_li(c, "p", 9.0, 2.0, 6, 20.0, PY, gate_top=True)
+    NX1, NY1, NY2 = 0.5, 36.1, 46.75
+    mad = mos_li(c, "p", 9.0, 2.0, 8, NX1 + 0.5, PY, gate_top=True)
+    mas = mos_li(c, "p", 9.0, 2.0, 12, mad.box[2] + 0.735, PY, sd_m1=False, drain_contact=4.5)
+    # MAS's drains (b) carry met1 over their foot only, where the b strap meets them, and
+    # contacts and li1 over their lower half (under 1 mV across the diffusion above at 2.5 uA
+    # a column), so that little of b runs beside the gates and up towards the ia bar
+    for j, x in enumerate(mas.sd_x):
+        top = PY + 9.0 if j % 2 == 0 else PY + 0.6
+        mcon_row(c, x - 0.085, PY, x + 0.085, top, False)
+        c.box("met1", x - 0.13, PY, x + 0.13, top)
     c.box("psdm", mad.box[2], mad.box[1], mas.box[0], mad.box[3])   # one implant (psdm.1)
-    NX1, NY1, NX2, NY2 = 4.9, 36.1, 34.53, 46.75
+    NX2 = mas.box[2] - 0.125 + 0.79
     nr = ring(c, "n", NX1, NY1, NX2, NY2)
-    c.box("nwell", nr[0] - 0.2, nr[1] - 0.2, nr[2] + 0.2, nr[3] + 0.2)
+    well = (nr[0] - 0.2, nr[1] - 0.2, nr[2] + 0.2, nr[3] + 0.2)
+    column = (dnw[0] - 0.5, dnw[1] - 0.5, dnw[2] + 0.5, well[1])
+    box_with_holes(c, "nwell", [well, column], [hole])
     for m in (mad, mas):
         for x in m.src():                                # sources onto the ring (vdd)
             m1(c, x - 0.13, NY1 - TAPW / 2, x + 0.13, PY + 0.1)
     for x in mad.drn():                                  # MAD's drains to its gate (diode)
         m1(c, x - 0.13, PY + 8.9, x + 0.13, mad.gate[3])
     m1(c, mad.gate[2] - 0.1, mad.gate[1], mas.gate[0] + 0.1, mad.gate[3])   # ia bar
-    iax = (mad.gate[2] + mas.gate[0]) / 2
+    iax = snap((mad.gate[2] + mas.gate[0]) / 2)
     iay = (mad.gate[1] + mad.gate[3]) / 2
     via1(c, iax, iay)
     m2(c, iax - 0.15, iay, iax + 0.15, PT)
     pad(c, "ia", iax, PT, pins)
-    # MAS's drains (b) down onto XMG's gate bar
+    # MAS's drains (b) on a strap inside the n-well, down onto XMG's gate bar from the one
+    # over its middle
     hstrap(c, mas.drn(), PY + 0.3)
-    bx = mas.drn()[1]
+    bx = min(mas.drn(), key=lambda x: abs(x - (bg[0] + bg[2]) / 2))
     m2(c, bx - 0.15, (bg[1] + bg[3]) / 2, bx + 0.15, PY + 0.3)
     via1(c, bx, (bg[1] + bg[3]) / 2)
     # XMG's drains (vdd) up to the n-ring
@@ -1229,12 +1329,16 @@ def ccii_nmirror(ly, pins=True):
     # ---- the p-ring (vss) round the block, and the vss pad below it
     ring(c, "p", RX1, RY1, RX2, RY2)
     # p-tap strips across the block, joined to the ring's sides, so that every n-diffusion is
-    # within 15 um of a tap (LU.2): one between the two rows, one under the n-well
-    for ty1 in (6.9, 34.35):
+    # within 15 um of a tap (LU.2): one between the two rows, one under the n-well, cut where
+    # the n-well comes down round XMG
+    for ty1, spans in ((6.9, [(RX1, RX2)]),
+                       (34.35, [(RX1, column[0] - 0.3), (column[2] + 0.3, RX2)])):
         ty2 = ty1 + TAPW
-        tap_strip(c, "p", RX1, ty1, RX2, ty2, m1=False)
+        for x1, x2 in spans:
+            tap_strip(c, "p", x1, ty1, x2, ty2, m1=False)
         tyc = (ty1 + ty2) / 2
-        mcon_row(c, RX1, tyc - 0.085, RX2, tyc + 0.085, True)
+        for x1, x2 in spans:
+            mcon_row(c, x1, tyc - 0.085, x2, tyc + 0.085, True)
         c.box("li", RL - 0.085, tyc - 0.085, RR + 0.085, tyc + 0.085)
         c.box("met1", RL - 0.15, tyc - 0.15, RR + 0.15, tyc + 0.15)
     via1(c, 22.0, RB)
@@ -1255,8 +1359,9 @@ CONN = {
                          nb="nb", ia="ia", rb="rb"),
 }
 # the channel's met4 trunks from the bottom up: the lines the bias sends up sit low, the
-# nets among the upper blocks high; x, g, d and r are short trunks over their own blocks
-TRUNKS = ["vss", "nb", "ncas", "pb", "rb", "ia", "r", "x", "g", "d", "vdd"]
+# nets among the upper blocks high; x, g, d and r are short trunks over their own blocks.
+# ia runs between d and vdd, two nets that follow the supply as ia must
+TRUNKS = ["vss", "nb", "ncas", "pb", "rb", "r", "x", "g", "d", "ia", "vdd"]
 
 
 def tobresonread(ly, pins=True):

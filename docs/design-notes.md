@@ -300,6 +300,57 @@ configurations are not in the repository.
   Magic 16).
 - Fix: the li1 runs 0.05 µm past the last contact, as in note 80.
 
+## 90. The bias row's 14 µm units out of a p-tap's reach
+- Seen: `signoff run signoff/tobresonread_analog.toml --only drc,lvs` once the array units
+  were drawn 14/4: Magic's LU.2 at 27 places along the top edge of the matched row, in
+  ccii_bias and in the top.
+- Cause: Magic grows the reach from the p-tap's contacts, and the li1 strip under the row
+  put them 15.3 µm from the units' top edge. Moving the strip 0.45 µm up was not enough.
+- Fix: the strip 0.95 µm under the row (its contacts 14.7 µm from the top edge), with the
+  dummies' source-to-drain link on its contact.
+
+## 91. li.5 and a met1 notch at the kd amplifier's loads
+- Seen: the same run: li.5 at XMKN's and XMKO's gate bars and contacts (KLayout 8, Magic
+  32), and met1.2 where their joined gate bar met XMKN's diode link.
+- Cause: the 2 µm wide loads have short contact rows and a 4 µm gate bar whose end
+  contacts the li1 enclosed by less than 0.08 µm. The bar joining the two was 0.34 µm tall
+  against the devices' 0.30, which left a 0.02 µm step.
+- Fix: mos_li, and li1 0.03 µm past each column's ends (as XMPCS in the pmirror); the
+  joining bar at the devices' height.
+
+## 92. ia's pad off the 5 nm grid
+- Seen: drc once MAD and MAS were drawn 8 and 12 fingers: via2.1a_b and m2.5 at ia's pad
+  (KLayout), met2.5 (Magic).
+- Cause: the pad sat midway between the two gate bars, at x = 19.9775 µm.
+- Fix: its x snapped to the grid.
+
+## 93. b's wiring grew with MAS to 37 fF
+- Seen: pex of the drawn top (`signoff run signoff/tobresonread_analog.toml --only pex`)
+  with MAS in 12 fingers: 37.0 fF on b, of it 13.4 fF to vdd and 8.9 fF to ia. The previous
+  drawing (6 fingers) gave 28.8 fF in the same extraction, 9.1 and 4.4 fF.
+- Cause: MAS's six drain columns carried contacts, li1 and met1 over their 9 µm, beside
+  the gates and up to 0.3 µm from the ia bar.
+- Fix: met1 over the drains' foot only, where the b strap meets them (31.8 fF), then
+  contacts and li1 over their lower 4.5 µm only (28.5 fF: vdd 9.7, ng 6.7, r 3.9, ia 3.5,
+  vss 2.8). Each column carries 2.5 µA, so the diffusion above its contacts drops under
+  1 mV, small against MAS's headroom (note 44). b's share to vss fell from 4.8 to 2.8 fF
+  and its share to ng rose from 4.8 to 6.7 fF because MG's p-well is now on ng. The 20 fF
+  budget stays exceeded (note 19).
+
+## 94. The drawn read-out let 0.05 nA/mV more supply ripple through than its schematic
+- Seen: `signoff sim signoff/tobresonread.toml psrr loop thd ac noise -j 2` on the first
+  drawing of notes 90–93 (MAS's drains with met1 at the foot only): in_na_per_mv 0.916 at
+  ss_cold and 0.731 at tt, against 0.865 and 0.686 on the schematic (limit 1).
+- Cause: scratch ngspice runs of that ss_cold deck with the extraction's wiring
+  capacitors edited. With none left it gives 0.866. ia must follow vdd, so its capacitance
+  to anything else costs: its trunk's neighbours rb and r (9.1 fF) cost 0.013 and its
+  share to vss (6.6 fF) 0.010. b and r are the opposite, because vdd couples into them:
+  b's supply capacitance all on vss gives 0.906, all on vdd 0.920, and r's 0.912 and 0.925.
+  d's 47 fF to vdd is what holds it (all on vss: 1.41).
+- Fix: ia's trunk moved between d and vdd, which both follow the supply (0.906 at ss_cold),
+  and MAS's drains contacted over their lower half (note 93): 0.899 at ss_cold and 0.716
+  at tt. b and r keep their routes over the substrate.
+
 ## Open against the architecture's targets (not rows of the specification)
 All on the extraction, `signoff run signoff/tobresonread.toml` of 2026-12-23.
 - THD −41.4 dB at ss_hot, the worst corner, against the −46 dB target (notes 6, 10, 19).
