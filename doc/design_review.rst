@@ -1,0 +1,189 @@
+Design review table
+===================
+
+Each finding of the design reviews, with its failing case, its severity, the fix (or the
+reason there is none) and the run or test that covers it, with the result. The runs are
+those of 2026-12-24:
+
+- **main**: ``signoff run signoff/tobresonread.toml`` (every bench on the flat Magic
+  extraction of the drawn top; the model bench on each block's own extraction);
+- **levels**: ``signoff run signoff/tobresonread_levels.toml`` (schematic only);
+- **analog**: ``signoff run signoff/tobresonread_analog.toml`` (drc, lvs, pex of the six
+  cells, one row a block, the layout fault);
+- **crossings**: ``signoff sim`` of the block benches on their extractions at the five
+  crossings (design notes, note 36);
+- **records**: ``make records``;
+- **pytest**: ``python3 -m pytest tests``.
+
+Severity is as the review gave it; the plan's review gave none, and its findings are
+marked high where a locked row failed in the failing case.
+
+Design review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 35
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - R1
+     - ss_cold, node d: the pmirror's diode left M4 no headroom; Zin 3-10 kΩ
+     - high
+     - active-input pmirror, an NMOS follower from d drives the gate line
+     - levels (m4, pmirror, pg_sink) at every corner: RESULT_R1
+   * - R2
+     - tt and ss_hot, ac: the matched arrays' 1.5-3 pF left 4 MHz of bandwidth
+     - high
+     - followers charge the gate lines; local loops as own rows
+     - main: ac and loop at every corner: RESULT_R2
+   * - R3
+     - tt at 3σ: the residual into the second mirror unbudgeted, 3 µA at 3σ
+     - high
+     - I1, K and the reference in one common-centroid row at one V_DS
+     - main: offset, 100 samples (residual_3sigma, gain_3sigma); levels (residual): RESULT_R3
+   * - R4
+     - ff_hot in the THD trough: the K cascode in triode
+     - high
+     - r held by the nmirror's flipped follower between the stacks; K's own cascode line
+     - levels: k_margin_trough (≥ 50 mV) at every corner: RESULT_R4
+   * - R5
+     - ss_hot, x: a cascoded I1 cannot keep its noise overdrive
+     - high
+     - I1 one long degenerated unit, no cascode
+     - levels (levels_i1 at 8, 10, 12 µA) and main noise: RESULT_R5
+   * - R6
+     - records at 1 and 20 V: scaling Rres alone moves Q by V²
+     - medium
+     - η-scaling of Rres, Lres and Cres; tip over gap and pull-in flagged
+     - pytest (tests/test_records.py, tests/test_benches.py): pass; see also S7
+   * - R7
+     - model.dr_db: a polynomial full scale past the class-A clip
+     - medium
+     - clip terms; full scale the smaller of the −40 dB point and 0.9 of the clip
+     - main: model bench (fs_thd_db) at every corner: RESULT_R7
+   * - smaller points
+     - Zin formula, the x loop's zero, supply bench wiring, gain budget, the pair's well
+     - low
+     - folded into the model and the cells
+     - main: ac, model, supply; levels (ea_tail): met
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 35
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - 1
+     - post-layout benches joined extracted leaves through the hand-written top
+     - high
+     - the top is drawn, compared by lvs and extracted whole
+     - analog (lvs of tobresonread) and main (the top listed with its layout): pass
+
+Review of the layout plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 35
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - L1
+     - every corner after layout: device probes void the extracted runs
+     - high
+     - main benches probe pins and nets only; device margins in the levels configuration
+     - main thd and offset run on the extraction: met
+   * - L2
+     - loop_phase_margin: the loop bench could not open its loops on the extraction
+     - high
+     - the loop bench opens each loop by connection in the flat netlist and checks widths
+     - main loop at every corner; pytest (tests/test_benches.py): RESULT_L2
+   * - L3
+     - pm_nmirror at ss_cold, THD at ss_hot: junctions in no budget
+     - medium
+     - every device carries its drawn nf, ad, as, pd, ps; local loops as binding rows
+     - main loop and thd at every corner: RESULT_L3
+   * - L4
+     - residual_3sigma: MAS copied a diode in another block
+     - medium
+     - MAS copies a local diode fed by one unit of the matched row
+     - main offset, levels residual: RESULT_R3
+   * - L5
+     - faults and lvs: no check caught a fault after layout
+     - high
+     - ``make test`` builds the GDS and runs every configuration; faults built with ``make gds``
+     - faults of main (three circuit faults) and analog (the layout fault): RESULT_L5
+
+Review of the signed-off read-out, off its bench
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 35
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - S1
+     - 1 mV of 1.5 MHz supply ripple equal to 5.3-7.1 nA of input current
+     - high
+     - the pmirror's integrating capacitor returned to vdd in an isolated p-well; MF and MG
+       in isolated p-wells tied to their sources (design notes 30, 31, 35)
+     - main: psrr bench, own row psrr_input (≤ 1 nA/mV) at every corner: RESULT_S1
+   * - S2
+     - THD at ss_hot: −38.4 dB at mean + 3σ, −37.7 dB at 8 µA
+     - high
+     - 15 µA into the second mirror (MAS 108/2 over MAD 72/2), C_b and R_Z re-tuned (design
+       notes 44, 45, 35)
+     - main: own rows thd_ibias (8 and 12 µA, every corner) and thd_mismatch (ss_hot, 30
+       samples, mean + 3σ); supply_budget (≤ 470 µA at tt): RESULT_S2
+   * - S3
+     - a 2-3 pF pad took the x loop to 46.5-54.5°
+     - high
+     - 5 kΩ in series with the error amplifier's compensation capacitor (design note 34)
+     - main: own row pm_pad_3p (loop at 3 pF) at every corner: RESULT_S3
+   * - S4
+     - XMRBP in triode at ss, XMPCS near it; the K drains 0.426-0.575 V against I1's 0.5 V
+     - medium
+     - kd held at V(x) by a local amplifier that also drives rb; pmirror units 22/2.2 so the pc
+       sink has headroom (design notes 33, 40-43)
+     - levels: binding rows for I1, the rb source, the pc sink, the kcas replica and amplifier
+       and the other lines at 8, 10 and 12 µA; main: pm_kd (the amplifier's loop): RESULT_S4
+   * - S5
+     - the crossings of the ranges were never run
+     - medium
+     - each block's bench run at the five crossings (design note 36)
+     - crossings: RESULT_S5
+   * - S6
+     - the model's agreement row could not fail; silent defaults; tests blind to the x loop
+     - high
+     - rows on the model's bw, Zin and noise; a strict loader; tests against a nodal solution;
+       a third circuit fault that moves Zin (design notes 60-64)
+     - main: model_bw_agreement, model_zin_agreement, model_noise_agreement; the fault
+       circuit_ea_cascode_from_nb; pytest: RESULT_S6
+   * - S7
+     - the records kept f at 1.50253 MHz from 1 to 20 V
+     - high
+     - spring softening in the bench resonator (vpol) and the records (design note 63)
+     - pytest (softening at 1, 2 and 10 V); records; main resonance at 2 V: RESULT_S7
+   * - S8
+     - no dummies at the pair, I1 off the row's centre, nb across b
+     - medium
+     - dummies and 2 µm of well round the pair and loads; row D K K K K K B I1 R A K K K K K D;
+       nb's pin on the channel side; pg channel centred (design notes 80, 81)
+     - analog (drc, lvs, pex); main offset, 100 samples: RESULT_S8

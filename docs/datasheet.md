@@ -4,12 +4,15 @@ CCII− current-conveyor read-out for a capacitive NEMS resonator; SKY130 (sky13
 1.71–1.89 V, −20 to 85 °C. X holds the cantilever at V(y) = 0.5 V; Z gives 70 kΩ of
 transimpedance at the 1.5 MHz resonance into a next stage of at most 2 pF.
 
-Every figure below names the run that made it. All of 2026-12-23:
-- **extracted**: `signoff run signoff/tobresonread.toml` (last line `SIGNOFF PASS`), every
-  bench on the flat Magic extraction (C only) of the drawn top, the model bench on each
-  block's own extraction;
-- **schematic**: `signoff sim signoff/tobresonread.toml resonance ac thd noise loop supply
-  startup offset --schematic`, the same cells with their drawn junctions;
+Every figure below names the run that made it. All of 2026-12-24:
+- **extracted**: `signoff run signoff/tobresonread.toml`, every bench on the flat Magic
+  extraction (C only) of the drawn top, the model bench on each block's own extraction;
+- **schematic**: `signoff sim signoff/tobresonread.toml resonance ac thd noise supply
+  startup psrr offset loop --schematic`, the same cells with their drawn junctions;
+- **conditions**: `signoff sim signoff/tobresonread.toml thd --corner ss_hot --at
+  ibias=8u --at idc=0.1u,-1u --schematic`, and the start-up bench's settle_us in the
+  extracted run;
+- **levels**: `signoff run signoff/tobresonread_levels.toml`, schematic only;
 - **records**: `make records` (tobresonread/records.py), its CSVs in docs/records/;
 - **curves**: `make plots` (tobresonread/plots.py, layout/plot.py).
 
@@ -19,69 +22,102 @@ Every figure below names the run that made it. All of 2026-12-23:
 |---|---|---|---|
 | vdd | supply | 1.71–1.89 V | analog supply |
 | vss | ground | 0 V | substrate and ground |
-| ibias | input | about 0.96 V | 10 µA reference sourced into the pin; the gate line of the matched NMOS array |
+| ibias | input | about 0.88 V | 10 µA reference sourced into the pin; the gate line of the matched NMOS array |
 | y | input | 0.5 V | Vref; drives the error amplifier's gate only |
-| x | input/output | V(y) | cantilever electrode; at most 0.60 (ff_cold) to 0.97 kΩ (ss_hot) from 100 kHz to 2 MHz, extracted |
-| z | output | V(zret) − 70 mV + 70 kΩ·Ix | transimpedance output into at most 2 pF |
-| zret | input | vdd | return of the internal 700 Ω load (lets a bench read Iz as a current) |
+| x | input/output | V(y) | cantilever electrode; at most 0.55 (ss_cold) to 0.89 kΩ (ff_hot) from 100 kHz to 2 MHz, extracted |
+| z | output | V(zret) − 105 mV + 70 kΩ·Ix | transimpedance output into at most 2 pF |
+| zret | input | vdd | return of the internal 700 Ω load; read z against zret |
 
 Ix is positive into x. The output's small-signal sign: V(z) rises by 70 kΩ·Ix.
 
-## Operating conditions of the figures
+## Operating conditions
 
-The benches (benches/) supply 10 µA into ibias and 0.5 V on y, tie zret to vdd through a
-0 V source, and put 1 pF of pad and 50 fF of cantilever on x and 2 pF on z. The resonance,
-noise and loop benches attach the bench resonator (benches/resonator.spice: 40 MΩ, 33 kH,
-0.34 aF in series, 275 aF across, at Vbias − Vref = 2 V), driven through 50 Ω with 15.8 mV
-peak on 2.5 V. The supply figure includes the 10 µA reference and the load's return.
+Every figure of the next sections holds over these conditions, each covered by a row or a
+run named beside it.
 
-Full scale is class A: the first mirror's input carries I1 − Ix = 10 µA − Ix, and the
-second mirror's 10 µA − 10·Ix, so the read-out clips hard near Ix = +1 µA and is
-specified (THD ≤ −40 dB) at 0.5 µA peak.
+| condition | range | covered by |
+|---|---|---|
+| supply | 1.71–1.89 V, −20 to 85 °C | the five corners of every row |
+| reference current into ibias | 8–12 µA (10 µA nominal) | own rows thd_ibias (extracted) and the levels rows (schematic) at 8, 10 and 12 µA |
+| Vref on y | 0.5 V | every bench; the headroom of the levels rows is set for it |
+| capacitance at x (pad, ESD, cantilever) | at most 3 pF | own row pm_pad_3p: 67.3° (ff_hot) or more with 3 pF, extracted |
+| load at z | at most 2 pF to ground, read against zret | the ac bench: 18.6 MHz of bandwidth (ff_hot) or more into 2 pF, extracted |
+| DC current into x | −1 to +0.1 µA | conditions: THD −40.6 dB at +0.1 µA and −48.2 dB at −1 µA (ss_hot, 8 µA, schematic) |
+| supply ripple at 1.5 MHz | read z against zret | own row psrr_input: at most 0.90 nA of input current per mV of ripple (ss_cold), extracted |
+| start-up | 1 µs supply ramp, reference applied later | own row startup_x_err; x settles to 1 mV within 0.86 µs of the reference (ss_cold), extracted |
+
+The DC current into x is limited on the positive side by the class-A output: the first
+mirror's input carries I1 − Ix and the second mirror's 15 µA − 10·Ix, so the read-out
+clips near Ix = +1.5 µA, and a DC current into x spends that room. A DC current out of x
+only lowers the second mirror's swing towards the top rail.
+
+Absolute maximum ratings: the kit on this machine gives no numeric limits for its 1.8 V
+devices (its safe-operating-area parameters cover the 20 V devices only), so none are
+stated here beyond the supply range above, over which the read-out is characterised.
+
+The benches (benches/) supply the reference into ibias and 0.5 V on y, tie zret to vdd
+through a 0 V source, and put 1 pF of pad and 50 fF of cantilever on x and 2 pF on z. The
+resonance, noise and loop benches attach the bench resonator (benches/resonator.spice: at
+Vbias − Vref = 2 V 40 MΩ, 33 kH, 0.34 aF in series, 275 aF across), driven through 50 Ω
+with 15.8 mV peak on 2.5 V. The supply figure includes the reference and the load's return.
 
 ## The specification's rows at each corner
 
-Extracted, with the schematic in brackets; corners tt (1.80 V, 27 °C), ss_cold and ss_hot
-(1.71 V, −20 and 85 °C, high R and C), ff_cold and ff_hot (1.89 V, −20 and 85 °C, low R
-and C). Every binding row is met at every corner where the specification judges it.
+Extracted; corners tt (1.80 V, 27 °C), ss_cold and ss_hot (1.71 V, −20 and 85 °C, high R
+and C), ff_cold and ff_hot (1.89 V, −20 and 85 °C, low R and C). Every binding row is met
+at every corner where it is judged.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| current_gain at 1.5 MHz (92–108) | 100.11 (100.15) | 98.47 (98.52) | 99.87 (99.93) | 100.23 (100.27) | 100.43 (100.48) |
-| bandwidth, MHz (≥ 10) | 24.1 (25.6) | 25.4 (26.8) | 21.1 (22.2) | 27.3 (29.1) | 22.1 (23.6) |
-| input_impedance, kΩ (≤ 2) | 0.76 (0.74) | 0.60 (0.58) | 0.97 (0.94) | 0.60 (0.58) | 0.96 (0.93) |
-| thd at 0.5 µA, dB (≤ −40) | −42.9 (−43.4) | −43.9 (−44.3) | −41.4 (−41.9) | −44.2 (−44.8) | −42.5 (−43.0) |
-| input_noise, pA/√Hz (≤ 2) | 1.43 (1.42) | 1.31 (1.31) | 1.48 (1.48) | 1.38 (1.38) | 1.56 (1.56) |
-| loop_phase_margin, ° (≥ 55) | 63.6 (64.9) | 62.4 (63.8) | 62.8 (64.1) | 63.0 (64.3) | 63.1 (64.5) |
-| model_gain_agreement, dB (≤ 0.5) | 0.029 | 0.026 | 0.039 | 0.021 | 0.030 |
-| dynamic_range (stretch), dB (≥ 70) | 79.7 | 81.0 | 78.8 | 80.6 | 78.4 |
+| current_gain at 1.5 MHz (92–108) | 100.15 | 99.93 | 100.14 | 100.21 | 100.34 |
+| bandwidth, MHz (≥ 10) | 20.2 | 22.6 | 19.2 | 21.9 | 18.6 |
+| input_impedance, kΩ (≤ 2) | 0.71 | 0.55 | 0.88 | 0.56 | 0.89 |
+| thd at 0.5 µA, dB (≤ −40) | −46.3 | −47.1 | −45.5 | −47.0 | −45.4 |
+| input_noise, pA/√Hz (≤ 2) | 1.77 | 1.65 | 1.83 | 1.72 | 1.91 |
+| loop_phase_margin, ° (≥ 55) | 92.2 | 93.3 | 91.7 | 90.7 | 87.0 |
+| model_gain_agreement, dB (≤ 0.5) | 0.031 | 0.029 | 0.039 | 0.026 | 0.034 |
+| dynamic_range (stretch), dB (≥ 70) | 81.4 | 82.5 | 80.4 | 82.1 | 80.1 |
 
-At tt only (as the specification sets them), extracted (schematic): resonance at 1.5025
-MHz (1.5025), 19.92 dB over the output at 1.45 MHz (19.92), 28.04 µV at the peak (28.05);
-supply current 407.1 µA (407.1), the 10 µA reference and the load's return included.
-Offset (stretch), 100 mismatch samples at tt: −7.07 to +6.07 mV at mean ± 3σ (−7.24 to
-+5.90). Noise is specified on the schematic; the extraction, which adds capacitance and no
-noise source, reads the same to 0.01 pA/√Hz.
+At tt only (as the specification sets them): resonance at 1.5025 MHz, 19.92 dB over the
+output at 1.45 MHz, 28.05 µV at the peak; supply current 441.3 µA. Offset (stretch), 100
+mismatch samples at tt: −7.29 to +5.86 mV at mean ± 3σ. Noise is specified on the
+schematic; the extraction reads the same to 0.01 pA/√Hz (1.91 at ff_hot on both).
 
-The project's own rows in the same runs: the local loops' phase margins (≥ 55°) 60.1°
-(pmirror, ss_cold) and 61.5° (nmirror, ff_cold) at worst; |V(x) − V(y)| 40 µs after a
-1 µs supply ramp with the reference 10 µs late, at most 0.72 mV (ss_cold; ≤ 10 mV); the
-second mirror's bias at mean − 3σ 8.14 µA (≥ 7 µA).
+## Off the bench: the project's own rows
+
+Extracted, at each corner (binding unless marked):
+
+| own row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| psrr_input, nA/mV (≤ 1) | 0.72 | 0.90 | 0.84 | 0.60 | 0.59 |
+| pm_pad_3p, 3 pF at x, ° (≥ 55) | 72.1 | 73.8 | 71.4 | 70.8 | 67.3 |
+| thd_ibias at 8 µA, dB (≤ −40) | −42.5 | −43.3 | −41.6 | −43.3 | −41.6 |
+| thd_ibias at 12 µA, dB (≤ −40) | −49.3 | −50.1 | −48.6 | −49.9 | −48.5 |
+| pm_pmirror, ° (≥ 55) | 69.3 | 67.7 | 68.4 | 69.5 | 69.9 |
+| pm_nmirror, ° (≥ 55) | 65.5 | 66.6 | 65.4 | 65.3 | 64.0 |
+| pm_kd, ° (≥ 55) | 73.8 | 71.9 | 72.5 | 74.4 | 75.1 |
+| startup_x_err, mV (≤ 10) | 0.50 | 0.72 | 0.61 | 0.41 | 0.28 |
+
+THD at ss_hot over 30 mismatch samples (thd_mismatch): −43.5 dB at mean + 3σ. Supply at tt
+(supply_budget, ≤ 470 µA): 441.3 µA. From the offset bench's 100 samples at tt (stretch):
+the second mirror's bias 11.9 µA at mean − 3σ (≥ 7 µA), current gain 97.0–103.3 at ±3σ.
+Headroom (levels, schematic): every bias-line device keeps its margin over V_DSsat + 50 mV
+at 8, 10 and 12 µA at every corner, least the pmirror's pc sink (18.6 mV at ss_cold,
+12 µA) and the kd amplifier (22.1 mV at ss_cold, 12 µA).
 
 ## Transimpedance seen by the next stage
 
-|v(z)/Ix| into 2 pF (ac bench on the extraction, the sign-off run of 2026-12-23 that the
-README names):
+|v(z)/Ix| into 2 pF (ac bench, extracted):
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| at 1.5 MHz (kΩ) | 70.2 | 76.6 | 80.7 | 60.0 | 62.4 |
-| peaking over 100 kHz (dB) | 1.09 | 0.92 | 1.05 | 1.23 | 1.31 |
-| −3 dB bandwidth (MHz) | 24.1 | 25.4 | 21.1 | 27.3 | 22.1 |
+| at 1.5 MHz (kΩ) | 70.3 | 77.8 | 80.9 | 60.0 | 62.4 |
+| peaking over 100 kHz (dB) | 0.05 | 0.03 | 0.10 | 0.03 | 0.09 |
+| −3 dB bandwidth (MHz) | 20.2 | 22.6 | 19.2 | 21.9 | 18.6 |
 
 The spread at 1.5 MHz is the 700 Ω res_high_po load's own corner (the current gain stays
-98.5–100.4): a next stage that needs a set gain takes its reference from a resistor of
-the same kind. The small peaking comes from the gate lines' local loops.
+99.9–100.3): a next stage that needs a set gain takes its reference from a resistor of
+the same kind.
 
 ## Curves
 
@@ -97,17 +133,16 @@ and the resonance at the output at tt (resonance bench, extracted; curves):
 
 THD against the input amplitude at 1.5 MHz, the model's lines and the transistors' points
 on the extracted top (records; docs/records/thd.csv). The read-out is class A: the
-second mirror's 10 µA of bias runs out near Ix = +1 µA, past which it clips hard:
+second mirror's 15 µA of bias runs out near Ix = +1.5 µA, past which it clips hard:
 
 ![THD against amplitude](records_thd.png)
 
-The resonance records from Vbias − Vref = 1 to 20 V (records; docs/records/resonance.csv):
-the bench resonator scaled by the coupling (Rres, Lres ∝ 1/V², Cres ∝ V², so f and Q stay
-at 1.50253 MHz and 7788), driven at −26 dBm unless the tip would pass 0.1 of the 650 nm
-gap, where the drive is cut to hold it there. The specification's own point (2 V, −26 dBm)
-already moves the tip 0.18 of the gap (119 nm), past that linear range, so the record
-drives 8.65 mV there; the output at the peak then grows as V (15.4 µV at 2 V, 76 µV at
-10 V). Pull-in is at 19.98 V: the 20 V point is flagged and left off the plot.
+The resonance records from Vbias − Vref = 1 to 20 V (records; docs/records/resonance.csv).
+The bench resonator is scaled by the coupling (Rres, Lres ∝ 1/V²) and softened by the
+electrostatic spring, Cres = η²/(k0 − k_e(V)) with k_e ∝ V², exact at 2 V where its values
+were measured: f falls from 1.5042 MHz at 1 V to 1.4908 MHz at 5 V, 1.4480 MHz at 10 V and
+1.3738 MHz at 15 V. From 12 V the static deflection moves f by more than 1 % and those
+points are flagged; pull-in is at 20.01 V, so the 20 V point is flagged as near pull-in.
 
 ![Resonance records](records_resonance.png)
 
@@ -119,40 +154,48 @@ read-out's extraction is simulated only to compare. Extracted run:
 
 | corner | gain at 1.5 MHz, model / transistors | bandwidth, MHz | Zin max, kΩ | noise, pA/√Hz | full scale, µA | THD of the transistors at it |
 |---|---|---|---|---|---|---|
-| tt | 100.44 / 100.11 | 24.4 / 24.1 | 0.73 / 0.76 | 1.44 / 1.43 | 0.623 | −40.2 dB |
-| ss_cold | 98.77 / 98.47 | 26.1 / 25.4 | 0.58 / 0.60 | 1.32 / 1.31 | 0.664 | −40.2 dB |
-| ss_hot | 100.33 / 99.87 | 21.7 / 21.1 | 0.93 / 0.97 | 1.50 / 1.48 | 0.581 | −39.5 dB |
-| ff_cold | 100.47 / 100.23 | 27.2 / 27.3 | 0.57 / 0.60 | 1.39 / 1.38 | 0.667 | −40.8 dB |
-| ff_hot | 100.78 / 100.43 | 22.2 / 22.1 | 0.92 / 0.96 | 1.58 / 1.56 | 0.587 | −40.7 dB |
+| tt | 100.51 / 100.15 | 19.8 / 20.2 | 0.704 / 0.706 | 1.777 / 1.769 | 0.930 | −39.9 dB |
+| ss_cold | 100.27 / 99.93 | 22.3 / 22.6 | 0.559 / 0.554 | 1.661 / 1.653 | 0.992 | −39.8 dB |
+| ss_hot | 100.59 / 100.14 | 18.5 / 19.2 | 0.891 / 0.884 | 1.842 / 1.830 | 0.865 | −39.9 dB |
+| ff_cold | 100.51 / 100.21 | 21.4 / 21.9 | 0.554 / 0.558 | 1.726 / 1.720 | 0.988 | −39.8 dB |
+| ff_hot | 100.73 / 100.34 | 17.7 / 18.6 | 0.893 / 0.893 | 1.918 / 1.910 | 0.865 | −39.9 dB |
 
-Full scale is the model's: the smaller of its −40 dB point and 0.9 of the clip at
-I_r/M' (design review R7); each mirror's distortion is taken from its own runs at 0.5 and
-0.85 µA, so the model's growth towards the clip is the blocks'. The transistors' THD at
-that full scale (one transient of the extracted top) lands within 0.5 dB of the −40 dB it
-was chosen for. Dynamic range is that full scale's rms over the model's input noise in
-1 kHz at 1.5 MHz: 78.4 dB (ff_hot) to 81.0 dB (records; docs/records/dynamic_range.csv).
+The model is judged on each of these against the drawn top (own rows: bandwidth within
+10 %, Zin within 10 %, noise within 0.5 dB): at worst 4.7 % (ff_hot), 0.95 % (ss_cold) and
+0.055 dB (ss_hot). Full scale is the model's: the smaller of its −40 dB point and 0.9 of
+the clip at I_r/M' (design review R7); each mirror's distortion is taken from its own runs,
+so the model's growth towards the clip is the blocks'. The transistors' THD at that full
+scale (one transient of the extracted top) lands within 0.3 dB of the −40 dB it was chosen
+for. Dynamic range is that full scale's rms over the model's input noise in 1 kHz at
+1.5 MHz: 80.1 dB (ff_hot) to 82.5 dB.
 
 ## Layout
 
-The whole read-out is one klayout.db script (layout/draw.py, `make gds`); 177 × 191 µm of
-bounding box. The bias array at the bottom (one matched row D K K K K K I1 R B A K K K K K
-D with its resistors in a matching row), the error amplifier (pair A B B A in its own
-n-well), M4 and the two mirrors (unit rows D O O O O O I O O O O O D with their cascodes
-above in the same order) in a row above, each block in its own guard ring; between them a
-channel of met4 trunks, one a net, reached on straight met3 stubs. M4 stands over I1's
-port, so x is short; z and zret leave on the far right.
+The whole read-out is one klayout.db script (layout/draw.py, `make gds`); 35 889 µm² of
+bounding box. The bias array at the bottom (one matched row D K K K K K B I1 R A K K K K K
+D with its resistors in a matching row, and the kd amplifier beside it), the error
+amplifier (pair D A B B A D in its own n-well, every active finger 2 µm or more from the
+well's edges), M4 and the two mirrors (unit rows D O O O O O I O O O O O D with their
+cascodes above in the same order) in a row above, each block in its own guard ring. MF
+and the integrating capacitor at d sit in two isolated p-wells of one deep n-well under the
+pmirror's units, and MG in its own under the nmirror's; d is routed over the n-well or vdd
+metal only. Between the blocks a channel of met4 trunks, one a net, reached on straight
+met3 stubs. analog run: drc, lvs and pex pass for all six cells.
 
 ![Layout of the top cell](layout.png)
 
 ## Faults planted to test the project
 
-Two circuit faults (tests/faults/; each a patch whose first lines say it is a deliberate
-test bug, made alike in the cell and its drawing): the pmirror's tenth output left open,
-caught by the current gain at every corner; the error amplifier's inputs swapped at the
-top, caught by the model's gain agreement (every block is as designed, so only the
-comparison with the drawn top sees it). One layout fault: ccii_ea's output left in two
-pieces in the drawing, caught by LVS. The specification's logic fault has nothing to plant
-in: the read-out holds no logic.
+Three circuit faults (tests/faults/; each a patch whose first lines say it is a deliberate
+test bug, made alike in the cell and its drawing, built by `make gds`), and one layout
+fault, each caught in the run named:
+
+| fault | caught by | extracted run |
+|---|---|---|
+| the pmirror's tenth output left open | current_gain at every corner | caught: 89.6–89.9 over the corners |
+| the error amplifier's inputs swapped at the top | model_gain_agreement | caught: 0.10–102.5 dB, four corners outside |
+| the error amplifier's cascode line taken from nb at the top | model_zin_agreement (every block alone is as designed; Zin rises by about half while every locked row holds) | caught: 37.2–39.0 % |
+| ccii_ea's output left in two pieces in the drawing | lvs (analog run) | caught |
 
 ## Porting note
 
@@ -182,32 +225,39 @@ changed, and why:
    leaves d below x. And at 10 µA their matched arrays, sized for the residual's accuracy,
    would put the gate-line poles at a few MHz. Here an NMOS follower drives the PMOS gate
    line from d, and in the second mirror a flipped voltage follower holds r at about
-   0.85 V and drives the NMOS gate line through a follower.
+   0.70 V and drives the NMOS gate line through a follower.
 5. **The subtraction is ten units, and the second mirror's bias comes from the flipped
    follower.** The original subtracts K/M of the first mirror's output (K = 9) and leaves
    10 µA of bias into the second mirror. Here the K sink is ten units (100 µA), and the
-   flipped follower's own 10 µA source supplies the second mirror's bias, which keeps r at
-   a set voltage rather than at a diode's V_GS. The residual M·I1 − K·Iref still moves that
+   flipped follower's own 15 µA source supplies the second mirror's bias, which keeps r at
+   a set voltage rather than at a diode's V_GS; 15 µA rather than 10 keeps THD under
+   −40 dB with the reference 20 % low and over mismatch. The residual M·I1 − K·Iref still moves that
    bias by 1 µA for each 1 % of I1:K error, as in the original.
-6. **I1, the K units and the reference are one matched array** of long nfets degenerated
-   by 20 kΩ of res_high_po, all at about 0.5 V of V_DS; I1 has no cascode (x = 0.5 V leaves
-   no room for one).
+6. **I1, the K units and the reference are one matched array** of long nfets (14/4)
+   degenerated by 16 kΩ of res_high_po; I1 has no cascode (x = 0.5 V leaves no room for
+   one), and a local amplifier holds the K units' drains at V(x), so the whole array sits
+   at one V_DS at every corner and reference current.
 7. **Smaller load.** The next stage here is at most 2 pF, against the original's 30 pF
    measurement load; the output pole, 700 Ω × (2 pF + own capacitance), sits near 100 MHz.
 
-8. **MAS's reference is local.** The second mirror's 10 µA of bias comes from MAS, which
-   copies a PMOS diode of its own size drawn beside it, fed by one unit of the bias array:
-   a current crosses between blocks, not the pb voltage (design review L4).
+8. **MAS's reference is local.** The second mirror's 15 µA of bias comes from MAS, which
+   copies a PMOS diode 1.5 times smaller drawn beside it, fed by one unit of the bias
+   array: a current crosses between blocks, not the pb voltage (design review L4).
 
 9. **Drawn in one script, matched by construction.** The mirrors' units and the bias
    array are drawn as common-centroid rows with dummies (the original's mirrors were
    drawn as single wide devices, 50/5 and N × 50/5), and every device carries its drawn
    junctions in the cells, so the schematic predicts the extraction (the figures above
-   differ by at most 1.9 MHz of bandwidth (ff_cold) and 0.6 dB of THD).
+   at the worst corners differ by 0.3 MHz of bandwidth and 0.3 dB of THD).
+
+10. **Supply rejection by isolated p-wells.** The pmirror's integrating capacitor returns
+   to vdd (an nfet in its own isolated p-well at d, gate on vdd) and the two followers
+   sit in isolated p-wells tied to their sources, so that 1 mV of supply ripple reads as
+   at most 0.9 nA of input current.
 
 The present figures against those of the original (context only), on the extraction of the
-drawn read-out: bandwidth 21.1 MHz worst into 2 pF (the original: 7.5 MHz into 30 pF);
-input impedance at most 0.97 kΩ in band (under 3 kΩ); input current noise 1.31–1.56 pA/√Hz
+drawn read-out: bandwidth 18.6 MHz worst into 2 pF (the original: 7.5 MHz into 30 pF);
+input impedance at most 0.89 kΩ in band (under 3 kΩ); input current noise 1.65–1.91 pA/√Hz
 (0.5 pA/√Hz), where a 10 µA branch at 1.8 V cannot run the overdrives that 5 V allowed;
-407.1 µA at tt from 1.8 V (230 µA from 5 V), the two followers, the cascode lines and
-MAS's local diode included.
+441.3 µA at tt from 1.8 V (230 µA from 5 V), the two followers, the cascode lines, the kd
+amplifier and MAS's local diode included.
