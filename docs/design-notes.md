@@ -535,3 +535,15 @@ capacitance and MG's gain rose to one. A larger R_Z made it worse (33° at 40 sq
 the zero the loop's gain levels off at gm·R_Z over the ng and r poles). Fix: C_b 7.5/7.5 and
 R_Z of 18 squares: 65.3–66.8°; THD at 8 µA and ss_hot −41.8 dB. Run: `signoff sim
 signoff/tobresonread.toml loop thd psrr --schematic` of 2026-12-24.
+
+## 36. The crossings of the ranges
+Each block's bench and the top's ac, thd, noise, loop, psrr and start-up benches were run
+once on the extraction at the five crossings of the ranges: ff at 1.71 V and 85 °C; ss with
+low R and C at −20 and 85 °C; ff with high R and C at −20 °C and 1.89 V and at 85 °C and
+1.71 V (a scratch configuration beside the main one's corners, not committed). Every block
+row and every top figure holds there: I1/Iref 0.99986 or closer, the error amplifier's gain
+56.5 dB, gm4 206 µS, the mirrors' ratios 10.008–10.025 and 9.974–9.995; bandwidth 18.0 MHz
+(ff, high R and C, 85 °C), Zin 0.90 kΩ, THD −45.3 dB, noise 1.91 pA/√Hz (ff at 1.71 V and
+85 °C), the x loop 86.1°, the local loops 62.8° or more, supply ripple 0.81 nA/mV (ff, high
+R and C). No block missed, so no case became a row. Runs: `signoff sim` of the block
+benches and of the top's benches on the extraction of 2026-12-24.
