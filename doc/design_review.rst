@@ -34,27 +34,27 @@ Design review of the plan
      - ss_cold, node d: the pmirror's diode left M4 no headroom; Zin 3-10 kΩ
      - high
      - active-input pmirror, an NMOS follower from d drives the gate line
-     - levels (m4, pmirror, pg_sink) at every corner: RESULT_R1
+     - levels (m4, pmirror, pg_sink) at every corner: M4 keeps 505.8 mV over V_DSsat + 50 mV at ss_cold, the pmirror stacks 21.4 mV (ff_cold), the follower's sink 246.7 mV; met
    * - R2
      - tt and ss_hot, ac: the matched arrays' 1.5-3 pF left 4 MHz of bandwidth
      - high
      - followers charge the gate lines; local loops as own rows
-     - main: ac and loop at every corner: RESULT_R2
+     - main: ac and loop at every corner: bandwidth 18.6 MHz (ff_hot) or more; local loops 67.7° (pmirror) and 64.0° (nmirror) or more; met
    * - R3
      - tt at 3σ: the residual into the second mirror unbudgeted, 3 µA at 3σ
      - high
      - I1, K and the reference in one common-centroid row at one V_DS
-     - main: offset, 100 samples (residual_3sigma, gain_3sigma); levels (residual): RESULT_R3
+     - main: offset, 100 samples (residual_3sigma, gain_3sigma); levels (residual): second mirror's bias 11.9 µA at mean − 3σ (≥ 7), 14.8-15.1 µA at rest; gain 97.0-103.3 at ±3σ; met
    * - R4
      - ff_hot in the THD trough: the K cascode in triode
      - high
      - r held by the nmirror's flipped follower between the stacks; K's own cascode line
-     - levels: k_margin_trough (≥ 50 mV) at every corner: RESULT_R4
+     - levels: k_margin_trough (≥ 50 mV) at every corner: 123.5 mV in the THD trough (ff_hot); met
    * - R5
      - ss_hot, x: a cascoded I1 cannot keep its noise overdrive
      - high
      - I1 one long degenerated unit, no cascode
-     - levels (levels_i1 at 8, 10, 12 µA) and main noise: RESULT_R5
+     - levels (levels_i1 at 8, 10, 12 µA) and main noise: I1 37.9 mV at ss_hot and 12 µA; noise 1.91 pA/√Hz at ff_hot (≤ 2); met, with 0.09 pA/√Hz to spare
    * - R6
      - records at 1 and 20 V: scaling Rres alone moves Q by V²
      - medium
@@ -64,7 +64,7 @@ Design review of the plan
      - model.dr_db: a polynomial full scale past the class-A clip
      - medium
      - clip terms; full scale the smaller of the −40 dB point and 0.9 of the clip
-     - main: model bench (fs_thd_db) at every corner: RESULT_R7
+     - main: model bench (fs_thd_db) at every corner: the transistors' THD at the model's full scale −39.8 to −39.9 dB; dynamic range 80.1-82.5 dB; met
    * - smaller points
      - Zin formula, the x loop's zero, supply bench wiring, gain budget, the pair's well
      - low
@@ -110,22 +110,22 @@ Review of the layout plan
      - loop_phase_margin: the loop bench could not open its loops on the extraction
      - high
      - the loop bench opens each loop by connection in the flat netlist and checks widths
-     - main loop at every corner; pytest (tests/test_benches.py): RESULT_L2
+     - main loop at every corner; pytest (tests/test_benches.py): x loop 87.0° (ff_hot) or more; four loops opened by connection with their widths checked; the pytest cases pass
    * - L3
      - pm_nmirror at ss_cold, THD at ss_hot: junctions in no budget
      - medium
      - every device carries its drawn nf, ad, as, pd, ps; local loops as binding rows
-     - main loop and thd at every corner: RESULT_L3
+     - main loop and thd at every corner: nmirror loop 64.0° (ff_hot), THD −45.4 dB (ff_hot); b carries 28.5 fF of wiring against its 20 fF budget (design notes, Open); rows met
    * - L4
      - residual_3sigma: MAS copied a diode in another block
      - medium
      - MAS copies a local diode fed by one unit of the matched row
-     - main offset, levels residual: RESULT_R3
+     - main offset, levels residual: second mirror's bias 11.9 µA at mean − 3σ (≥ 7), 14.8-15.1 µA at rest; gain 97.0-103.3 at ±3σ; met
    * - L5
      - faults and lvs: no check caught a fault after layout
      - high
      - ``make test`` builds the GDS and runs every configuration; faults built with ``make gds``
-     - faults of main (three circuit faults) and analog (the layout fault): RESULT_L5
+     - faults of main (three circuit faults) and analog (the layout fault): main: 3 of 3 faults caught; analog: the layout fault caught by lvs
 
 Review of the signed-off read-out, off its bench
 ------------------------------------------------
@@ -144,46 +144,46 @@ Review of the signed-off read-out, off its bench
      - high
      - the pmirror's integrating capacitor returned to vdd in an isolated p-well; MF and MG
        in isolated p-wells tied to their sources (design notes 30, 31, 35)
-     - main: psrr bench, own row psrr_input (≤ 1 nA/mV) at every corner: RESULT_S1
+     - main: psrr bench, own row psrr_input (≤ 1 nA/mV) at every corner: 0.59-0.90 nA/mV (worst ss_cold), 0.81 at the crossings; met
    * - S2
      - THD at ss_hot: −38.4 dB at mean + 3σ, −37.7 dB at 8 µA
      - high
      - 15 µA into the second mirror (MAS 108/2 over MAD 72/2), C_b and R_Z re-tuned (design
        notes 44, 45, 35)
      - main: own rows thd_ibias (8 and 12 µA, every corner) and thd_mismatch (ss_hot, 30
-       samples, mean + 3σ); supply_budget (≤ 470 µA at tt): RESULT_S2
+       samples, mean + 3σ); supply_budget (≤ 470 µA at tt): 8 µA −41.6 dB (ss_hot), 12 µA −48.5 dB or less; ss_hot mean + 3σ −43.5 dB; supply 441.3 µA; met
    * - S3
      - a 2-3 pF pad took the x loop to 46.5-54.5°
      - high
      - 5 kΩ in series with the error amplifier's compensation capacitor (design note 34)
-     - main: own row pm_pad_3p (loop at 3 pF) at every corner: RESULT_S3
+     - main: own row pm_pad_3p (loop at 3 pF) at every corner: 67.3° (ff_hot) or more with 3 pF; Zin 0.89 kΩ at worst (≤ 1.5 kΩ aim); met
    * - S4
      - XMRBP in triode at ss, XMPCS near it; the K drains 0.426-0.575 V against I1's 0.5 V
      - medium
      - kd held at V(x) by a local amplifier that also drives rb; pmirror units 22/2.2 so the pc
        sink has headroom (design notes 33, 40-43)
      - levels: binding rows for I1, the rb source, the pc sink, the kcas replica and amplifier
-       and the other lines at 8, 10 and 12 µA; main: pm_kd (the amplifier's loop): RESULT_S4
+       and the other lines at 8, 10 and 12 µA; main: pm_kd (the amplifier's loop): least margins 18.6 mV (pc sink), 22.1 mV (kd amplifier), 37.9 mV (I1), 61.7 mV (rb source), all at 12 µA; kd servo loop 71.9° or more; met
    * - S5
      - the crossings of the ranges were never run
      - medium
      - each block's bench run at the five crossings (design note 36)
-     - crossings: RESULT_S5
+     - crossings: every block row and the top's ac, thd, noise, loop, psrr and start-up figures hold at all five crossings (design note 36); no case became a row
    * - S6
      - the model's agreement row could not fail; silent defaults; tests blind to the x loop
      - high
      - rows on the model's bw, Zin and noise; a strict loader; tests against a nodal solution;
        a third circuit fault that moves Zin (design notes 60-64)
      - main: model_bw_agreement, model_zin_agreement, model_noise_agreement; the fault
-       circuit_ea_cascode_from_nb; pytest: RESULT_S6
+       circuit_ea_cascode_from_nb; pytest: within 4.7 % (bw, ff_hot), 0.95 % (Zin, ss_cold), 0.055 dB (noise, ss_hot); the fault caught at every corner (Zin 37-39 % off); a pole at a quarter of its value fails a row at every corner (trial on a copy); pytest: removing the x loop term or flipping its sign fails 34 tests
    * - S7
      - the records kept f at 1.50253 MHz from 1 to 20 V
      - high
      - spring softening in the bench resonator (vpol) and the records (design note 63)
-     - pytest (softening at 1, 2 and 10 V); records; main resonance at 2 V: RESULT_S7
+     - pytest (softening at 1, 2 and 10 V); records; main resonance at 2 V: f 1.5042 MHz at 1 V, 1.4480 MHz at 10 V, 1.3738 MHz at 15 V; the 2 V rows unchanged (1.5025 MHz, 19.92 dB, 28.05 µV); the tests pass
    * - S8
      - no dummies at the pair, I1 off the row's centre, nb across b
      - medium
      - dummies and 2 µm of well round the pair and loads; row D K K K K K B I1 R A K K K K K D;
        nb's pin on the channel side; pg channel centred (design notes 80, 81)
-     - analog (drc, lvs, pex); main offset, 100 samples: RESULT_S8
+     - analog (drc, lvs, pex); main offset, 100 samples: drc, lvs and pex pass; offset −7.29 to +5.86 mV at mean ± 3σ, unchanged within 0.2 mV (the mismatch model holds no well-proximity or gradient term, so the move cannot show in simulation)
