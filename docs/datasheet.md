@@ -211,3 +211,99 @@ input impedance at most 0.97 kΩ in band (under 3 kΩ); input current noise 1.31
 (0.5 pA/√Hz), where a 10 µA branch at 1.8 V cannot run the overdrives that 5 V allowed;
 407.1 µA at tt from 1.8 V (230 µA from 5 V), the two followers, the cascode lines and
 MAS's local diode included.
+
+## Oscillator mode: osc_track ports and configuration
+
+osc_track (rtl/osc_track.sv) is the tracking loop's logic. It runs on clk_ref (32 MHz) and
+has one reset, rst_n, asserted asynchronously and released through two flops. Every
+register is cleared by the reset. The configuration ports are sampled continuously and
+must be held while the loop runs, except w_start, d_acq and sweep_down, which are read
+in the first cycle after the release and again at each return to the sweep.
+
+### Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk_ref | in | 1 | 32 MHz reference clock |
+| rst_n | in | 1 | reset, low active |
+| s | in | 1 | comparator output, asynchronous (1: comparator input positive) |
+| trim | in | 16 | P, the path's lag in units of 2^-16 turn |
+| dump_log | in | 4 | the dump is N = 2^dump_log cycles (1 to 15) |
+| avg_log | in | 4 | f_word averages 2^avg_log dumps (0 to 15) |
+| kp, ki | in | 5 | PI gains 2^(4 − kp) and 2^(4 − ki) word LSB per count of c_q |
+| w_start | in | 32 | first word of the sweep after reset |
+| w_lo, w_hi | in | 32 | sweep and tracking range of the word |
+| sweep_step | in | 16 | sweep step in word LSB per dump |
+| sweep_down | in | 1 | the sweep starts downwards |
+| thr_lock | in | 16 | the sweep stops when c_i > thr_lock |
+| thr_lost | in | 16 | lock is lost after lost_dumps + 1 dumps in a row with c_i < thr_lost |
+| lost_dumps | in | 8 | see thr_lost |
+| d_acq | in | 8 | drive code held during the sweep |
+| d_max | in | 8 | largest drive code in lock |
+| target | in | 10 | AGC target for c_i/c_t, 8 fraction bits |
+| agc_fast, agc_slow | in | 5 | AGC gains 2^-agc_fast and 2^-agc_slow code per count |
+| agc_settle | in | 8 | dumps after lock at the fast AGC gain |
+| range_sel | in | 2 | drive range, passed to rng |
+| dither_log | in | 2 | t is held 2^dither_log cycles |
+| i | out | 1 | drive phase (1 in the first half turn of the NCO) |
+| t | out | 1 | dither sign at the comparator (1: +V_t) |
+| d | out | 8 | drive code D |
+| rng | out | 2 | drive range, range_sel registered |
+| f_word | out | 40 | mean word, 32 integer and 8 fraction bits; f = f_word · f_clk / 2^40 |
+| amp | out | 18 | c_i of the last dump, two's complement |
+| lock | out | 1 | the loop tracks (PI and AGC running) |
+| valid | out | 1 | f_word holds a full average taken in lock |
+
+### Arithmetic
+
+All values are integers; a shift right (>>>) is arithmetic and rounds towards minus
+infinity. "At a dump" means in the cycle after a dump's last cycle, when `dumped` is high.
+
+**Reset release.** rst_sync shifts in ones; the core leaves reset two clk_ref edges after
+rst_n rises. In the first cycle out of reset (`running` low) the core loads w =
+w_start·2^16, code = d_acq·2^20, down = sweep_down and kept = w_start; w is zero before
+that.
+
+**NCO.** The word w has 48 bits (32 integer, 16 fraction). Each cycle
+frac_sum = frac + w[15:0] (17 bits), phase ← phase + w[47:16] + frac_sum[16] (mod 2^32),
+frac ← frac_sum[15:0]. The drive i = ¬phase[31].
+
+**References.** r = phase[31:16] − trim (mod 2^16); i' = ¬r[15], q' = ¬(r + 0x4000)[15].
+The synchroniser takes s through two flops; i', q' and t each pass through two flops too,
+so the product in a cycle pairs s sampled two edges earlier with the references of the
+cycle in which that s was sampled.
+
+**Dither.** A PRBS23: prbs ← {prbs[21:0], prbs[22] ⊕ prbs[17]}, reset value 0x2A5A5A,
+stepped when the 3-bit counter hold satisfies hold | ¬(2^dither_log − 1) = 7 (mod 8), which
+also clears hold. t = prbs[0].
+
+**Correlators.** Each cycle adds +1 to acc_x when the delayed s equals the delayed
+reference x, else −1 (18 bits signed). tick counts 0 to N − 1; in the cycle with
+tick = N − 1 the sums including that cycle's product go to c_i, c_q, c_t and the
+accumulators clear. So |c| ≤ N.
+
+**Sweep.** At a dump in the sweep, if c_i > thr_lock the loop enters tracking with
+integ = w, settle = 0, lost = 0, and code = d_max·2^20 if d_acq > d_max. Otherwise
+n = w[47:16] ∓ sweep_step (minus while down); past w_lo (down) or w_hi (up) n is set to
+that limit and down toggles; w = n·2^16.
+
+**PI.** At a dump in tracking (and not losing lock):
+q = c_q·2^20 (50 bits), integ ← clamp(integ + (q >>> ki)),
+w ← clamp(integ_new + (q >>> kp)), where clamp limits to [w_lo·2^16, w_hi·2^16].
+
+**AGC.** At the same dump: a = (c_t·target) >>> 8 (29 bits), e = c_i − a[20:0] (21 bits,
+two's complement), shift = agc_slow when settle = agc_settle else agc_fast,
+code ← clamp(code − ((e·2^20) >>> shift)) to [0, d_max·2^20]; settle counts up to
+agc_settle and holds. D = code[27:20].
+
+**Lock and loss.** During tracking, lost counts the dumps in a row with c_i < thr_lost
+and clears on any other dump, at which kept ← w[47:16] (the word of the dump just ended).
+A dump with c_i < thr_lost while lost = lost_dumps returns to the sweep with w = kept·2^16,
+code = d_acq·2^20 and down = sweep_down. lock is high while tracking.
+
+**f_word.** At each dump in tracking, sum = total + w (63 bits, w of the dump just ended).
+When count = 2^avg_log − 1, f_word ← (sum >> avg_log)[47:8], valid ← 1, total and count
+clear; otherwise total ← sum and count increments. Leaving tracking or being in the sweep
+clears total, count and valid. f_word keeps its last value.
+
+**amp** takes c_i at every dump; rng takes range_sel every cycle.
