@@ -157,24 +157,17 @@ module osc_track (
     assign w_min = $signed({2'b00, w_lo, 16'h0000});
     assign w_max = $signed({2'b00, w_hi, 16'h0000});
 
-    function automatic logic signed [49:0] clamp_word(input logic signed [49:0] x,
-                                                      input logic signed [49:0] lo,
-                                                      input logic signed [49:0] hi);
-        if (x < lo)      return lo;
-        else if (x > hi) return hi;
-        else             return x;
-    endfunction
-
     // pi on c_q: gain 2^(4-k) word lsb per count
-    logic signed [49:0] cq_wide, step_i, step_p, integ_sum, integ_next, word_next;
+    logic signed [49:0] cq_wide, step_i, step_p, integ_sum, integ_next, word_sum, word_next;
     logic [47:0] integ;
 
     assign cq_wide    = $signed({{12{c_q[17]}}, c_q, 20'h00000});
     assign step_i     = cq_wide >>> ki;
     assign step_p     = cq_wide >>> kp;
     assign integ_sum  = $signed({2'b00, integ}) + step_i;
-    assign integ_next = clamp_word(integ_sum, w_min, w_max);
-    assign word_next  = clamp_word(integ_next + step_p, w_min, w_max);
+    assign integ_next = integ_sum < w_min ? w_min : integ_sum > w_max ? w_max : integ_sum;
+    assign word_sum   = integ_next + step_p;
+    assign word_next  = word_sum < w_min ? w_min : word_sum > w_max ? w_max : word_sum;
 
     // sweep word
     logic signed [33:0] sweep_sum, sweep_next;
