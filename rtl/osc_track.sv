@@ -147,7 +147,7 @@ module osc_track (
         end
 
     // loop registers
-    logic        running, track;
+    logic        running, track, settled;
     logic [7:0]  settle, lost;
     logic [31:0] kept;
 
@@ -190,7 +190,8 @@ module osc_track (
     assign scaled_t   = (c_t * $signed({1'b0, target})) >>> 8;
     assign agc_error  = {{3{c_i[17]}}, c_i} - scaled_t[20:0];
     assign error_wide = $signed({agc_error[20], agc_error, 20'd0});
-    assign agc_shift  = settle == agc_settle ? agc_slow : agc_fast;
+    assign settled    = settle == agc_settle;
+    assign agc_shift  = settled ? agc_slow : agc_fast;
     assign agc_step   = error_wide >>> agc_shift;
     assign code_sum   = $signed({14'd0, code}) - agc_step;
     assign code_next  = code_sum < 0 ? 42'sd0
@@ -242,7 +243,7 @@ module osc_track (
                 integ <= integ_next[47:0];
                 w     <= word_next[47:0];
                 code  <= code_next[27:0];
-                if (settle != agc_settle) settle <= settle + 8'd1;
+                if (!settled) settle <= settle + 8'd1;
                 if (under_lost) lost <= lost + 8'd1;
                 else begin
                     lost <= '0;
@@ -254,6 +255,8 @@ module osc_track (
     assign d = code[27:20];
 
     // f_word: w averaged over 2^avg_log dumps in lock
+    assign lock = track && settled;
+
     logic [62:0] total, total_next, mean;
     logic [14:0] count;
 
@@ -267,7 +270,7 @@ module osc_track (
             f_word <= '0;
             valid  <= 1'b0;
         end else if (dumped) begin
-            if (!track || give_up) begin
+            if (!lock || give_up) begin
                 total <= '0;
                 count <= '0;
                 valid <= 1'b0;
@@ -291,7 +294,5 @@ module osc_track (
             rng <= range_sel;
             if (dumped) amp <= c_i;
         end
-
-    assign lock = track;
 
 endmodule

@@ -242,7 +242,7 @@ in the first cycle after the release and again at each return to the sweep.
 | d_max | in | 8 | largest drive code in lock |
 | target | in | 10 | AGC target for c_i/c_t, 8 fraction bits |
 | agc_fast, agc_slow | in | 5 | AGC gains 2^-agc_fast and 2^-agc_slow code per count |
-| agc_settle | in | 8 | dumps after lock at the fast AGC gain |
+| agc_settle | in | 8 | dumps of tracking at the fast AGC gain before lock rises |
 | range_sel | in | 2 | drive range, passed to rng |
 | dither_log | in | 2 | t is held 2^dither_log cycles |
 | i | out | 1 | drive phase (1 in the first half turn of the NCO) |
@@ -251,7 +251,7 @@ in the first cycle after the release and again at each return to the sweep.
 | rng | out | 2 | drive range, range_sel registered |
 | f_word | out | 40 | mean word, 32 integer and 8 fraction bits; f = f_word · f_clk / 2^40 |
 | amp | out | 18 | c_i of the last dump, two's complement |
-| lock | out | 1 | the loop tracks (PI and AGC running) |
+| lock | out | 1 | the loop tracks and the AGC has settled (slow AGC gain, f_word averaging) |
 | valid | out | 1 | f_word holds a full average taken in lock |
 
 ### Arithmetic
@@ -292,18 +292,19 @@ q = c_q·2^20 (50 bits), integ ← clamp(integ + (q >>> ki)),
 w ← clamp(integ_new + (q >>> kp)), where clamp limits to [w_lo·2^16, w_hi·2^16].
 
 **AGC.** At the same dump: a = (c_t·target) >>> 8 (29 bits), e = c_i − a[20:0] (21 bits,
-two's complement), shift = agc_slow when settle = agc_settle else agc_fast,
+two's complement), shift = agc_slow when settle = agc_settle (settled) else agc_fast,
 code ← clamp(code − ((e·2^20) >>> shift)) to [0, d_max·2^20]; settle counts up to
 agc_settle and holds. D = code[27:20].
 
 **Lock and loss.** During tracking, lost counts the dumps in a row with c_i < thr_lost
 and clears on any other dump, at which kept ← w[47:16] (the word of the dump just ended).
 A dump with c_i < thr_lost while lost = lost_dumps returns to the sweep with w = kept·2^16,
-code = d_acq·2^20 and down = sweep_down. lock is high while tracking.
+code = d_acq·2^20 and down = sweep_down. lock = tracking and settled (combinational from
+two registers).
 
-**f_word.** At each dump in tracking, sum = total + w (63 bits, w of the dump just ended).
+**f_word.** At each dump with lock high, sum = total + w (63 bits, w of the dump just ended).
 When count = 2^avg_log − 1, f_word ← (sum >> avg_log)[47:8], valid ← 1, total and count
-clear; otherwise total ← sum and count increments. Leaving tracking or being in the sweep
-clears total, count and valid. f_word keeps its last value.
+clear; otherwise total ← sum and count increments. A dump with lock low, or one that
+returns to the sweep, clears total, count and valid. f_word keeps its last value.
 
 **amp** takes c_i at every dump; rng takes range_sel every cycle.
