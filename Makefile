@@ -7,12 +7,13 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIG := signoff/tobresonread.toml
 # the analog configuration first (drc, lvs, pex of every drawn cell), then the main one,
-# then the schematic-only levels configuration
-CONFIGS := signoff/tobresonread_analog.toml signoff/tobresonread.toml signoff/tobresonread_levels.toml
+# then the schematic-only levels configuration, then the oscillator's logic
+CONFIGS := signoff/tobresonread_analog.toml signoff/tobresonread.toml signoff/tobresonread_levels.toml \
+           signoff/osc_track.toml
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: resonance test deps pytest gds signoff bench plots records
+.PHONY: resonance test deps pytest gds signoff bench plots records rtl rtl-reset
 
 resonance: gds
 	signoff sim $(CONFIG) resonance --corner tt
@@ -60,3 +61,11 @@ plots: gds
 # docs/records/*.csv and docs/records_resonance.png, docs/records_thd.png
 records: gds
 	python3 -m tobresonread.records
+
+# the tracking loop's logic: the Icarus loop bench (its cases in parallel, JOBS at a
+# time) and the reset test, scratch in build/rtl/
+rtl:
+	python3 benches/rtl/run.py -j $(JOBS)
+
+rtl-reset:
+	python3 benches/rtl/run.py --reset
