@@ -257,7 +257,9 @@ in the first cycle after the release and again at each return to the sweep.
 ### Arithmetic
 
 All values are integers; a shift right (>>>) is arithmetic and rounds towards minus
-infinity. "At a dump" means in the cycle after a dump's last cycle, when `dumped` is high.
+infinity. "At a dump" means in the cycle after a dump's last cycle, when `dumped` is high;
+its updates land at the end of that cycle, so a new w drives the NCO from the second cycle
+of the next dump on.
 
 **Reset release.** rst_sync shifts in ones; the core leaves reset two clk_ref edges after
 rst_n rises. In the first cycle out of reset (`running` low) the core loads w =
@@ -308,3 +310,81 @@ clear; otherwise total ← sum and count increments. A dump with lock low, or on
 returns to the sweep, clears total, count and valid. f_word keeps its last value.
 
 **amp** takes c_i at every dump; rng takes range_sel every cycle.
+
+### Configuration of the loop bench
+
+The loop bench (benches/rtl/tb_osc_track.sv) runs osc_track with the values below. They
+suit S/σ ≈ 0.3 at the comparator. In use, agc_slow is raised until the AGC's bandwidth is
+0.01 Hz or less.
+
+| port | value | meaning in the bench |
+|---|---|---|
+| dump_log | 14 | dumps of 0.512 ms |
+| avg_log | 10 | f_word over 1024 dumps, 0.524 s |
+| kp, ki | 3, 5 | 2 and 0.5 word LSB per count |
+| w_lo, w_hi | f0 ∓ 3 kHz | |
+| w_start | f0 ∓ 2 kHz | sweep_down = 0, so a start above f0 bounces at w_hi first |
+| sweep_step | 1718 | 25 kHz/s |
+| thr_lock, thr_lost, lost_dumps | 640, 256, 7 | 5√N and 2√N |
+| d_acq | 240, 154, 72 | about 0.3 nA of motional current at 2, 5 and 15 V |
+| d_max | 250 | |
+| target | 57, 89, 192 | S = 0.3σ at D = 200 |
+| agc_fast, agc_slow, agc_settle | 8, 11, 128 | lock 65 ms after the sweep stops |
+| range_sel | 0, 1, 2 | 10, 2.5 and 0.6 mV full scale |
+| dither_log | 1 | t held two cycles |
+
+### Loop bench
+
+The resonator is the complex recursion z ← r·e^{jθ}·z + g·u at clk_ref, with θ = 2π·f0/f_clk
+and r = e^{−θ/2Q}, so f0 is exactly the pole's angle and the recursion has no phase at f0.
+f0 follows the softening law of tobresonread/records.py (1 502 531.9, 1 490 780.2 and
+1 373 830.4 Hz at 2, 5 and 15 V), Q = 7800 and R_m = 40 MΩ·(2/V)². The drive u is
+±(full scale)·D/256 from i. The read-out and osc_gain are a gain of 7 MΩ with a lag of 60°.
+The comparator sees that signal, Gaussian noise from a seeded $dist_normal, 4 mV of offset
+and the dither ±5 mV, and is sampled at the falling edge of clk_ref. The noise σ (5.8, 9.1
+and 19.6 mV at 2, 5 and 15 V) puts S/σ at 0.3 when D = 200.
+
+The bound on the word is five times the standard deviation that the one-bit phase noise
+sets, (f0/2Q)·√N/(c̄_i·√M) for N cycles a dump and M dumps, with c̄_i the window's mean
+c_i. The untrimmed case is judged against tan 60°/2Q within the bound plus a tenth of that
+value, because its loop is several times slower at 60° off resonance. The amplitude case
+raises the noise 13 % in lock and compares the resonator's mean amplitude over 0.1 s
+before the step with that over 0.1 s from 0.2 s after it.
+
+| case | what | limit |
+|---|---|---|
+| lock_2v, lock_5v, lock_15v, seeds 1 to 3 | lock from f0 − 2 kHz (seeds 1, 3) or f0 + 2 kHz (seed 2), with P = 60°; the first f_word | lock within 0.5 s and held; \|error\| ≤ bound |
+| untrimmed_2v | as lock_2v with P = 0 | error within bound + 10 % of −111 ppm |
+| noise_step_2v | noise raised 13 % in lock | amplitude within ±5 % |
+| removed_15v | no resonator, 0.3 s of sweep | no lock |
+| every case | D in the sweep and in tracking | D ≤ d_acq in the sweep, D ≤ d_max |
+
+Results of `signoff run signoff/osc_track.toml` (the bench is corner-free and runs once;
+rtl.failures = 0 and reset.failures = 0). Sweep is the time from reset to the sweep's
+stop, lock the time to lock; D is the code at the end and the largest code of the run.
+
+| case | sweep, ms | lock, ms | f_word error, ppm | bound, ppm | D end, largest |
+|---|---|---|---|---|---|
+| lock_2v_s1 | 73.2 | 138.8 | +0.098 | 0.703 | 230, 250 |
+| lock_2v_s2 | 156.2 | 221.7 | +0.015 | 0.700 | 229, 250 |
+| lock_2v_s3 | 74.8 | 140.3 | −0.031 | 0.701 | 229, 250 |
+| lock_5v_s1 | 72.7 | 138.2 | −0.107 | 0.597 | 216, 250 |
+| lock_5v_s2 | 154.1 | 219.7 | −0.267 | 0.597 | 215, 250 |
+| lock_5v_s3 | 76.3 | 141.8 | +0.245 | 0.598 | 215, 231 |
+| lock_15v_s1 | 80.4 | 145.9 | −0.049 | 0.542 | 202, 205 |
+| lock_15v_s2 | 158.7 | 224.3 | −0.039 | 0.542 | 202, 206 |
+| lock_15v_s3 | 78.3 | 143.9 | +0.009 | 0.544 | 201, 203 |
+| untrimmed_2v | 69.1 | 134.7 | −117.288 (−111.029 expected) | 1.328 | 250, 250 |
+
+With the noise raised 13 % (noise_step_2v) the amplitude moved by −1.02 %. Without the
+resonator (removed_15v) the loop did not lock in 0.3 s and D stayed at d_acq (72). In no
+case did D pass d_acq in the sweep or d_max in tracking. The twelve cases run as parallel
+Icarus processes, each about 11 µs per clk_ref cycle, so a case of 0.7 s takes 4 to 5
+minutes and the set about 19 minutes on three cores.
+
+The reset test (benches/rtl/tb_reset.sv) asserts rst_n with no clock edge, releases it
+between edges, locks on a looped-back drive with dumps of 32 cycles, loses lock on a random
+s, locks again and asserts rst_n once more in lock. It fails on any cycle with an unknown
+output after the first reset, on an output off its reset value in reset (i = 1, every
+other output 0), and if the loop did not lock twice. In the same sign-off run it saw no
+unknown output, every output at its reset value, and three locks.

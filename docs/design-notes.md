@@ -484,3 +484,24 @@ capacitance and MG's gain rose to one. A larger R_Z made it worse (33° at 40 sq
 the zero the loop's gain levels off at gm·R_Z over the ng and r poles). Fix: C_b 7.5/7.5 and
 R_Z of 18 squares: 65.3–66.8°; THD at 8 µA and ss_hot −41.8 dB. Run: `signoff sim
 signoff/tobresonread.toml loop thd psrr --schematic` of 2026-12-24.
+
+## 87. The first sweep word loaded by the asynchronous reset
+The first osc_track reset w, integ and code to the ports w_start and d_acq. An
+asynchronous reset to a port's value has no sky130hd flop. Fix: every register resets to a
+constant, and the core loads w_start, d_acq and sweep_down in its first cycle out of reset.
+Run: `yosys` synth of rtl/osc_track.sv.
+
+## 88. The first word held the pull-in
+With lock rising as the sweep stopped and ki = 9 (2^−5 word LSB per count), the loop's
+time constant was about 110 ms and the first f_word, averaged from the sweep's last word,
+read −1.107 ppm against a bound of 0.694 ppm (2 V, seed 1). Fix: lock, and with it the
+average and the slow AGC gain, waits for agc_settle dumps of tracking, and ki = 5
+(2^−1): −0.127 ppm, then 0.098 ppm. Run: the loop bench, `vvp` of benches/rtl/tb_osc_track.sv
+at +volts=2 +seed=1.
+
+## 89. The untrimmed word 16 % beyond tan 60°/2Q
+With P = 0 against the 60° lag the word read −129.3 ppm against −111.0 ppm. At 60° off
+resonance c_i halves and the resonator's phase slope falls as cos²ψ, so the loop is about
+eight times slower and its pull-in reached into the averaging window. Fix: ki = 5 in place
+of 6 (−117.3 ppm), and the bench judges this case within a tenth of tan 60°/2Q beyond the
+noise's bound. Run: `python3 benches/rtl/run.py untrimmed_2v lock_2v_s1 lock_15v_s2`.
