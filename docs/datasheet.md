@@ -151,8 +151,10 @@ test bug, made alike in the cell and its drawing): the pmirror's tenth output le
 caught by the current gain at every corner; the error amplifier's inputs swapped at the
 top, caught by the model's gain agreement (every block is as designed, so only the
 comparison with the drawn top sees it). One layout fault: ccii_ea's output left in two
-pieces in the drawing, caught by LVS. The specification's logic fault has nothing to plant
-in: the read-out holds no logic.
+pieces in the drawing, caught by LVS. One logic fault in osc_track: the correlators' phase
+references taken straight from the NCO, not delayed by the synchroniser's two flops, caught
+by the loop bench's failures row (signoff/osc_track.toml), every lock case reading 38 to
+44 ppm low.
 
 ## Porting note
 
