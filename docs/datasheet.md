@@ -187,8 +187,8 @@ met3 stubs. analog run: drc, lvs and pex pass for all six cells.
 ## Faults planted to test the project
 
 Three circuit faults (tests/faults/; each a patch whose first lines say it is a deliberate
-test bug, made alike in the cell and its drawing, built by `make gds`), and one layout
-fault, each caught in the run named:
+test bug, made alike in the cell and its drawing, built by `make gds`), one layout
+fault and one logic fault, each caught in the run named:
 
 | fault | caught by | extracted run |
 |---|---|---|
@@ -196,6 +196,7 @@ fault, each caught in the run named:
 | the error amplifier's inputs swapped at the top | model_gain_agreement | caught: 0.10–102.5 dB, four corners outside |
 | the error amplifier's cascode line taken from nb at the top | model_zin_agreement (every block alone is as designed; Zin rises by about half while every locked row holds) | caught: 37.2–39.0 % |
 | ccii_ea's output left in two pieces in the drawing | lvs (analog run) | caught |
+| osc_track's correlator references taken straight from the NCO, not delayed by the synchroniser's two flops | the loop bench's failures row (signoff/osc_track.toml) | caught: every lock case 38 to 44 ppm low |
 
 ## Porting note
 
@@ -261,3 +262,180 @@ input impedance at most 0.89 kΩ in band (under 3 kΩ); input current noise 1.65
 (0.5 pA/√Hz), where a 10 µA branch at 1.8 V cannot run the overdrives that 5 V allowed;
 441.3 µA at tt from 1.8 V (230 µA from 5 V), the two followers, the cascode lines, the kd
 amplifier and MAS's local diode included.
+
+## Oscillator mode: osc_track ports and configuration
+
+osc_track (rtl/osc_track.sv) is the tracking loop's logic. It runs on clk_ref (32 MHz) and
+has one reset, rst_n, asserted asynchronously and released through two flops. Every
+register is cleared by the reset. The configuration ports are sampled continuously and
+must be held while the loop runs, except w_start, d_acq and sweep_down, which are read
+in the first cycle after the release and again at each return to the sweep.
+
+### Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk_ref | in | 1 | 32 MHz reference clock |
+| rst_n | in | 1 | reset, low active |
+| s | in | 1 | comparator output, asynchronous (1: comparator input positive) |
+| trim | in | 16 | P, the path's lag in units of 2^-16 turn |
+| dump_log | in | 4 | the dump is N = 2^dump_log cycles (1 to 15) |
+| avg_log | in | 4 | f_word averages 2^avg_log dumps (0 to 15) |
+| kp, ki | in | 5 | PI gains 2^(4 − kp) and 2^(4 − ki) word LSB per count of c_q |
+| w_start | in | 32 | first word of the sweep after reset |
+| w_lo, w_hi | in | 32 | sweep and tracking range of the word |
+| sweep_step | in | 16 | sweep step in word LSB per dump |
+| sweep_down | in | 1 | the sweep starts downwards |
+| thr_lock | in | 16 | the sweep stops when c_i > thr_lock |
+| thr_lost | in | 16 | lock is lost after lost_dumps + 1 dumps in a row with c_i < thr_lost |
+| lost_dumps | in | 8 | see thr_lost |
+| d_acq | in | 8 | drive code held during the sweep |
+| d_max | in | 8 | largest drive code in lock |
+| target | in | 10 | AGC target for c_i/c_t, 8 fraction bits |
+| agc_fast, agc_slow | in | 5 | AGC gains 2^-agc_fast and 2^-agc_slow code per count |
+| agc_settle | in | 8 | dumps of tracking at the fast AGC gain before lock rises |
+| range_sel | in | 2 | drive range, passed to rng |
+| dither_log | in | 2 | t is held 2^dither_log cycles |
+| i | out | 1 | drive phase (1 in the first half turn of the NCO) |
+| t | out | 1 | dither sign at the comparator (1: +V_t) |
+| d | out | 8 | drive code D |
+| rng | out | 2 | drive range, range_sel registered |
+| f_word | out | 40 | mean word, 32 integer and 8 fraction bits; f = f_word · f_clk / 2^40 |
+| amp | out | 18 | c_i of the last dump, two's complement |
+| lock | out | 1 | the loop tracks and the AGC has settled (slow AGC gain, f_word averaging) |
+| valid | out | 1 | f_word holds a full average taken in lock |
+
+### Arithmetic
+
+All values are integers; a shift right (>>>) is arithmetic and rounds towards minus
+infinity. "At a dump" means in the cycle after a dump's last cycle, when `dumped` is high;
+its updates land at the end of that cycle, so a new w drives the NCO from the second cycle
+of the next dump on.
+
+**Reset release.** rst_sync shifts in ones; the core leaves reset two clk_ref edges after
+rst_n rises. In the first cycle out of reset (`running` low) the core loads w =
+w_start·2^16, code = d_acq·2^20, down = sweep_down and kept = w_start; w is zero before
+that.
+
+**NCO.** The word w has 48 bits (32 integer, 16 fraction). Each cycle
+frac_sum = frac + w[15:0] (17 bits), phase ← phase + w[47:16] + frac_sum[16] (mod 2^32),
+frac ← frac_sum[15:0]. The drive i = ¬phase[31].
+
+**References.** r = phase[31:16] − trim (mod 2^16); i' = ¬r[15], q' = ¬(r + 0x4000)[15].
+The synchroniser takes s through two flops; i', q' and t each pass through two flops too,
+so the product in a cycle pairs s sampled two edges earlier with the references of the
+cycle in which that s was sampled.
+
+**Dither.** A PRBS23: prbs ← {prbs[21:0], prbs[22] ⊕ prbs[17]}, reset value 0x2A5A5A,
+stepped when the 3-bit counter hold satisfies hold | ¬(2^dither_log − 1) = 7 (mod 8), which
+also clears hold. t = prbs[0].
+
+**Correlators.** Each cycle adds +1 to acc_x when the delayed s equals the delayed
+reference x, else −1 (18 bits signed). tick counts 0 to N − 1; in the cycle with
+tick = N − 1 the sums including that cycle's product go to c_i, c_q, c_t and the
+accumulators clear. So |c| ≤ N.
+
+**Sweep.** At a dump in the sweep, if c_i > thr_lock the loop enters tracking with
+integ = w, settle = 0, lost = 0, and code = d_max·2^20 if d_acq > d_max. Otherwise
+n = w[47:16] ∓ sweep_step (minus while down); past w_lo (down) or w_hi (up) n is set to
+that limit and down toggles; w = n·2^16.
+
+**PI.** At a dump in tracking (and not losing lock):
+q = c_q·2^20 (50 bits), integ ← clamp(integ + (q >>> ki)),
+w ← clamp(integ_new + (q >>> kp)), where clamp limits to [w_lo·2^16, w_hi·2^16].
+
+**AGC.** At the same dump: a = (c_t·target) >>> 8 (29 bits), e = c_i − a[20:0] (21 bits,
+two's complement), shift = agc_slow when settle = agc_settle (settled) else agc_fast,
+code ← clamp(code − ((e·2^20) >>> shift)) to [0, d_max·2^20]; settle counts up to
+agc_settle and holds. D = code[27:20].
+
+**Lock and loss.** During tracking, lost counts the dumps in a row with c_i < thr_lost
+and clears on any other dump, at which kept ← w[47:16] (the word of the dump just ended).
+A dump with c_i < thr_lost while lost = lost_dumps returns to the sweep with w = kept·2^16,
+code = d_acq·2^20 and down = sweep_down. lock = tracking and settled (combinational from
+two registers).
+
+**f_word.** At each dump with lock high, sum = total + w (63 bits, w of the dump just ended).
+When count = 2^avg_log − 1, f_word ← (sum >> avg_log)[47:8], valid ← 1, total and count
+clear; otherwise total ← sum and count increments. A dump with lock low, or one that
+returns to the sweep, clears total, count and valid. f_word keeps its last value.
+
+**amp** takes c_i at every dump; rng takes range_sel every cycle.
+
+### Configuration of the loop bench
+
+The loop bench (benches/rtl/tb_osc_track.sv) runs osc_track with the values below. They
+suit S/σ ≈ 0.3 at the comparator. In use, agc_slow is raised until the AGC's bandwidth is
+0.01 Hz or less.
+
+| port | value | meaning in the bench |
+|---|---|---|
+| dump_log | 14 | dumps of 0.512 ms |
+| avg_log | 10 | f_word over 1024 dumps, 0.524 s |
+| kp, ki | 3, 5 | 2 and 0.5 word LSB per count |
+| w_lo, w_hi | f0 ∓ 3 kHz | |
+| w_start | f0 ∓ 2 kHz | sweep_down = 0, so a start above f0 bounces at w_hi first |
+| sweep_step | 1718 | 25 kHz/s |
+| thr_lock, thr_lost, lost_dumps | 640, 256, 7 | 5√N and 2√N |
+| d_acq | 240, 154, 72 | about 0.3 nA of motional current at 2, 5 and 15 V |
+| d_max | 250 | |
+| target | 57, 89, 192 | S = 0.3σ at D = 200 |
+| agc_fast, agc_slow, agc_settle | 8, 11, 128 | lock 65 ms after the sweep stops |
+| range_sel | 0, 1, 2 | 10, 2.5 and 0.6 mV full scale |
+| dither_log | 1 | t held two cycles |
+
+### Loop bench
+
+The resonator is the complex recursion z ← r·e^{jθ}·z + g·u at clk_ref, with θ = 2π·f0/f_clk
+and r = e^{−θ/2Q}, so f0 is exactly the pole's angle and the recursion has no phase at f0.
+f0 follows the softening law of tobresonread/records.py (1 502 531.9, 1 490 780.2 and
+1 373 830.4 Hz at 2, 5 and 15 V), Q = 7800 and R_m = 40 MΩ·(2/V)². The drive u is
+±(full scale)·D/256 from i. The read-out and osc_gain are a gain of 7 MΩ with a lag of 60°.
+The comparator sees that signal, Gaussian noise from a seeded $dist_normal, 4 mV of offset
+and the dither ±5 mV, and is sampled at the falling edge of clk_ref. The noise σ (5.8, 9.1
+and 19.6 mV at 2, 5 and 15 V) puts S/σ at 0.3 when D = 200.
+
+The bound on the word is five times the standard deviation that the one-bit phase noise
+sets, (f0/2Q)·√N/(c̄_i·√M) for N cycles a dump and M dumps, with c̄_i the window's mean
+c_i. The untrimmed case is judged against tan 60°/2Q within the bound plus a tenth of that
+value, because its loop is several times slower at 60° off resonance. The amplitude case
+raises the noise 13 % in lock and compares the resonator's mean amplitude over 0.1 s
+before the step with that over 0.1 s from 0.2 s after it.
+
+| case | what | limit |
+|---|---|---|
+| lock_2v, lock_5v, lock_15v, seeds 1 to 3 | lock from f0 − 2 kHz (seeds 1, 3) or f0 + 2 kHz (seed 2), with P = 60°; the first f_word | lock within 0.5 s and held; \|error\| ≤ bound |
+| untrimmed_2v | as lock_2v with P = 0 | error within bound + 10 % of −111 ppm |
+| noise_step_2v | noise raised 13 % in lock | amplitude within ±5 % |
+| removed_15v | no resonator, 0.3 s of sweep | no lock |
+| every case | D in the sweep and in tracking | D ≤ d_acq in the sweep, D ≤ d_max |
+
+Results of `signoff run signoff/osc_track.toml` (the bench is corner-free and runs once;
+rtl.failures = 0 and reset.failures = 0). Sweep is the time from reset to the sweep's
+stop, lock the time to lock; D is the code at the end and the largest code of the run.
+
+| case | sweep, ms | lock, ms | f_word error, ppm | bound, ppm | D end, largest |
+|---|---|---|---|---|---|
+| lock_2v_s1 | 73.2 | 138.8 | +0.098 | 0.703 | 230, 250 |
+| lock_2v_s2 | 156.2 | 221.7 | +0.015 | 0.700 | 229, 250 |
+| lock_2v_s3 | 74.8 | 140.3 | −0.031 | 0.701 | 229, 250 |
+| lock_5v_s1 | 72.7 | 138.2 | −0.107 | 0.597 | 216, 250 |
+| lock_5v_s2 | 154.1 | 219.7 | −0.267 | 0.597 | 215, 250 |
+| lock_5v_s3 | 76.3 | 141.8 | +0.245 | 0.598 | 215, 231 |
+| lock_15v_s1 | 80.4 | 145.9 | −0.049 | 0.542 | 202, 205 |
+| lock_15v_s2 | 158.7 | 224.3 | −0.039 | 0.542 | 202, 206 |
+| lock_15v_s3 | 78.3 | 143.9 | +0.009 | 0.544 | 201, 203 |
+| untrimmed_2v | 69.1 | 134.7 | −117.288 (−111.029 expected) | 1.328 | 250, 250 |
+
+With the noise raised 13 % (noise_step_2v) the amplitude moved by −1.02 %. Without the
+resonator (removed_15v) the loop did not lock in 0.3 s and D stayed at d_acq (72). In no
+case did D pass d_acq in the sweep or d_max in tracking. The twelve cases run as parallel
+Icarus processes, each about 11 µs per clk_ref cycle, so a case of 0.7 s takes 4 to 5
+minutes and the set about 19 minutes on three cores.
+
+The reset test (benches/rtl/tb_reset.sv) asserts rst_n with no clock edge, releases it
+between edges, locks on a looped-back drive with dumps of 32 cycles, loses lock on a random
+s, locks again and asserts rst_n once more in lock. It fails on any cycle with an unknown
+output after the first reset, on an output off its reset value in reset (i = 1, every
+other output 0), and if the loop did not lock twice. In the same sign-off run it saw no
+unknown output, every output at its reset value, and three locks.
