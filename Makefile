@@ -57,6 +57,8 @@ plots: gds
 
 # the long records of the model (use case 4): runs the model bench and the thd bench's
 # copies at other amplitudes through signoff (scratch in build/records/), then writes
-# docs/records/*.csv and docs/records_resonance.png, docs/records_thd.png
+# docs/records/*.csv and docs/records_resonance.png, docs/records_thd.png; then the
+# oscillator's, from the oscillator bench (docs/records/osc_*.csv, records_oscillator.png)
 records: gds
 	python3 -m tobresonread.records
+	python3 -m tobresonread.oscillator_records

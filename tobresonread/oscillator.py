@@ -62,11 +62,12 @@ def tau_r(v):
     return 2 * q_factor(v) / (2 * math.pi * f_law(v))
 
 
-def kappa(v):
-    """f(a)/f - 1 = kappa a^2 at the drawn gap: the backbone of m x'' + k x + k2 x^2 +
-    k3 x^3, kappa = 3 k3 / (8 k) D^2 - 5 k2^2 / (12 k^2) D^2, with the plate's k2 =
-    -3 k_e / (2 D) and k3 = -2 k_e / D^2, k = k0 - k_e."""
-    r = k_e(v) / (k0() - k_e(v))
+def kappa(v, gap=D):
+    """f(a)/f - 1 = kappa a^2 (a of the gap `gap`): the backbone of m x'' + k x + k2 x^2 +
+    k3 x^3, kappa = 3 k3 / (8 k) g^2 - 5 k2^2 / (12 k^2) g^2, with the plate's k2 =
+    -3 k_e / (2 g) and k3 = -2 k_e / g^2, k = k0 - k_e. At the drawn gap, as f_law; the
+    static deflection (0.10 of the gap at 15 V) would double it there."""
+    r = k_e(v, gap) / (k0() - k_e(v, gap))
     return -0.75 * r - 15.0 / 16.0 * r * r
 
 
@@ -100,7 +101,7 @@ class FrontEnd:
     comp_delay_drift: float = 2e-9      # over -20 to 85 C
     comp_offset: float = 10e-3
     v_t: float = 5e-3                   # dither at the comparator, at 27 C
-    ranges: tuple = (10e-3, 2.5e-3, 0.3e-3)   # drive full scale by rng, at tt and 27 C
+    ranges: tuple = (10e-3, 2.0e-3, 0.33e-3)   # drive full scale by rng, at tt and 27 C
     codes: int = 255
 
     def gain_response(self, f):
@@ -522,7 +523,7 @@ class Operating:
 OPERATING = {
     2.0: Operating(tip=0.10, range_sel=0, acq_tip=0.14, ki=3, agc_slow=15, lock_sigmas=3.0),
     5.0: Operating(tip=0.05, range_sel=1, acq_tip=0.06, ki=3, agc_slow=15, lock_sigmas=3.0),
-    15.0: Operating(tip=0.03, range_sel=2, acq_tip=0.03, ki=4, agc_slow=15, lock_sigmas=3.0),
+    15.0: Operating(tip=0.026, range_sel=2, acq_tip=0.026, ki=4, agc_slow=15, lock_sigmas=3.0),
 }
 
 
@@ -561,7 +562,7 @@ def configure(pt27, op, start=None, fe=FE):
         sweep_down=int((start or 0.0) > 0), thr_lock=int(round(op.lock_sigmas * math.sqrt(n))),
         thr_lost=int(round(op.lost_sigmas * math.sqrt(n))), lost_dumps=7,
         d_acq=code_for(op.acq_tip, pt27.bias, op.range_sel, fe), d_max=fe.codes,
-        target=target_of(pt27.bias, op, fe), agc_fast=7, agc_slow=op.agc_slow,
+        target=target_of(pt27.bias, op, fe), agc_fast=6, agc_slow=op.agc_slow,
         agc_settle=255, range_sel=op.range_sel, dither_log=1)
 
 
@@ -617,13 +618,13 @@ def agc_loop(pt, cfg, m_i, code):
 
 
 def response(a, b, out, f, t):
-    """|C (zI - A)^-1 b|^2 at f (dump period t); LinAlgError-free for a stable loop."""
+    """|C (zI - A)^-1 b|^2 at f (dump period t), C picking state `out`."""
     if np.max(np.abs(np.linalg.eigvals(a))) >= 1:
         raise OscillatorError("the loop is unstable at this configuration")
-    z = np.exp(2j * math.pi * np.asarray(f) * t)
-    eye = np.eye(len(a))
-    h = np.array([np.linalg.solve(zz * eye - a, b)[out] for zz in z])
-    return np.abs(h) ** 2
+    z = np.exp(2j * math.pi * np.asarray(f, dtype=float) * t)
+    m = z[:, None, None] * np.eye(len(a)) - a
+    x = np.linalg.solve(m, np.broadcast_to(b.astype(complex), (len(z), len(b)))[..., None])
+    return np.abs(x[:, out, 0]) ** 2
 
 
 def allan(f, s_y, tau):
