@@ -307,3 +307,125 @@ clear; otherwise total ← sum and count increments. Leaving tracking or being i
 clears total, count and valid. f_word keeps its last value.
 
 **amp** takes c_i at every dump; rng takes range_sel every cycle.
+
+## Oscillator mode: the loop's model
+
+tobresonread/oscillator.py models the tracking loop around the read-out: the resonator,
+the front-end (read-out, osc_gain, comparator with its dither), the one-bit correlators
+and osc_track's PI, AGC and NCO. The class `Track` reproduces osc_track's registers and
+arithmetic bit for bit. `simulate` runs the loop one dump at a time with that arithmetic,
+drawing each dump's three sums about their means. The read-out's transimpedance, lag and
+input noise at each resonance come from its own simulation at the corner (the oscillator
+bench). osc_gain, osc_comp and osc_dac are not built yet and enter as their budgets.
+
+| part | equation |
+|---|---|
+| resonator | f(V, a) = f_law(V) (1 + κ a²), a = x/D; Q = ω₀ L_res/R_res; I_m = η ω₀ D a |
+| amplitude term | κ = −(3/4) r − (15/16) r², r = k_e/(k₀ − k_e): −0.0022 at 2 V, −0.187 at 15 V |
+| envelope | dX/dt = −(1/τ_r + j 2π (f_nco − f)) X + I_ss/τ_r, τ_r = 2Q/ω₀, I_ss = (4/π) V_d/R_res |
+| fold | with u = 2Q (f_nco − f)/f₀ and A = 2Qκa², the held drive folds where 2\|A\|\|u\| = (1 + u²)² |
+| comparator | E[s] = erf(v/(σ√2)); R_s(k) = (2/π) asin ρ(k), ρ from the noise folded at f_clk |
+| correlators | E[c_i]/N ≈ √(2/π)(A/σ)(2/π) cos φ; E[c_t]/N ≈ √(2/π) V_t/σ; var(c)/N = Σ_k R_s(k) r_ref(k) |
+| phase path | S_φ = 2 v_q/(f_clk g_q²); S_y = S_φ \|H_PI(f)\|²/(2Q)² |
+| amplitude path | S_a = 2 (v_i/m_i² + v_t/m_t²)/f_clk; S_y = (2κa²)² S_a \|H_AGC(f)\|² |
+| Allan deviation | σ_y²(τ) = 2 ∫ S_y(f) sin⁴(πfτ)/(πfτ)² df |
+| drift | y(T) = −tan(ψ(T) − ψ(27 °C))/(2Q) + κ (a(T)² − a(27 °C)²) |
+
+H_PI and H_AGC are the per-dump state-space loops: the PI or AGC step, the resonator's
+first-order envelope over a dump (α = e^(−T/τ_r)), and the dump's mean phase or amplitude.
+The trim P cancels the path's lag at 27 °C for each part and bias. The AGC's target is a
+design constant (at 70 kΩ), so the held tip follows the corner's transimpedance. The
+dither's resistor is modelled as a poly unit like the read-out's 700 Ω load (res_high_po
+1.41/1.84), so the held amplitude follows the read-out's current gain alone.
+
+Front-end budgets the model uses:
+
+| block | budget |
+|---|---|
+| osc_gain | 40 dB, two poles at 31 MHz (−3 dB at 20 MHz), AC coupling at 50 kHz, 30 nV/√Hz, lag drift 2° over −20 to 85 °C |
+| osc_comp | 10 ns delay, drift 2 ns over −20 to 85 °C, 10 mV offset; dither ±5 mV at 27 °C |
+| osc_dac | V_d = full scale · D/255; full scale 10, 2.0 and 0.33 mV (rng 0, 1, 2) at tt, following the poly's resistance |
+
+### Operating configuration
+
+At every bias: dump_log 15 (N = 32768, 1.024 ms), kp 31 (no proportional path), avg_log
+7, agc_fast 6, agc_slow 15, agc_settle 255, dither_log 1, lost_dumps 7, thr_lock 3·√N
+(543), thr_lost 0.5·√N (91), d_max 255, sweep 10 kHz/s over f_law ± 3 kHz. The trim is
+set per part at 27 °C.
+
+| bias | f_law (MHz) | Q | tip held (gap) | 2Qκa² | rng | D at tt | d_acq | ki | target |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 V | 1.5025 | 7789 | 0.10 | −0.34 | 0 | 172 | 243 | 3 | 49 |
+| 5 V | 1.4908 | 7728 | 0.05 | −0.56 | 1 | 171 | 206 | 3 | 61 |
+| 15 V | 1.3738 | 7121 | 0.026 | −1.80 | 2 | 166 | 166 | 4 | 88 |
+
+At 15 V the tip is set by the fold. With a held drive the softened response folds within
+a few degrees of lock once 2Qκa² passes a few units: at 0.07 gap (2Qκa² = −13) the fold is
+2° from lock, and the loop's phase jitter drops the resonator onto its lower branch (the
+dump run falls out of lock). At 0.026 gap the fold is 13° from lock at worst (ff_hot),
+5.4 times the resonator phase's rms jitter.
+
+### Figures at each corner
+
+Run: `signoff sim signoff/tobresonread.toml oscillator --schematic` on the five corners,
+as made by `python3 -m tobresonread.oscillator_records --schematic` of 2026-12-24. The
+read-out is its schematic (the drawn cells' extraction was not run for this table).
+Allan deviations are of the word at 0.1 s: the dump run (40 000 dumps, seed 1), with
+the equations' phase and amplitude paths beside it.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Allan, 2 V (ppm) | ≤ 4 | 3.09 | 3.35 | 3.42 | 2.80 | 2.79 |
+| phase path, 2 V (ppm) | | 2.91 | 3.09 | 3.26 | 2.56 | 2.71 |
+| amplitude path, 2 V (ppm) | | 0.007 | 0.007 | 0.007 | 0.007 | 0.008 |
+| Allan, 15 V (ppm) | ≤ 0.6 | 1.80 | 2.06 | 1.86 | 1.80 | 1.46 |
+| phase path, 15 V (ppm) | | 1.73 | 1.84 | 1.93 | 1.53 | 1.61 |
+| amplitude path, 15 V (ppm) | | 0.045 | 0.045 | 0.045 | 0.046 | 0.046 |
+| drift after trim, worst bias (ppm/°C) | ≤ 0.1 | 0.049 | 0.049 | 0.049 | 0.049 | 0.049 |
+| largest tip in acquisition from ±2 kHz (gap) | ≤ 0.5 | 0.136 | 0.146 | 0.150 | 0.124 | 0.125 |
+| fold over phase jitter, worst bias | ≥ 5 | 7.6 | 17.9 | 17.5 | 5.5 | 5.4 |
+| read-out lag at 1.5025 MHz (°) | | 10.1 | 9.4 | 11.0 | 9.3 | 10.9 |
+| read-out input noise at 1.5025 MHz (pA/√Hz) | | 1.77 | 1.65 | 1.83 | 1.72 | 1.91 |
+| noise at the comparator (mV rms) | | 76.9 | 81.1 | 93.3 | 63.8 | 72.8 |
+| tip held at 15 V (gap) | | 0.026 | 0.023 | 0.023 | 0.030 | 0.030 |
+| PI bandwidth, 2 V and 15 V (Hz) | | 8.7, 7.7 | 8.0, 7.1 | 7.2, 6.4 | 10.5, 9.3 | 9.5, 8.4 |
+
+The lag and noise are those of the read-out with the pad, the cantilever and the
+feed-through at x, read at v(z, zret). The drift at each corner holds that corner's
+process and supply from −20 to 85 °C; it is 4.7° of lag (1.6° of it the read-out's) and
+the held tip's softening. Acquisition locks in 0.18–0.21 s from ±2 kHz and settles
+within 20 ppm in 0.3–0.55 s at every corner.
+
+The 15 V row is missed by a factor of 2.4 to 3.4. Three things set it. The fold limits
+the tip to about 0.026 gap (0.39 nA). The comparator sees the read-out's noise out to
+about 30 MHz, and the 32 MHz clock folds it into the correlators: 77 mV rms at the
+comparator against 12.7 µV/√Hz at f₀, so the correlators see twice the density that a
+linear detector at f₀ would. The one-bit comparator and the square references lose 2/π
+and 8/π² more. A low-pass ahead of the comparator (osc_gain's poles at 8 MHz, 22° of lag)
+takes the phase path at 15 V to 1.27 ppm at tt. The row would need about three times
+less input noise. At 15 V the word reaches 0.75 ppm at 1 s and 0.41 ppm at 10 s (records).
+
+### Records
+
+`make records` (tobresonread/oscillator_records.py, on the oscillator bench at the five
+corners) writes docs/records/osc_allan.csv (Allan deviation against τ from 0.01 to 10 s at
+2, 5 and 15 V, the equations at every corner and a 205 s dump run at tt),
+osc_acquisition.csv (lock and settling time against the start's offset from −2.5 to
++2.5 kHz, three seeds, tt) and osc_drift.csv (the word at −20, 27 and 85 °C after the trim,
+every corner), and the plot below. The committed records were made on the schematic
+(`--schematic`).
+
+![Oscillator records](records_oscillator.png)
+
+### Limits of the model
+
+- osc_gain, osc_comp and osc_dac are not built: their lag, gain, noise, delay, drift and
+  full scale are the budgets above. Their transistor benches replace them.
+- The resonator follows the first-order softening of the bench resonator (f_law). The
+  beam's static deflection (0.10 of the gap at 15 V) is left out. Counted, it doubles κ
+  at 15 V (−0.386 against −0.187), and the tip held there would have to fall by √2 for the
+  same fold margin.
+- The comparator's noise is taken as Gaussian, with the dither left out of its
+  correlation. The resonator's own thermal noise adds only at f₀.
+- The NCO's word steps by f_clk/2⁴⁸. Its square drive's edges on the clock's grid, and the
+  spurs they make, are not modelled.

@@ -484,3 +484,33 @@ capacitance and MG's gain rose to one. A larger R_Z made it worse (33° at 40 sq
 the zero the loop's gain levels off at gm·R_Z over the ng and r poles). Fix: C_b 7.5/7.5 and
 R_Z of 18 squares: 65.3–66.8°; THD at 8 µA and ss_hot −41.8 dB. Run: `signoff sim
 signoff/tobresonread.toml loop thd psrr --schematic` of 2026-12-24.
+
+## 90. The held amplitude drifted with the dither's resistor
+The AGC holds c_i/c_t, so the motional current follows V_t/(|Zt| G). With the dither's
+resistor drawn as a long res_high_po unit (1.41/14.1), |Zt| rose 3.7 % from −20 to 85 °C
+and the unit 5.2 %, so the held tip moved 1.5 %: at 15 V and 0.05 gap that is 14 ppm, or
+0.13 ppm/°C against 0.1. Cause: R_L is a short unit (1.41/1.84) whose heads weigh in its
+temperature coefficient. Fix: the dither's resistor (and the model's) drawn as R_L's
+units; |Zt|/R then moves 0.15 % (the current gain's own drift). Run: `signoff sim
+signoff/tobresonread.toml oscillator --schematic --corner tt,ss_hot,ff_hot` of 2026-12-24.
+
+## 91. The 15 V loop fell off the softening's fold
+At 15 V and 0.07 gap the equations gave 0.69 ppm at 0.1 s, but the loop run a dump at a
+time lost lock after 0.25 s and swept again. Cause: the held drive's response folds where
+2|A||u| = (1 + u²)², A = 2Qκa² (−13 there), 2.2° of resonator phase from lock; the
+phase's rms jitter about lock is 1.1° with an 11 Hz loop, so the resonator soon drops to
+its lower branch. The fast AGC that would hold the amplitude through the fold puts its noise
+into the word through κ (tens of ppm). Fix: the tip at 15 V held at 0.026 gap (A = −1.8 at
+tt, −2.4 at ff, where the AGC holds a larger tip at the lower transimpedance), the PI at
+ki = 4 (8 Hz), and a row on the fold's distance over the jitter (≥ 5). The 15 V range is
+0.33 mV (the 0.6 mV range put the code at 88 for this tip) and the 5 V range 2.0 mV, so the
+code stays at 128–233 over the corners. Run: as note 90, all five corners.
+
+## 92. The 15 V Allan deviation misses at the tip the fold allows
+At 0.026 gap the word's Allan deviation at 0.1 s is 1.46–2.06 ppm against 0.6. Cause: the
+tip (0.39 nA), the read-out's noise folded by the 32 MHz clock from about 30 MHz (twice
+the density at f₀), and the one-bit and square-reference losses (2/π, 8/π²). Tried: 0.07
+gap (note 91, unstable); 0.03 gap with ki = 4 (1.60 ppm at tt, fold 4.75σ at ff_hot);
+osc_gain's poles at 8 MHz (phase path 1.27 ppm at tt). Not fixed: the row needs about three
+times less input noise. The row is pending. Run: `python3 -m tobresonread.oscillator_records
+--schematic` of 2026-12-24.
