@@ -25,7 +25,7 @@ bit for bit; simulate() runs the loop a dump at a time with that arithmetic.
 """
 import json
 import math
-from dataclasses import dataclass, field, asdict, replace
+from dataclasses import dataclass, asdict
 
 import numpy as np
 from scipy.special import erf
@@ -37,7 +37,6 @@ BIASES = (2.0, 5.0, 15.0)
 TEMPS = (-20.0, 27.0, 85.0)
 T_TRIM = 27.0
 K_BOLTZMANN = 1.380649e-23
-WORD_FRACTION = 16
 LSB_HZ = F_CLK / 2 ** 32
 
 
@@ -300,10 +299,6 @@ class Track:
     def d(self):
         return (self.code >> 20) & 0xFF
 
-    @property
-    def word(self):
-        return self.w >> WORD_FRACTION
-
     def start(self):
         """The first cycle out of reset."""
         c = self.cfg
@@ -459,14 +454,8 @@ class Point:
     offset: float
     full_scale: tuple     # the drive's ranges at this corner and temperature
 
-    def current_at(self, tip):
-        return tip * current_per_gap(self.bias)
-
     def tip_of(self, im):
         return abs(im) / current_per_gap(self.bias)
-
-    def drive(self, code, range_sel):
-        return self.full_scale[range_sel] * code / FE.codes
 
 
 FE = FrontEnd()
