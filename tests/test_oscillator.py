@@ -51,7 +51,7 @@ def python_trace(cfg, bits):
         lines.append(f"cycle {k} {tr.i} {tr.t} {tr.d} {tr.rng}")
         if tr.dumped:
             lines.append("dump " + " ".join(str(x) for x in (
-                tr.c_i, tr.c_q, tr.c_t, tr.w, tr.integ, tr.code, tr.track, tr.f_word,
+                tr.c_i, tr.c_q, tr.c_t, tr.w, tr.integ, tr.code, tr.lock, tr.f_word,
                 tr.valid, tr.amp, tr.d)))
     return lines
 

@@ -299,6 +299,11 @@ class Track:
     def d(self):
         return (self.code >> 20) & 0xFF
 
+    @property
+    def lock(self):
+        """Tracking, with the AGC's fast gain done."""
+        return int(self.track and self.settle == self.cfg.agc_settle)
+
     def start(self):
         """The first cycle out of reset."""
         c = self.cfg
@@ -318,7 +323,7 @@ class Track:
         track, w = self.track, self.w
 
         # f_word, from the registers before this dump's update
-        if not track or give_up:
+        if not self.lock or give_up:
             self.total = self.count = self.valid = 0
         else:
             total = self.total + w
@@ -786,7 +791,7 @@ def simulate(pt, cfg, dumps, seed, steady=True, substeps=8):
         rec["f_nco"][k], rec["f_res"][k] = f_nco, f_res
         rec["tip"][k], rec["code"][k] = abs(mean) / i_gap, tr.d
         tr.dump(c_i, c_q, c_t)
-        rec["lock"][k], rec["f_word"][k] = tr.track, tr.f_word * F_CLK / 2 ** 40
+        rec["lock"][k], rec["f_word"][k] = tr.lock, tr.f_word * F_CLK / 2 ** 40
         rec["valid"][k] = tr.valid
     return Run(dump=t, **rec)
 
