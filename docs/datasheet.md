@@ -394,8 +394,9 @@ the equations' phase and amplitude paths beside it.
 The lag and noise are those of the read-out with the pad, the cantilever and the
 feed-through at x, read at v(z, zret). The drift at each corner holds that corner's
 process and supply from −20 to 85 °C; it is 4.7° of lag (1.6° of it the read-out's) and
-the held tip's softening. Acquisition locks in 0.18–0.21 s from ±2 kHz and settles
-within 20 ppm in 0.3–0.55 s at every corner.
+the held tip's softening. From ±2 kHz the loop starts tracking after 0.18–0.21 s and
+raises lock when the AGC's fast gain ends, 255 dumps later (0.44–0.47 s). The word is then
+within 20 ppm of its final value, or within 0.55 s at worst (15 V, ss_hot).
 
 The 15 V row is missed by a factor of 2.4 to 3.4. Three things set it. The fold limits
 the tip to about 0.026 gap (0.39 nA). The comparator sees the read-out's noise out to
