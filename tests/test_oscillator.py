@@ -1,5 +1,3 @@
-"""Tests of tobresonread.oscillator: osc_track's words against the RTL under Icarus, and
-the model's equations against independent solutions (no signoff, no ngspice)."""
 import dataclasses
 import json
 import math
