@@ -339,7 +339,7 @@ configurations are not in the repository.
 
 ## 94. The drawn read-out let 0.05 nA/mV more supply ripple through than its schematic
 - Seen: `signoff sim signoff/tobresonread.toml psrr loop thd ac noise -j 2` on the first
-  drawing of notes 90–93 (MAS's drains with met1 at the foot only): in_na_per_mv 0.916 at
+  drawing of notes 100–93 (MAS's drains with met1 at the foot only): in_na_per_mv 0.916 at
   ss_cold and 0.731 at tt, against 0.865 and 0.686 on the schematic (limit 1).
 - Cause: scratch ngspice runs of that ss_cold deck with the extraction's wiring
   capacitors edited. With none left it gives 0.866. ia must follow vdd, so its capacitance
@@ -568,3 +568,33 @@ resonance c_i halves and the resonator's phase slope falls as cos²ψ, so the lo
 eight times slower and its pull-in reached into the averaging window. Fix: ki = 5 in place
 of 6 (−117.3 ppm), and the bench judges this case within a tenth of tan 60°/2Q beyond the
 noise's bound. Run: `python3 benches/rtl/run.py untrimmed_2v lock_2v_s1 lock_15v_s2`.
+
+## 100. The held amplitude drifted with the dither's resistor
+The AGC holds c_i/c_t, so the motional current follows V_t/(|Zt| G). With the dither's
+resistor drawn as a long res_high_po unit (1.41/14.1), |Zt| rose 3.7 % from −20 to 85 °C
+and the unit 5.2 %, so the held tip moved 1.5 %: at 15 V and 0.05 gap that is 14 ppm, or
+0.13 ppm/°C against 0.1. Cause: R_L is a short unit (1.41/1.84) whose heads weigh in its
+temperature coefficient. Fix: the dither's resistor (and the model's) drawn as R_L's
+units; |Zt|/R then moves 0.15 % (the current gain's own drift). Run: `signoff sim
+signoff/tobresonread.toml oscillator --schematic --corner tt,ss_hot,ff_hot` of 2026-12-24.
+
+## 101. The 15 V loop fell off the softening's fold
+At 15 V and 0.07 gap the equations gave 0.69 ppm at 0.1 s, but the loop run a dump at a
+time lost lock after 0.25 s and swept again. Cause: the held drive's response folds where
+2|A||u| = (1 + u²)², A = 2Qκa² (−13 there), 2.2° of resonator phase from lock; the
+phase's rms jitter about lock is 1.1° with an 11 Hz loop, so the resonator soon drops to
+its lower branch. The fast AGC that would hold the amplitude through the fold puts its noise
+into the word through κ (tens of ppm). Fix: the tip at 15 V held at 0.026 gap (A = −1.8 at
+tt, −2.4 at ff, where the AGC holds a larger tip at the lower transimpedance), the PI at
+ki = 4 (8 Hz), and a row on the fold's distance over the jitter (≥ 5). The 15 V range is
+0.33 mV (the 0.6 mV range put the code at 88 for this tip) and the 5 V range 2.0 mV, so the
+code stays at 128–233 over the corners. Run: as note 100, all five corners.
+
+## 102. The 15 V Allan deviation misses at the tip the fold allows
+At 0.026 gap the word's Allan deviation at 0.1 s is 1.46–2.06 ppm against 0.6. Cause: the
+tip (0.39 nA), the read-out's noise folded by the 32 MHz clock from about 30 MHz (twice
+the density at f₀), and the one-bit and square-reference losses (2/π, 8/π²). Tried: 0.07
+gap (note 101, unstable); 0.03 gap with ki = 4 (1.60 ppm at tt, fold 4.75σ at ff_hot);
+osc_gain's poles at 8 MHz (phase path 1.27 ppm at tt). Not fixed: the row needs about three
+times less input noise. The row is pending. Run: `python3 -m tobresonread.oscillator_records
+--schematic` of 2026-12-24.
