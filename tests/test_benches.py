@@ -1,11 +1,3 @@
-"""Checks on the project's own bench files (not on signoff):
-
-- the loop bench joins the five leaves exactly as the top cell does when it is given the
-  schematic, and opens each loop at every finger of its device, by connection, both on
-  that flat schematic and on an extracted top (design review L2);
-- the bench resonator follows the first-order electrostatic softening with
-  Vbias - Vref, simulated with ngspice at 1, 2 and 10 V.
-"""
 import math
 import os
 import re
@@ -56,10 +48,10 @@ def test_loop_bench_opens_each_loop_on_the_schematic():
     _, body = loop.flat_top(_schematic_leaves())
     opened = loop.open_loops(body)
     changed = [(a, b) for a, b in zip(body, opened) if a != b]
-    assert sorted(a.split()[0] for a, _ in changed) == ["xin_XM4", "xnm_XMG", "xpm_XMF"]
+    assert sorted(a.split()[0] for a, _ in changed) == ["xbias_XMKP", "xin_XM4", "xnm_XMG", "xpm_XMF"]
     for a, b in changed:
         ta, tb = a.split(), b.split()
-        assert tb[2] in ("gl", "dl", "bl") and ta[1] == tb[1] and ta[3:] == tb[3:]
+        assert tb[2] in ("gl", "dl", "bl", "kdl") and ta[1] == tb[1] and ta[3:] == tb[3:]
 
 
 @pytest.fixture(scope="module")
@@ -78,12 +70,12 @@ def extracted_top():
 def test_loop_bench_opens_each_loop_on_an_extraction(extracted_top):
     _, body = loop.flat_top(extracted_top)
     opened = loop.open_loops(body)
-    moved = {"gl": 0.0, "dl": 0.0, "bl": 0.0}
+    moved = {"gl": 0.0, "dl": 0.0, "bl": 0.0, "kdl": 0.0}
     for line in opened:
         tok = line.split()
         if tok[0][0].lower() == "x" and len(tok) > 2 and tok[2] in moved:
             moved[tok[2]] += loop._width([t for t in tok if "=" in t])
-    assert moved == pytest.approx({"gl": 80.0, "dl": 120.0, "bl": 120.0}, rel=0.01)
+    assert moved == pytest.approx({"gl": 80.0, "dl": 120.0, "bl": 120.0, "kdl": 10.0}, rel=0.01)
 
 
 def test_loop_bench_stops_when_a_finger_is_missing(extracted_top):
