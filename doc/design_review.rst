@@ -187,3 +187,93 @@ Review of the signed-off read-out, off its bench
      - dummies and 2 µm of well round the pair and loads; row D K K K K K B I1 R A K K K K K D;
        nb's pin on the channel side; pg channel centred (design notes 80, 81)
      - analog (drc, lvs, pex); main offset, 100 samples: drc, lvs and pex pass; offset −7.29 to +5.86 mV at mean ± 3σ, unchanged within 0.2 mV (the mismatch model holds no well-proximity or gradient term, so the move cannot show in simulation)
+
+Review of the oscillator plan (limiter loop)
+--------------------------------------------
+
+The limiter loop was set aside; each finding shaped the tracking loop that replaced it.
+Runs: **osc_track**, ``signoff run signoff/osc_track.toml`` of 2026-12-24 (the Icarus loop
+bench and reset test); **oscillator**, the oscillator bench in the main run (the loop's
+model on the read-out's extraction at each corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 35
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - O1
+     - tip amplitude drifts about 15 ppm/°C through the softening
+     - high
+     - AGC on the in-phase correlation against a known dither; small tip; the
+       amplitude-frequency term in the model
+     - oscillator: own row osc_drift (≤ 0.1 ppm/°C): 0.049 ppm/°C at every corner (schematic);
+       osc_track: the amplitude held within 1.02 % with 13 % more noise
+   * - O2
+     - no drive meets both amplitude rows at 15 V
+     - high
+     - one-bit correlators that need no SNR above one at the comparator
+     - osc_track: locks at 2, 5 and 15 V with S/σ ≈ 0.3, three seeds each
+   * - O3
+     - the band-pass's phase spread at the outer corners
+     - high
+     - no frequency-selective element in the phase path; a per-part trim word P
+     - osc_track: P cancels an inserted 60° lag (words within 0.27 ppm); without P the word
+       reads −117 ppm (−111 expected)
+   * - O4
+     - a comparator clock toggles with no resonator
+     - high
+     - the output is a word and a lock flag from a narrow loop
+     - osc_track: no lock in 0.3 s with the resonator removed
+   * - O5
+     - transistor benches cannot decide the loop's rows
+     - medium
+     - long records in the model only; short open-loop transistor runs near lock
+     - oscillator bench and records; the open-loop mixed run is not built yet (it needs the
+       analog front-end)
+
+Review of the tracking-loop plan
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 35
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - T1
+     - the synchroniser's two flops put the word 43 ppm low
+     - high
+     - the correlators' references delayed by the same depth; P trimmed per part
+     - osc_track: words within the noise's bound; the logic fault (references undelayed) reads
+       38-44 ppm low and is caught
+   * - T2
+     - the AGC winds up in the sweep; the drive's range does not fit 2-15 V
+     - high
+     - D held at D_acq in the sweep, clamped at D_max; range select
+     - osc_track: D never above D_acq in the sweep nor D_max after; oscillator: own row
+       osc_sweep_tip, 0.12-0.15 gap (≤ 0.5)
+   * - T3
+     - at 15 V the AGC's noise sets the Allan deviation
+     - high
+     - the AGC's gain dropped after lock; the dither as an absolute amplitude reference
+     - oscillator: own rows osc_allan_2v (≤ 4 ppm) met, 2.8-3.4 ppm; osc_allan_15v
+       (≤ 0.6 ppm) missed, 1.5-2.1 ppm (schematic): the softening's fold caps the tip; pending
+       after three recorded attempts (design notes 101, 102)
+   * - T4
+     - a noise-free RTL row cannot fail on T1
+     - medium
+     - seeded noise at S/σ ≈ 0.3; f0 defined by the recursion's pole angle; the tolerance
+       from the noise
+     - osc_track: each word judged against five times its noise bound (0.54-1.33 ppm)
+   * - T5
+     - a short closed-loop mixed run cannot decide its row
+     - medium
+     - an open-loop, deterministic run at 15 V and 0.1 gap at ±Δ of detuning
+     - not built yet: it needs osc_gain, osc_comp and osc_dac on transistors

@@ -130,6 +130,33 @@ noise benches on the extraction; layout/plot.py from the GDS) and `make records`
 (tobresonread/records.py: docs/records/*.csv, docs/records_*.png), and committed as their
 output.
 
+## Oscillator mode
+
+Past the specification, the read-out becomes the front of a tracking loop that locks a
+drive to the resonator's series resonance and reports its frequency as a word, the breath
+sensor's measurand. A numerically controlled oscillator at clk_ref (32 MHz) drives the
+resonator; one-bit correlators on a comparator's output measure the phase and amplitude; a
+PI loop on the quadrature correlation locks the drive, and an AGC holds the motional
+amplitude against a known dither at the comparator's input.
+
+- **osc_track** (rtl/osc_track.sv): the loop's logic in synthesisable SystemVerilog. Its
+  Icarus loop bench (benches/rtl/) locks from 2 kHz off at 2, 5 and 15 V with three seeds
+  each, holds the word within the bound the noise sets over a 0.5 s average with the trim
+  word cancelling a 60° lag, and keeps its limits; the reset test sees no unknown output.
+  `signoff run signoff/osc_track.toml` judges both, the logic fault, and the kit's
+  OpenROAD flow (flow/, sky130hd, slow and fast corners).
+- **tobresonread/oscillator.py**: the loop's model on the read-out's own lag and noise at
+  each corner (benches/oscillator.py), with the RTL's arithmetic reproduced bit for bit
+  (tests/test_oscillator.py runs both on the same input).
+- Not built yet: the analog front-end and drive (osc_gain, osc_comp with its dither,
+  osc_dac) on transistors; the model takes them at their architecture budgets.
+
+The word's Allan deviation at 0.1 s is met at 2 V and missed at 15 V (1.5–2.1 ppm against
+0.6 ppm): the resonator's spring softening folds its response above a small tip, which
+caps the 15 V amplitude, and the read-out's noise then sets the deviation
+(`signoff/pending`, design notes 101 and 102). The datasheet has the ports, the
+arithmetic and the figures.
+
 ## Use
 
 It needs `signoff`, the project's sign-off tool, which comes with the machine, together
@@ -142,8 +169,10 @@ requirements.txt first (`make deps`).
 
 `make test` draws the GDS from source (`make gds`, into build/gds/), runs pytest, then
 `signoff run` on signoff/tobresonread_analog.toml (the drawn cells), signoff/tobresonread.toml
-(the specification's rows on the extraction) and signoff/tobresonread_levels.toml
-(headroom on the schematic), and fails unless each ends `SIGNOFF PASS` or `SIGNOFF OPEN`.
+(the specification's rows and the project's own on the extraction, and the oscillator's
+model), signoff/tobresonread_levels.toml (headroom on the schematic) and
+signoff/osc_track.toml (the loop's logic and its flow), and fails unless each ends
+`SIGNOFF PASS` or `SIGNOFF OPEN`. `make rtl` runs the logic's loop bench alone.
 `make bench BENCH=thd CORNER=ss_hot` runs one bench at one corner while designing;
 `make plots` remakes the PNGs; `make records` runs the long records from the model (about
 twelve minutes on two cores: too long for the tests).
@@ -161,15 +190,19 @@ prints before the runs.
 - `benches/`: plain ngspice decks (resonance, ac, thd, noise, supply, startup, offset; the
   levels and k_margin decks of the schematic-only configuration; the block benches
   blk_*.sp), the bench resonator `resonator.spice`, the loop bench `loop.py` (it opens the
-  three loops in the flat netlist that signoff supplies), the model bench `model.py` (the
-  model fitted to each block alone, compared with the drawn top) and the post script
-  `post.py`.
-- `signoff/`: the three configurations, the locked limits (a copy of the locked file) and
+  four loops in the flat netlist that signoff supplies), the model bench `model.py` (the
+  model fitted to each block alone, compared with the drawn top), the psrr deck, the
+  oscillator's bench `oscillator.py`, the post script `post.py`, and `rtl/` (the logic's
+  Icarus loop bench, reset test and their runner).
+- `rtl/`: osc_track, the tracking loop's logic; `flow/`: its OpenROAD flow.
+- `signoff/`: the four configurations, the locked limits (a copy of the locked file) and
   the pending list.
 - `tobresonread/`: `model.py` (the read-out's equations and their fits), `records.py`
-  (the long records), `measure.py` (bandwidth, THD and harmonics, phase margin, value at a
+  (the long records), `oscillator.py` and `oscillator_records.py` (the tracking loop's
+  model and records), `measure.py` (bandwidth, THD and harmonics, phase margin, value at a
   frequency) and `plots.py`.
 - `tests/`: pytest; inputs the tests write themselves land in `tests/cases/`; the planted
   faults (patches whose first lines say they are deliberate test bugs) in `tests/faults/`.
-- `docs/`: the datasheet with its porting note, design notes, the review table, the plots;
+- `docs/`: the datasheet with its porting note, design notes and the plots; `doc/`: the
+  design review table;
   `docs/records/`: the records' CSVs.
