@@ -1,12 +1,15 @@
 # Design notes
 
-Each design failure met while building the read-out, with its cause and fix, in the order
-met: notes 1–11 on the first-cut schematic, notes 12–22 while drawing it, notes 23–27
-while building the model. Figures name
-the run that showed them: `signoff sim ... BENCH --corner C` (on the schematic before the
-layout, on the extraction after, unless a note says which), a drc/lvs/pex run of a scratch
-configuration on one leaf, or a scratch ngspice run where said. Scratch runs and
-configurations are not in the repository.
+Each design failure met while building the read-out and its oscillator mode, with its
+cause and fix, grouped by the work in which it was met: notes 1–11 on the first-cut
+schematic, 12–22 while drawing it, 23–27 while building the model, 30–45 while taking the
+read-out off its bench (supply ripple, pad, reference current, mismatch, bias headroom,
+crossings), 60–64 on the model's agreement and the records' softening, 80–94 while
+redrawing the layout, 87–89 and 100–102 on the oscillator mode. Figures name the run that
+showed them: `signoff sim ... BENCH --corner C` (on the schematic before the layout, on the
+extraction after, unless a note says which), a drc/lvs/pex run of a scratch configuration
+on one leaf, or a scratch ngspice run where said. Scratch runs and configurations are not
+in the repository.
 
 ## 1. PMOS V_SG read 0.6 V low in the first device table
 - Seen: a scratch characterisation table (plain ngspice, `.lib ... tt` and the corners)
@@ -240,125 +243,72 @@ configurations are not in the repository.
 - Fix: `setplot noise2` before the sweep is written; in_pa still comes from the single
   point, unchanged (1.4255 pA/√Hz at tt).
 
-## 80. li.5 at the ends of the error amplifier's new n-tap strips
-- Seen: `signoff run signoff/tobresonread_analog.toml --only drc,lvs` after the wells were
-  widened to 2 um round every active finger: li.5 in ccii_ea (KLayout 2, Magic 8) and
-  the same in the top, at both ends of the vdd well's n-tap strip.
-- Cause: the strips now start 1 um inside each well's edge, at a length where the centred
-  licon row leaves its end licons 0.06 um from the end of the li.
-- Fix: the li carried 0.05 um past each end of the strip; drc and lvs pass.
+## 30. 1 mV of supply ripple read as 6 nA of input current
+The psrr bench (1.5 MHz on vdd, z read against zret) gave 5.0–6.8 nA/mV on the schematic.
+The pmirror's integrating capacitor returned d to vss while d follows vdd, so the ripple's
+current through it entered the mirror's input one for one. With an ideal 0.4 pF to vdd in
+its place the figure fell to 2.0–2.9 nA/mV. The rest was MF's body effect: its source pg
+follows vdd and its body sat at vss, so d had to move about 15 % more than vdd. With MF's
+body tied to pg (an isolated p-well over deep n-well) it fell to 0.62–1.0 nA/mV. Fix: MF in
+an isolated p-well at pg, and the capacitor an nfet 14/14 whose gate is vdd and whose
+source, drain and body are d, in a second isolated p-well, so that every junction of d's
+capacitor goes to the deep n-well (vdd). Run: `signoff sim signoff/tobresonread.toml psrr
+--schematic` of 2026-12-24.
 
-## 81. nb's new route loaded one output of the nmirror
-- Seen: pex of ccii_nmirror alone (`signoff extract signoff/tobresonread_analog.toml`)
-  once nb's port had moved to the channel side: 0.79 fF from nb onto the tenth unit's
-  drain, 0.02 to 0.16 fF onto the others.
-- Cause: the route came down the gap between the tenth and eleventh units, 0.26 um from
-  the tenth unit's drain riser, the fault that the pg channel had in the pmirror.
-- Fix: it comes down right of the last dummies (the dummy cascodes now reach vss through
-  their gate bars and the p-tap strip, not a met2 strap to the ring) and runs under row 1,
-  level with every unit: 0.02 to 0.08 fF onto each unit's drain, none onto b or bz.
-  nb takes 2.67 fF from ng (1.75 before), because XMGS's gate bar now faces the ng strap.
-  That is well under XMGS's own gate-drain overlap.
+## 31. MOS capacitors that would not invert at d
+Two MOS capacitors from d to vdd were tried before the isolated nfet. A pfet with its gate on
+d and its well on vdd has only 0.77 V of V_SG at ss_cold, under |V_T|; the pmirror's local
+loop fell to 28–42°. A pfet with its gate on vdd and its well on d was meant to accumulate,
+but its p+ gate leaves it depleted at +0.8 V; the loop fell to 48°. Fix: note 30. Run:
+`signoff sim signoff/tobresonread.toml psrr loop --schematic` of 2026-12-24.
 
-## 82. The pmirror's 22 µm units out of an n-tap's reach
-- Seen: `signoff run signoff/tobresonread_analog.toml --only drc,lvs,pex` once the units
-  were drawn 22/2.2: Magic's LU.3 (p-diffusion more than 15 µm from an n-tap) at 26 places
-  in ccii_pmirror, all near the middle of the unit row, and the same in the top.
-- Cause: the middle of the 22 µm units lay 15.2 µm from the ring's bottom side and 16 µm
-  from its top side.
-- Fix: an li1 n-tap strip across the gap between the unit and cascode rows, joined to the
-  ring's sides; the cascode row moved 0.4 µm up for it.
+## 32. A wrong capacitor found the nmirror's second operating point
+A netlist slip put the new capacitor's drain on vdd, so it drew 3 µA into d. The operating
+point then came out with ng at 0 V and r at 0.23 V, the nmirror off, and the loop bench
+stopped at 1 Hz. The nmirror has that zero-current state whatever the slip; the start-up
+bench, which ramps vdd and then the reference as a chip does, comes up in the right state at
+every corner. Fix: the capacitor's terminals. Run: `signoff sim signoff/tobresonread.toml
+loop --schematic` of 2026-12-24.
 
-## 83. The pc via shorted two of XRPC's three segments
-- Seen: the same run: lvs of ccii_pmirror, "XRPC1 is res_high_po W=1 L=150.66 in the
-  schematic and W=1 L=50.22 in the layout".
-- Cause: with the follower moved out of the p-tap ring, the resistors came 4.8 µm lower,
-  and the via that takes pc from the last segment's end down past XMPCS landed on the met1
-  joint of the first two segments. pc was joined to that joint, which shorted the second
-  and third segments.
-- Fix: the via sits under the first segment.
+## 33. The pc sink without headroom at ss_cold
+XMPCS, the 4 µA sink under the pmirror's cascode line, sat 63 mV under V_DSsat + 50 mV at
+ss_cold and 41 mV under with ibias at 12 µA. Its drain pc is pg less 0.2 V, and pg is vdd
+less V_SG of the mirror units. Fix: the units 22/2.2 in place of 11.3/4.24 (the same
+48 µm²), so V_ov falls from about 0.35 to 0.2 V and pg rises by 0.1 V; the units' own
+margin is unchanged, since it depends on the cascode line's drop and not on V_ov. The pc
+sink keeps 18.6 mV (ss_cold, 12 µA) and the units 21.4 mV (ff_cold, 8 µA) on the levels
+configuration. The cost is noise: 1.91 pA/√Hz at ff_hot on the schematic, from 1.68.
+Run: `signoff sim signoff/tobresonread_levels.toml levels` of 2026-12-24.
 
-## 84. li1 of the new n-tap strip too close to the ring's
-- Seen: drc after note 82: li.3 and li.c2 (Magic) where the strip meets the ring's sides.
-- Cause: the strip's li1 stopped 0.12 µm short of the ring's li1.
-- Fix: the strip's li1 runs on onto the ring's.
+## 34. The x loop under 55° with a 3 pF pad
+With 3 pF at x the x loop had 47.4–48.7° over the corners. Fix: 5 kΩ of res_high_po in
+series with the error amplifier's compensation capacitor, a zero near the crossover. The
+loop now has 68.4° (ff_hot) or more with 3 pF and 89° or more with 1 pF; Zin falls to
+0.87 kΩ at worst. Run: `signoff sim signoff/tobresonread.toml loop --at cpad=3p
+--schematic` of 2026-12-24.
 
-## 85. d took 2.1 fF from g inside M4
-- Seen: pex of the drawn top (the same run; build/signoff/tobresonread_analog/netlists/)
-  once M4's junctions were swapped and d's columns had lost their met1: d 2.12 fF to g,
-  all of it inside ccii_input, and 0.35 fF to vss. `signoff sim signoff/tobresonread.toml
-  psrr` on the extraction gave 0.820 nA/mV at tt and 0.969 at ss_cold, against 0.769 and
-  0.943 on the schematic; with d's wiring capacitors taken out of that netlist, tt gave
-  0.792 (scratch ngspice run).
-- Cause: the li1 of d's four columns ran the full 10 µm beside two gates each.
-- Fix: d is contacted over the top 2 µm of each column only, its li1 ending there. Each
-  column carries 2.5 µA, so the diffusion below drops under 5 mV. d to g 0.63 fF; psrr
-  0.806 nA/mV at tt and 0.953 at ss_cold.
+## 35. MAS's output conductance, then the nmirror's loop
+With 15 µA in MAS (note 44), supply ripple still read 1.00 nA/mV at ss_cold, 0.3 of it MAS's
+output conductance: b sits a fixed V_GS(MG) over ng, so MAS's V_SD moves with vdd, and MAS
+ran within 50 mV of triode. Fix: MG in an isolated p-well tied to ng, so b falls by MG's body
+effect (MAS keeps 193 mV at ss_cold; supply ripple 0.86 nA/mV). That took the nmirror's
+loop to 46°, because MG's gate-to-body capacitance had been part of b's integrating
+capacitance and MG's gain rose to one. A larger R_Z made it worse (33° at 40 squares: above
+the zero the loop's gain levels off at gm·R_Z over the ng and r poles). Fix: C_b 7.5/7.5 and
+R_Z of 18 squares: 65.3–66.8°; THD at 8 µA and ss_hot −41.8 dB. Run: `signoff sim
+signoff/tobresonread.toml loop thd psrr --schematic` of 2026-12-24.
 
-## 86. li.5 at the ends of M4's shortened drain contacts
-- Seen: drc after note 85: li.5 at the lower end of each of d's contact rows (KLayout 4,
-  Magic 16).
-- Fix: the li1 runs 0.05 µm past the last contact, as in note 80.
-
-## 90. The bias row's 14 µm units out of a p-tap's reach
-- Seen: `signoff run signoff/tobresonread_analog.toml --only drc,lvs` once the array units
-  were drawn 14/4: Magic's LU.2 at 27 places along the top edge of the matched row, in
-  ccii_bias and in the top.
-- Cause: Magic grows the reach from the p-tap's contacts, and the li1 strip under the row
-  put them 15.3 µm from the units' top edge. Moving the strip 0.45 µm up was not enough.
-- Fix: the strip 0.95 µm under the row (its contacts 14.7 µm from the top edge), with the
-  dummies' source-to-drain link on its contact.
-
-## 91. li.5 and a met1 notch at the kd amplifier's loads
-- Seen: the same run: li.5 at XMKN's and XMKO's gate bars and contacts (KLayout 8, Magic
-  32), and met1.2 where their joined gate bar met XMKN's diode link.
-- Cause: the 2 µm wide loads have short contact rows and a 4 µm gate bar whose end
-  contacts the li1 enclosed by less than 0.08 µm. The bar joining the two was 0.34 µm tall
-  against the devices' 0.30, which left a 0.02 µm step.
-- Fix: mos_li, and li1 0.03 µm past each column's ends (as XMPCS in the pmirror); the
-  joining bar at the devices' height.
-
-## 92. ia's pad off the 5 nm grid
-- Seen: drc once MAD and MAS were drawn 8 and 12 fingers: via2.1a_b and m2.5 at ia's pad
-  (KLayout), met2.5 (Magic).
-- Cause: the pad sat midway between the two gate bars, at x = 19.9775 µm.
-- Fix: its x snapped to the grid.
-
-## 93. b's wiring grew with MAS to 37 fF
-- Seen: pex of the drawn top (`signoff run signoff/tobresonread_analog.toml --only pex`)
-  with MAS in 12 fingers: 37.0 fF on b, of it 13.4 fF to vdd and 8.9 fF to ia. The previous
-  drawing (6 fingers) gave 28.8 fF in the same extraction, 9.1 and 4.4 fF.
-- Cause: MAS's six drain columns carried contacts, li1 and met1 over their 9 µm, beside
-  the gates and up to 0.3 µm from the ia bar.
-- Fix: met1 over the drains' foot only, where the b strap meets them (31.8 fF), then
-  contacts and li1 over their lower 4.5 µm only (28.5 fF: vdd 9.7, ng 6.7, r 3.9, ia 3.5,
-  vss 2.8). Each column carries 2.5 µA, so the diffusion above its contacts drops under
-  1 mV, small against MAS's headroom (note 44). b's share to vss fell from 4.8 to 2.8 fF
-  and its share to ng rose from 4.8 to 6.7 fF because MG's p-well is now on ng. The 20 fF
-  budget stays exceeded (note 19).
-
-## 94. The drawn read-out let 0.05 nA/mV more supply ripple through than its schematic
-- Seen: `signoff sim signoff/tobresonread.toml psrr loop thd ac noise -j 2` on the first
-  drawing of notes 100–93 (MAS's drains with met1 at the foot only): in_na_per_mv 0.916 at
-  ss_cold and 0.731 at tt, against 0.865 and 0.686 on the schematic (limit 1).
-- Cause: scratch ngspice runs of that ss_cold deck with the extraction's wiring
-  capacitors edited. With none left it gives 0.866. ia must follow vdd, so its capacitance
-  to anything else costs: its trunk's neighbours rb and r (9.1 fF) cost 0.013 and its
-  share to vss (6.6 fF) 0.010. b and r are the opposite, because vdd couples into them:
-  b's supply capacitance all on vss gives 0.906, all on vdd 0.920, and r's 0.912 and 0.925.
-  d's 47 fF to vdd is what holds it (all on vss: 1.41).
-- Fix: ia's trunk moved between d and vdd, which both follow the supply (0.906 at ss_cold),
-  and MAS's drains contacted over their lower half (note 93): 0.899 at ss_cold and 0.716
-  at tt. b and r keep their routes over the substrate.
-
-## Open against the architecture's targets (not rows of the specification)
-All on the extraction, `signoff run signoff/tobresonread.toml` of 2026-12-23.
-- THD −41.4 dB at ss_hot, the worst corner, against the −46 dB target (notes 6, 10, 19).
-- The second mirror's bias at 3σ is 8.14 µA (offset bench, 100 samples on the extraction;
-  7.89 µA on the schematic): 1.14 µA over the 7 µA floor.
-- The pmirror's local loop keeps 60.1° at ss_cold, the nmirror's 61.5° at ff_cold: within
-  the 60° target after extraction, with little to spare.
-- b carries 8.7 fF more wiring than its 20 fF budget (note 19).
+## 36. The crossings of the ranges
+Each block's bench and the top's ac, thd, noise, loop, psrr and start-up benches were run
+once on the extraction at the five crossings of the ranges: ff at 1.71 V and 85 °C; ss with
+low R and C at −20 and 85 °C; ff with high R and C at −20 °C and 1.89 V and at 85 °C and
+1.71 V (a scratch configuration beside the main one's corners, not committed). Every block
+row and every top figure holds there: I1/Iref 0.99986 or closer, the error amplifier's gain
+56.5 dB, gm4 206 µS, the mirrors' ratios 10.008–10.025 and 9.974–9.995; bandwidth 18.0 MHz
+(ff, high R and C, 85 °C), Zin 0.90 kΩ, THD −45.3 dB, noise 1.91 pA/√Hz (ff at 1.71 V and
+85 °C), the x loop 86.1°, the local loops 62.8° or more, supply ripple 0.81 nA/mV (ff, high
+R and C). No block missed, so no case became a row. Runs: `signoff sim` of the block
+benches and of the top's benches on the extraction of 2026-12-24.
 
 ## 40. The K units' drains followed the poly, and r the reference current
 - Seen: `signoff sim signoff/tobresonread_levels.toml levels --at ibias=8u,10u,12u`
@@ -481,72 +431,65 @@ All on the extraction, `signoff run signoff/tobresonread.toml` of 2026-12-23.
   signoff/tobresonread.toml model -j 2`): bandwidth within 0.1–2.4 %, Zin within
   0.03–1.1 %, noise within 0.013–0.044 dB, gain within 0.023–0.042 dB.
 
-## 30. 1 mV of supply ripple read as 6 nA of input current
-The psrr bench (1.5 MHz on vdd, z read against zret) gave 5.0–6.8 nA/mV on the schematic.
-The pmirror's integrating capacitor returned d to vss while d follows vdd, so the ripple's
-current through it entered the mirror's input one for one. With an ideal 0.4 pF to vdd in
-its place the figure fell to 2.0–2.9 nA/mV. The rest was MF's body effect: its source pg
-follows vdd and its body sat at vss, so d had to move about 15 % more than vdd. With MF's
-body tied to pg (an isolated p-well over deep n-well) it fell to 0.62–1.0 nA/mV. Fix: MF in
-an isolated p-well at pg, and the capacitor an nfet 14/14 whose gate is vdd and whose
-source, drain and body are d, in a second isolated p-well, so that every junction of d's
-capacitor goes to the deep n-well (vdd). Run: `signoff sim signoff/tobresonread.toml psrr
---schematic` of 2026-12-24.
+## 80. li.5 at the ends of the error amplifier's new n-tap strips
+- Seen: `signoff run signoff/tobresonread_analog.toml --only drc,lvs` after the wells were
+  widened to 2 um round every active finger: li.5 in ccii_ea (KLayout 2, Magic 8) and
+  the same in the top, at both ends of the vdd well's n-tap strip.
+- Cause: the strips now start 1 um inside each well's edge, at a length where the centred
+  licon row leaves its end licons 0.06 um from the end of the li.
+- Fix: the li carried 0.05 um past each end of the strip; drc and lvs pass.
 
-## 31. MOS capacitors that would not invert at d
-Two MOS capacitors from d to vdd were tried before the isolated nfet. A pfet with its gate on
-d and its well on vdd has only 0.77 V of V_SG at ss_cold, under |V_T|; the pmirror's local
-loop fell to 28–42°. A pfet with its gate on vdd and its well on d was meant to accumulate,
-but its p+ gate leaves it depleted at +0.8 V; the loop fell to 48°. Fix: note 30. Run:
-`signoff sim signoff/tobresonread.toml psrr loop --schematic` of 2026-12-24.
+## 81. nb's new route loaded one output of the nmirror
+- Seen: pex of ccii_nmirror alone (`signoff extract signoff/tobresonread_analog.toml`)
+  once nb's port had moved to the channel side: 0.79 fF from nb onto the tenth unit's
+  drain, 0.02 to 0.16 fF onto the others.
+- Cause: the route came down the gap between the tenth and eleventh units, 0.26 um from
+  the tenth unit's drain riser, the fault that the pg channel had in the pmirror.
+- Fix: it comes down right of the last dummies (the dummy cascodes now reach vss through
+  their gate bars and the p-tap strip, not a met2 strap to the ring) and runs under row 1,
+  level with every unit: 0.02 to 0.08 fF onto each unit's drain, none onto b or bz.
+  nb takes 2.67 fF from ng (1.75 before), because XMGS's gate bar now faces the ng strap.
+  That is well under XMGS's own gate-drain overlap.
 
-## 32. A wrong capacitor found the nmirror's second operating point
-A netlist slip put the new capacitor's drain on vdd, so it drew 3 µA into d. The operating
-point then came out with ng at 0 V and r at 0.23 V, the nmirror off, and the loop bench
-stopped at 1 Hz. The nmirror has that zero-current state whatever the slip; the start-up
-bench, which ramps vdd and then the reference as a chip does, comes up in the right state at
-every corner. Fix: the capacitor's terminals. Run: `signoff sim signoff/tobresonread.toml
-loop --schematic` of 2026-12-24.
+## 82. The pmirror's 22 µm units out of an n-tap's reach
+- Seen: `signoff run signoff/tobresonread_analog.toml --only drc,lvs,pex` once the units
+  were drawn 22/2.2: Magic's LU.3 (p-diffusion more than 15 µm from an n-tap) at 26 places
+  in ccii_pmirror, all near the middle of the unit row, and the same in the top.
+- Cause: the middle of the 22 µm units lay 15.2 µm from the ring's bottom side and 16 µm
+  from its top side.
+- Fix: an li1 n-tap strip across the gap between the unit and cascode rows, joined to the
+  ring's sides; the cascode row moved 0.4 µm up for it.
 
-## 33. The pc sink without headroom at ss_cold
-XMPCS, the 4 µA sink under the pmirror's cascode line, sat 63 mV under V_DSsat + 50 mV at
-ss_cold and 41 mV under with ibias at 12 µA. Its drain pc is pg less 0.2 V, and pg is vdd
-less V_SG of the mirror units. Fix: the units 22/2.2 in place of 11.3/4.24 (the same
-48 µm²), so V_ov falls from about 0.35 to 0.2 V and pg rises by 0.1 V; the units' own
-margin is unchanged, since it depends on the cascode line's drop and not on V_ov. The pc
-sink keeps 18.6 mV (ss_cold, 12 µA) and the units 21.4 mV (ff_cold, 8 µA) on the levels
-configuration. The cost is noise: 1.91 pA/√Hz at ff_hot on the schematic, from 1.68.
-Run: `signoff sim signoff/tobresonread_levels.toml levels` of 2026-12-24.
+## 83. The pc via shorted two of XRPC's three segments
+- Seen: the same run: lvs of ccii_pmirror, "XRPC1 is res_high_po W=1 L=150.66 in the
+  schematic and W=1 L=50.22 in the layout".
+- Cause: with the follower moved out of the p-tap ring, the resistors came 4.8 µm lower,
+  and the via that takes pc from the last segment's end down past XMPCS landed on the met1
+  joint of the first two segments. pc was joined to that joint, which shorted the second
+  and third segments.
+- Fix: the via sits under the first segment.
 
-## 34. The x loop under 55° with a 3 pF pad
-With 3 pF at x the x loop had 47.4–48.7° over the corners. Fix: 5 kΩ of res_high_po in
-series with the error amplifier's compensation capacitor, a zero near the crossover. The
-loop now has 68.4° (ff_hot) or more with 3 pF and 89° or more with 1 pF; Zin falls to
-0.87 kΩ at worst. Run: `signoff sim signoff/tobresonread.toml loop --at cpad=3p
---schematic` of 2026-12-24.
+## 84. li1 of the new n-tap strip too close to the ring's
+- Seen: drc after note 82: li.3 and li.c2 (Magic) where the strip meets the ring's sides.
+- Cause: the strip's li1 stopped 0.12 µm short of the ring's li1.
+- Fix: the strip's li1 runs on onto the ring's.
 
-## 35. MAS's output conductance, then the nmirror's loop
-With 15 µA in MAS (note 44), supply ripple still read 1.00 nA/mV at ss_cold, 0.3 of it MAS's
-output conductance: b sits a fixed V_GS(MG) over ng, so MAS's V_SD moves with vdd, and MAS
-ran within 50 mV of triode. Fix: MG in an isolated p-well tied to ng, so b falls by MG's body
-effect (MAS keeps 193 mV at ss_cold; supply ripple 0.86 nA/mV). That took the nmirror's
-loop to 46°, because MG's gate-to-body capacitance had been part of b's integrating
-capacitance and MG's gain rose to one. A larger R_Z made it worse (33° at 40 squares: above
-the zero the loop's gain levels off at gm·R_Z over the ng and r poles). Fix: C_b 7.5/7.5 and
-R_Z of 18 squares: 65.3–66.8°; THD at 8 µA and ss_hot −41.8 dB. Run: `signoff sim
-signoff/tobresonread.toml loop thd psrr --schematic` of 2026-12-24.
+## 85. d took 2.1 fF from g inside M4
+- Seen: pex of the drawn top (the same run; build/signoff/tobresonread_analog/netlists/)
+  once M4's junctions were swapped and d's columns had lost their met1: d 2.12 fF to g,
+  all of it inside ccii_input, and 0.35 fF to vss. `signoff sim signoff/tobresonread.toml
+  psrr` on the extraction gave 0.820 nA/mV at tt and 0.969 at ss_cold, against 0.769 and
+  0.943 on the schematic; with d's wiring capacitors taken out of that netlist, tt gave
+  0.792 (scratch ngspice run).
+- Cause: the li1 of d's four columns ran the full 10 µm beside two gates each.
+- Fix: d is contacted over the top 2 µm of each column only, its li1 ending there. Each
+  column carries 2.5 µA, so the diffusion below drops under 5 mV. d to g 0.63 fF; psrr
+  0.806 nA/mV at tt and 0.953 at ss_cold.
 
-## 36. The crossings of the ranges
-Each block's bench and the top's ac, thd, noise, loop, psrr and start-up benches were run
-once on the extraction at the five crossings of the ranges: ff at 1.71 V and 85 °C; ss with
-low R and C at −20 and 85 °C; ff with high R and C at −20 °C and 1.89 V and at 85 °C and
-1.71 V (a scratch configuration beside the main one's corners, not committed). Every block
-row and every top figure holds there: I1/Iref 0.99986 or closer, the error amplifier's gain
-56.5 dB, gm4 206 µS, the mirrors' ratios 10.008–10.025 and 9.974–9.995; bandwidth 18.0 MHz
-(ff, high R and C, 85 °C), Zin 0.90 kΩ, THD −45.3 dB, noise 1.91 pA/√Hz (ff at 1.71 V and
-85 °C), the x loop 86.1°, the local loops 62.8° or more, supply ripple 0.81 nA/mV (ff, high
-R and C). No block missed, so no case became a row. Runs: `signoff sim` of the block
-benches and of the top's benches on the extraction of 2026-12-24.
+## 86. li.5 at the ends of M4's shortened drain contacts
+- Seen: drc after note 85: li.5 at the lower end of each of d's contact rows (KLayout 4,
+  Magic 16).
+- Fix: the li1 runs 0.05 µm past the last contact, as in note 80.
 
 ## 87. The first sweep word loaded by the asynchronous reset
 The first osc_track reset w, integ and code to the ports w_start and d_acq. An
@@ -568,6 +511,57 @@ resonance c_i halves and the resonator's phase slope falls as cos²ψ, so the lo
 eight times slower and its pull-in reached into the averaging window. Fix: ki = 5 in place
 of 6 (−117.3 ppm), and the bench judges this case within a tenth of tan 60°/2Q beyond the
 noise's bound. Run: `python3 benches/rtl/run.py untrimmed_2v lock_2v_s1 lock_15v_s2`.
+
+## 90. The bias row's 14 µm units out of a p-tap's reach
+- Seen: `signoff run signoff/tobresonread_analog.toml --only drc,lvs` once the array units
+  were drawn 14/4: Magic's LU.2 at 27 places along the top edge of the matched row, in
+  ccii_bias and in the top.
+- Cause: Magic grows the reach from the p-tap's contacts, and the li1 strip under the row
+  put them 15.3 µm from the units' top edge. Moving the strip 0.45 µm up was not enough.
+- Fix: the strip 0.95 µm under the row (its contacts 14.7 µm from the top edge), with the
+  dummies' source-to-drain link on its contact.
+
+## 91. li.5 and a met1 notch at the kd amplifier's loads
+- Seen: the same run: li.5 at XMKN's and XMKO's gate bars and contacts (KLayout 8, Magic
+  32), and met1.2 where their joined gate bar met XMKN's diode link.
+- Cause: the 2 µm wide loads have short contact rows and a 4 µm gate bar whose end
+  contacts the li1 enclosed by less than 0.08 µm. The bar joining the two was 0.34 µm tall
+  against the devices' 0.30, which left a 0.02 µm step.
+- Fix: mos_li, and li1 0.03 µm past each column's ends (as XMPCS in the pmirror); the
+  joining bar at the devices' height.
+
+## 92. ia's pad off the 5 nm grid
+- Seen: drc once MAD and MAS were drawn 8 and 12 fingers: via2.1a_b and m2.5 at ia's pad
+  (KLayout), met2.5 (Magic).
+- Cause: the pad sat midway between the two gate bars, at x = 19.9775 µm.
+- Fix: its x snapped to the grid.
+
+## 93. b's wiring grew with MAS to 37 fF
+- Seen: pex of the drawn top (`signoff run signoff/tobresonread_analog.toml --only pex`)
+  with MAS in 12 fingers: 37.0 fF on b, of it 13.4 fF to vdd and 8.9 fF to ia. The previous
+  drawing (6 fingers) gave 28.8 fF in the same extraction, 9.1 and 4.4 fF.
+- Cause: MAS's six drain columns carried contacts, li1 and met1 over their 9 µm, beside
+  the gates and up to 0.3 µm from the ia bar.
+- Fix: met1 over the drains' foot only, where the b strap meets them (31.8 fF), then
+  contacts and li1 over their lower 4.5 µm only (28.5 fF: vdd 9.7, ng 6.7, r 3.9, ia 3.5,
+  vss 2.8). Each column carries 2.5 µA, so the diffusion above its contacts drops under
+  1 mV, small against MAS's headroom (note 44). b's share to vss fell from 4.8 to 2.8 fF
+  and its share to ng rose from 4.8 to 6.7 fF because MG's p-well is now on ng. The 20 fF
+  budget stays exceeded (note 19).
+
+## 94. The drawn read-out let 0.05 nA/mV more supply ripple through than its schematic
+- Seen: `signoff sim signoff/tobresonread.toml psrr loop thd ac noise -j 2` on the first
+  drawing of notes 100–93 (MAS's drains with met1 at the foot only): in_na_per_mv 0.916 at
+  ss_cold and 0.731 at tt, against 0.865 and 0.686 on the schematic (limit 1).
+- Cause: scratch ngspice runs of that ss_cold deck with the extraction's wiring
+  capacitors edited. With none left it gives 0.866. ia must follow vdd, so its capacitance
+  to anything else costs: its trunk's neighbours rb and r (9.1 fF) cost 0.013 and its
+  share to vss (6.6 fF) 0.010. b and r are the opposite, because vdd couples into them:
+  b's supply capacitance all on vss gives 0.906, all on vdd 0.920, and r's 0.912 and 0.925.
+  d's 47 fF to vdd is what holds it (all on vss: 1.41).
+- Fix: ia's trunk moved between d and vdd, which both follow the supply (0.906 at ss_cold),
+  and MAS's drains contacted over their lower half (note 93): 0.899 at ss_cold and 0.716
+  at tt. b and r keep their routes over the substrate.
 
 ## 100. The held amplitude drifted with the dither's resistor
 The AGC holds c_i/c_t, so the motional current follows V_t/(|Zt| G). With the dither's
@@ -598,3 +592,12 @@ gap (note 101, unstable); 0.03 gap with ki = 4 (1.60 ppm at tt, fold 4.75σ at f
 osc_gain's poles at 8 MHz (phase path 1.27 ppm at tt). Not fixed: the row needs about three
 times less input noise. The row is pending. Run: `python3 -m tobresonread.oscillator_records
 --schematic` of 2026-12-24.
+
+## Open against the architecture's targets (not rows of the specification)
+All on the extraction, `signoff run signoff/tobresonread.toml` of 2026-12-24.
+- THD −45.4 dB at ff_hot, the worst corner at 10 µA, against the −46 dB target; −41.6 dB
+  with the reference at 8 µA (ss_hot), which its own row allows.
+- Noise 1.91 pA/√Hz at ff_hot against the 1.5 target, 0.09 under the specification's limit
+  (note 33).
+- b carries 28.5 fF of wiring against its 20 fF budget (notes 19, 93); the nmirror's loop
+  keeps 64.0° and THD holds its rows.
