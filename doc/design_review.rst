@@ -210,7 +210,7 @@ model on the read-out's extraction at each corner).
      - high
      - AGC on the in-phase correlation against a known dither; small tip; the
        amplitude-frequency term in the model
-     - oscillator: own row osc_drift (≤ 0.1 ppm/°C): 0.049 ppm/°C at every corner (schematic);
+     - oscillator: own row osc_drift (≤ 0.1 ppm/°C): 0.050 ppm/°C at every corner;
        osc_track: the amplitude held within 1.02 % with 13 % more noise
    * - O2
      - no drive meets both amplitude rows at 15 V
@@ -264,7 +264,7 @@ Review of the tracking-loop plan
      - high
      - the AGC's gain dropped after lock; the dither as an absolute amplitude reference
      - oscillator: own rows osc_allan_2v (≤ 4 ppm) met, 2.8-3.4 ppm; osc_allan_15v
-       (≤ 0.6 ppm) missed, 1.5-2.1 ppm (schematic): the softening's fold caps the tip; pending
+       (≤ 0.6 ppm) missed, 1.45-2.06 ppm: the softening's fold caps the tip; pending
        after three recorded attempts (design notes 101, 102)
    * - T4
      - a noise-free RTL row cannot fail on T1
