@@ -520,6 +520,11 @@ the equations' phase and amplitude paths beside it.
 | read-out input noise at 1.5025 MHz (pA/√Hz) | | 1.77 | 1.65 | 1.83 | 1.72 | 1.91 |
 | noise at the comparator (mV rms) | | 76.9 | 81.1 | 93.3 | 63.8 | 72.8 |
 | tip held at 15 V (gap) | | 0.026 | 0.023 | 0.023 | 0.030 | 0.030 |
+
+On the drawn read-out's extraction (`signoff sim signoff/tobresonread.toml oscillator` of
+2026-12-24, all five corners) the rows read: Allan deviation 2.78–3.41 ppm at 2 V and
+1.45–2.06 ppm at 15 V (missed, pending), drift 0.050 ppm/°C, largest tip 0.124–0.150 gap,
+fold 5.4σ (ff_hot) or more; the read-out's lag at 1.5025 MHz 9.6–11.4°.
 | PI bandwidth, 2 V and 15 V (Hz) | | 8.7, 7.7 | 8.0, 7.1 | 7.2, 6.4 | 10.5, 9.3 | 9.5, 8.4 |
 
 The lag and noise are those of the read-out with the pad, the cantilever and the
