@@ -13,7 +13,7 @@ CONFIGS := signoff/tobresonread_analog.toml signoff/tobresonread.toml signoff/to
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: resonance test deps pytest gds signoff bench plots records rtl rtl-reset
+.PHONY: resonance test deps pytest gds signoff bench plots records rtl rtl-reset flow
 
 resonance: gds
 	signoff sim $(CONFIG) resonance --corner tt
@@ -69,3 +69,8 @@ rtl:
 
 rtl-reset:
 	python3 benches/rtl/run.py --reset
+
+# osc_track through the OpenROAD flow on sky130hd (scratch in build/flow/), then its
+# slacks at the slow and fast corners, drc counts, cells and area
+flow:
+	NUM_CORES=3 flow/run.sh
