@@ -10,9 +10,6 @@ export SYNTH_HDL_FRONTEND = slang
 # yosys's own brent-kung adders, not the platform's ripple of full adders
 export ADDER_MAP_FILE :=
 
-# abc maps on the typical library: aim it at the slow corner's share of the period
-export ABC_CLOCK_PERIOD_IN_PS = 10
-
 # timed and repaired at both corners, with the kit's libraries just outside the
 # datasheet's box (ss 1.71 V 85 C, ff 1.89 V -20 C)
 sc_lib := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -20,7 +17,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(sc_lib)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(sc_lib)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export FASTROUTE_TCL      = $(project)/flow/fastroute.tcl
+export FASTROUTE_TCL     = $(project)/flow/fastroute.tcl
 export CORE_UTILIZATION  = 35
 export PLACE_DENSITY     = 0.55
 export HOLD_SLACK_MARGIN = 0.1

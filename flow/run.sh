@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# rtl/osc_track.sv through the OpenROAD flow on sky130hd, from the project's root
+# run from the project's root: the build folder follows it
 set -euo pipefail
 
 root=$PWD

@@ -1,4 +1,4 @@
-# one corner a session: openroad -exit flow/sta.tcl, with CORNER, LIBS, SDC and RESULTS set
+# one corner a session, named by CORNER and LIBS
 set corner $::env(CORNER)
 
 read_db $::env(RESULTS)/6_final.odb
@@ -17,8 +17,8 @@ report_checks -path_delay max -format full_clock_expanded -digits 3 >> $report
 report_checks -path_delay min -format full_clock_expanded -digits 3 >> $report
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> $report
 
-puts "setup_slack_${corner}_ns = [format %.3f [sta::worst_slack_cmd max]]"
-puts "hold_slack_${corner}_ns = [format %.3f [sta::worst_slack_cmd min]]"
+puts "setup_slack_${corner}_ns = [format %.3f [sta::worst_slack -max]]"
+puts "hold_slack_${corner}_ns = [format %.3f [sta::worst_slack -min]]"
 
 # logic cells, without taps, fill and decaps
 set cells 0
