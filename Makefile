@@ -73,4 +73,4 @@ rtl-reset:
 # osc_track through the OpenROAD flow on sky130hd (scratch in build/flow/), then its
 # slacks at the slow and fast corners, drc counts, cells and area
 flow:
-	NUM_CORES=3 flow/run.sh
+	NUM_CORES=$(JOBS) flow/run.sh

@@ -8,7 +8,7 @@ results=$work/results/sky130hd/osc_track/base
 logs=$work/logs/sky130hd/osc_track/base
 reports=$work/reports/sky130hd/osc_track/base
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
-flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-3}")
+flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-$(nproc)}")
 
 rm -rf "$work"
 mkdir -p "$work"
