@@ -1,8 +1,3 @@
-# tobresonread: the two commands of the README, the layout, and the benches one at a time.
-#   make resonance   the main job: the whole read-out at typical with the bench resonator
-#   make test        the tests: the GDS from source, pytest, then every sign-off
-#                    configuration in signoff/, the analog one first; each must end
-#                    SIGNOFF OPEN or PASS
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIG := signoff/tobresonread.toml

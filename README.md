@@ -160,7 +160,8 @@ arithmetic and the figures.
 ## Use
 
 It needs `signoff`, the project's sign-off tool, which comes with the machine, together
-with ngspice, Magic, netgen and the sky130A kit under `$PDK_ROOT`, and Python with numpy,
+with ngspice, Magic, netgen, Icarus Verilog, OpenROAD with its flow scripts under
+`$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and Python with numpy,
 scipy, pytest, matplotlib and klayout, which both commands below install from
 requirements.txt first (`make deps`).
 
