@@ -9,11 +9,20 @@ XM1   fl inp tail tail sky130_fd_pr__pfet_01v8 w=70 l=0.35 nf=14 ad=11.6 as=11.6
 XM2   fr inn tail tail sky130_fd_pr__pfet_01v8 w=70 l=0.35 nf=14 ad=11.6 as=11.6 pd=84.64 ps=84.64
 
 * folding sinks and cascodes
-* 15 ua each (1.5 nb units), so 5 ua flows up each cascode
-XM3   fl nb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XM4   fr nb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* 15 ua each, so 5 ua flows up each cascode
+XM3   fl fb s3 vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XM4   fr fb s4 vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* 4 kohm (gm r about 0.9): halves their noise, which reaches x through the pad
+XR3   s3 vss vss sky130_fd_pr__res_high_po w=1 l=12
+XR4   s4 vss vss sky130_fd_pr__res_high_po w=1 l=12
 XM5   ol ncas fl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XM6   out ncas fr vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* local sink line
+* one pb unit into a diode at two thirds of a sink's width over 1.5 times its resistor
+XMFP  fb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMFD  fb fb sd vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRFD  sd vss vss sky130_fd_pr__res_high_po w=1 l=18
 
 * pmos loads
 * plain, not cascoded, so out can reach vdd - 0.2 v; long for gain

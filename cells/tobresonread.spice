@@ -1,6 +1,4 @@
-* tobresonread: CCII- read-out for a capacitive NEMS resonator (top cell, not a listed cell).
-* X holds the cantilever at V(y); Z gives 70 kOhm x Ix across the internal 700 Ohm load.
-* ports: vdd vss ibias y x z zret
+* tobresonread: ccii- read-out for a capacitive nems resonator
 .include ccii_bias.spice
 .include ccii_ea.spice
 .include ccii_input.spice

@@ -380,8 +380,10 @@ def hbox(c, layer, y, x1, x2, w=0.3):
 # --- ccii_pmirror's geometry ---
 P = 4.2            # unit pitch: 2.78 of unit and 1.42 of gap (d runs down the gap beside XM5)
 WU, LU = 22.0, 2.2
-WC, LC = 5.0, 0.5     # cascode finger width: two fingers of 5 um make its 10 um
-YC0 = WU + 1.6     # cascode row's diffusion bottom, an n-tap strip between the rows (LU.3)
+RU = 22.0          # each unit's source resistor, w = 1
+WC, LC = 10.0, 0.5    # cascode finger width: two fingers of 10 um make its 20 um
+YC0 = WU + 4.0     # cascode row's diffusion bottom, over the vdd well's tap strip, 1.3 of
+                   # substrate and the cascode wells' own taps
 YCT = YC0 + WC     # its top
 ORDER = ["D", "O1", "O2", "O3", "O4", "O5", "I", "O6", "O7", "O8", "O9", "O10", "D"]
 
@@ -466,27 +468,34 @@ def ccii_ea(ly, pins=True):
     """The x loop's error amplifier (ports vdd vss inp inn out pb nb ncas). NMOS row at the
     bottom (gates below), PMOS row on top (gates above); between them a channel of met2
     tracks, the lower half for the NMOS row's nets, the upper half for the PMOS row's;
-    nets of both rows (fl, fr, ol, out) join at the left end. The pair XM1/XM2 is drawn in
+    nets of both rows (fl, fr, ol, out, fb) join at the left end. The folding sinks XM3 and
+    XM4 stand side by side with their diode XMFD on the left, all in one orientation; left of
+    them XR3, XRFD and XR4 lie in one row between two dummies, each top head carried down
+    its body to a met2 line into its sink's source. XMFP, the pb unit that feeds fb, stands
+    between the loads and the tail source in the vdd well. The pair XM1/XM2 is drawn in
     four halves, A B B A, in its own n-well tied to the tail, a dummy at each end; the
-    loads likewise between two dummies in the vdd well with the tail source. Each well
-    reaches 2 um past every active diffusion. XRC, the compensation's zero, lies under the
-    folding devices between XCC's gate (cz) and the out track. A p-tap ring (vss) round the
-    whole; ports on the right edge."""
+    loads likewise between two dummies. Each well reaches 2 um past every active
+    diffusion. XRC, the compensation's zero, lies under the folding cascodes between XCC's
+    gate (cz) and the out track. A p-tap ring (vss) round the whole; ports on the right
+    edge, nb among them though nothing inside uses it."""
     c = Cell(ly, "ccii_ea")
     # each half's tracks mirrored about its middle one (fl against fr, ol against out,
     # inp against inn); ports' tracks alternate with inner ones, so the pads stand 1.4
     # apart in one column
-    lower = ["vss", "ol", "fl", "nb", "fr", "out", "ncas"]
+    lower = ["vss", "ol", "fl", "fb", "fr", "out", "ncas"]
     upper = ["out", "ol", "inp", "fl", "pb", "fr", "inn", "tail", "vdd"]
     pitch = 0.7
     ylo = {n: 1.0 + k * pitch for k, n in enumerate(lower)}
     y0u = 1.0 + len(lower) * pitch + 0.7
     yup = {n: y0u + k * pitch for k, n in enumerate(upper)}
+    yup["fb"] = yup["inp"]                       # fb left of the pair, inp over the pair
     yp = y0u + len(upper) * pitch + 0.6          # PMOS diffusions' lower edge
+    ybot = -13.25                                # ring's inner bottom edge
     # --- NMOS row: (name, w per finger, l, nf, [column nets], gate net)
-    nrow = [("XCC", 10.0, 12.0, 2, ["vss", "vss", "vss"], "cz"),
-            ("XM3", 7.5, 2.0, 1, ["vss", "fl"], "nb"),
-            ("XM4", 7.5, 2.0, 1, ["vss", "fr"], "nb"),
+    nrow = [("XMFD", 5.0, 2.0, 1, ["sd", "fb"], "fb"),
+            ("XM3", 7.5, 2.0, 1, ["s3", "fl"], "fb"),
+            ("XM4", 7.5, 2.0, 1, ["s4", "fr"], "fb"),
+            ("XCC", 10.0, 12.0, 2, ["vss", "vss", "vss"], "cz"),
             ("XM5", 5.0, 0.5, 2, ["fl", "ol", "fl"], "ncas"),
             ("XM6", 5.0, 0.5, 2, ["fr", "out", "fr"], "ncas")]
     # dummies: every terminal on their well's net
@@ -494,6 +503,7 @@ def ccii_ea(ly, pins=True):
             ("XM7", 5.0, 2.0, 2, ["vdd", "ol", "vdd"], "ol"),
             ("XM8", 5.0, 2.0, 2, ["vdd", "out", "vdd"], "ol"),
             ("XMLD2", 5.0, 2.0, 1, ["vdd", "vdd"], "vdd"),
+            ("XMFP", 10.0, 1.0, 2, ["vdd", "fb", "vdd"], "pb"),
             ("XMT", 10.0, 1.0, 4, ["vdd", "tail", "vdd", "tail", "vdd"], "pb"),
             None,                                  # the well boundary
             ("XMPD1", 5.0, 0.35, 2, ["tail"] * 3, "tail"),
@@ -503,11 +513,15 @@ def ccii_ea(ly, pins=True):
             ("XM1b", 5.0, 0.35, 7, ["tail", "fl"] * 4, "inp"),
             ("XMPD2", 5.0, 0.35, 2, ["tail"] * 3, "tail")]
     gap = 1.2
-    lo_x, up_x = {n: [] for n in lower}, {n: [] for n in upper}
+    lo_x, up_x = {n: [] for n in ylo}, {n: [] for n in yup}
+    sources = {}
     x = 0.0
     for name, wf, l, nf, nets, gnet in nrow:
         m = mos(c, "n", wf, l, nf, x, -wf, gate_top=False)
         for xc, net in zip(m.sd_x, nets):
+            if net not in ylo:                     # a degenerated source, to its resistor
+                sources[net] = xc
+                continue
             _column_to(c, xc, 0.0, ylo[net] + 0.15)
             via1(c, xc, ylo[net])
             lo_x[net].append(xc)
@@ -523,7 +537,7 @@ def ccii_ea(ly, pins=True):
         lo_x[gnet].append(xr)
         x += mos_width(l, nf) + gap
     nright = x - gap
-    # XRC under the folding devices: cz onto XCC's gate bar at its left end, out up to the
+    # XRC under the folding cascodes: cz onto XCC's gate bar at its left end, out up to the
     # lower out track at its right end
     hl, hr = res_hpo_h(c, 1.0, 15.0, mcc.box[2] + 1.075, -12.3)
     yh = (hl[1] + hl[3]) / 2
@@ -534,6 +548,30 @@ def ccii_ea(ly, pins=True):
     vbox(c, "met1", xo, yh, ylo["out"] + 0.15)
     via1(c, xo, ylo["out"])
     lo_x["out"].append(xo)
+    # source resistors, bottom heads on the ring
+    # a dummy's top head runs down to its bottom one, the others' to a met2 line into
+    # their sink's source
+    rrow = [("vss", 12.0, None), ("s3", 12.0, -1.0), ("sd", 18.0, -1.7), ("s4", 12.0, -2.4),
+            ("vss", 12.0, None)]
+    rpitch = 1.5                                 # 0.5 of poly between bodies (poly.9)
+    xa = -6.9 - (len(rrow) - 1) * rpitch
+    yres = ybot + 0.7                            # its psdm 0.4 from the ring's (psdm.1)
+    for k, (net, length, yline) in enumerate(rrow):
+        xc = xa + k * rpitch + 0.5
+        bottom, head = res_hpo(c, 1.0, length, xc - 0.5, yres)
+        c.box("met1", xc - 0.17, ybot - TAPW / 2, xc + 0.17, bottom[3])
+        if net == "vss":
+            c.box("met1", xc - 0.17, bottom[1], xc + 0.17, head[3])
+            continue
+        c.box("met1", xc - 0.17, yline - 0.16, xc + 0.17, head[1] + 0.1)
+        via1(c, xc, yline)
+        via1(c, sources[net], yline)
+        hwire(c, yline, xc - 0.16, sources[net] + 0.16)
+    # one rpm, psdm and npc over the row (apart they would stand closer than their spacing)
+    xb = xa + (len(rrow) - 1) * rpitch + 1.0
+    yt = yres + 12.0 + 2 * 2.16
+    for layer, e in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
+        c.box(layer, xa - e, yres - e, xb + e, yt + e)
     # PMOS row; each well's extent: 2 um past an active diffusion, 1 um past a dummy's
     x, well, wells = 2.4, [], []
     for dev in prow:
@@ -575,28 +613,29 @@ def ccii_ea(ly, pins=True):
     pright = wells[-1][-1][1] + 0.4
     # nets of both rows joined at the left end
     xl = -2.0
-    for k, net in enumerate(["fl", "fr", "ol", "out"]):
+    for k, net in enumerate(["fl", "fr", "ol", "out", "fb"]):
         xr = xl - k * 0.7
         c.box("met1", xr - 0.15, ylo[net] - 0.15, xr + 0.15, yup[net] + 0.15)
         via1(c, xr, ylo[net])
         via1(c, xr, yup[net])
         lo_x[net].append(xr)
         up_x[net].append(xr)
-    left = xl - 3 * 0.7 - 0.6
+    left = xa - 0.8
     right = max(nright + 0.8, pright)
     # the ring, and the ports in one column on the right edge
-    ybot = min(-12.0 - 0.65 - 0.6, -10.0)
     r = ring(c, "p", left, ybot, right, top + 0.6)
     px = r[2] + 0.8
     for half, ys, xs in (("lo", ylo, lo_x), ("up", yup, up_x)):
         # fl and fr tracks over the same length
         xs["fl"] = xs["fr"] = xs["fl"] + xs["fr"]
         for net, y in ys.items():
-            port = net in ("vss", "nb", "ncas", "vdd", "pb", "inp", "inn") or (net == "out" and half == "up")
+            port = net in ("vss", "ncas", "vdd", "pb", "inp", "inn") or (net == "out" and half == "up")
             x2 = px if port else max(xs[net])
             hwire(c, y, min(xs[net]) - 0.16, x2 + 0.16)
             if port:
                 pad(c, net, x2, y, pins)
+    # nb, unused inside
+    pad(c, "nb", px, ylo["fb"], pins)
     # vss track to the ring's right side
     via1(c, r[2] - TAPW / 2, ylo["vss"])
     return c
@@ -618,7 +657,8 @@ def ccii_bias(ly, pins=True):
     XRRB (2 x 59): NMOS diodes in a band level with the row's top, and above them in one
     n-well the PMOS sources, the amplifier's tail XMKT and XMRBP (gate ko, drain rb). ko and
     kt reach the amplifier on two met1 lanes over that n-well. XCK, the Miller capacitor,
-    lies in its own n-well (ko) beside XRRB, its gate bar on the rb line.
+    lies in its own n-well (ko) beside XRRB, its gate bar on the rb line. The clamp XMCL
+    stands in the PMOS n-well, its drain on met3 to the gate line left of K1.
     One p-tap ring (vss) round all; the n-well has an n-tap strip (vdd)."""
     c = Cell(ly, "ccii_bias")
     P = 5.2                     # unit pitch
@@ -797,6 +837,21 @@ def ccii_bias(ly, pins=True):
     via1(c, x_vdd, Y_T)
     c.box("met2", x_vdd - M2W / 2, Y_T, x_vdd + M2W / 2, ytop)
 
+    # ibias clamp XMCL: gate bar on its source, source on the n-tap, drain on met3 to the
+    # gate line
+    mcl = mos(c, "p", 5.0, 1.0, 1, -17.0, YP)
+    xs_cl, xd_cl = mcl.src()[0], mcl.drn()[0]
+    col_down(c, xs_cl, mcl.y1 + 0.01, Y_T)
+    m1(c, xs_cl - M1W / 2, mcl.gate[1], mcl.gate[2], mcl.gate[3])
+    col_up(c, mcl, xs_cl)
+    Y_CL, x_cl = YP + 2.5, 7.5
+    via1(c, xd_cl, Y_CL)
+    via2(c, xd_cl, Y_CL)
+    hwire(c, Y_CL, xd_cl - 0.2, x_cl + 0.2, "met3")
+    via2(c, x_cl, Y_CL)
+    m2(c, x_cl - M2W / 2, Y_G, x_cl + M2W / 2, Y_CL)
+    via1(c, x_cl, Y_G)
+
     # rb: XMRBP's drain down to a met1 line over XCK's gate bar into XRRB's first top head,
     # and up to its pad
     Y_RB = 64.0
@@ -889,35 +944,90 @@ def ccii_bias(ly, pins=True):
 def ccii_pmirror(ly, pins=True):
     """ccii_pmirror drawn (ports vdd vss d r nb).
 
-    Three parts, stacked in y:
-    - PMOS (y -1.7..30), in one n-well inside an n-tap ring (vdd). Row 1: the eleven 22/2.2
-      units, one finger each, D O O O O O I O O O O O D (input XM5 at the centre); gate bars at
-      the bottom on the pg strap (met2), sources on a 4 um vdd strap (met2) fed from both
-      sides of the ring. Row 2, above: the eleven cascodes 10/0.5 in the same order, two
-      fingers of 5 um each (sources outside, the drain on the middle column); each unit's
-      drain column runs straight up into its cascode's first source column, the two sources
-      joined on met2; gate bars on top on the pc strap. r runs on met2 in the gap between the
-      rows, under the cascodes' poly ends, from a short met1 stub on each drain (the drains'
-      li1 alone runs beside the gates). pg comes up on met1 over the middle of XM5's gate; d
-      goes down on met1 from XM6's drain through the gap beside XM5, inside the n-well.
-    - Below, one deep n-well (64/18) whose n-well ring is the same n-well as the PMOS part's:
-      two isolated p-wells side by side, split by an n-well bar under d's route. The left
-      one holds the follower XMF (12 fingers of 10 um, vdd on the seven even columns, pg on
-      the six odd ones, gate bar d at the bottom) and its p-tap (pg); the right one holds XCD
-      (14/14, gate vdd at the top, both columns and the p-tap below on d). d leaves on met1
-      along XCD's tap, over the n-well, to its pad: every wire of d lies over the n-well,
-      XCD's own well or vdd metal.
+    Four parts, stacked in y:
+    - The vdd n-well, in an n-tap ring round its lower half and n-tap strips beside and
+      over the units. Row 1: the eleven 22/2.2 units, one finger each, D O O O O O I O O O
+      O O D (input XM5 at the centre), gate bars at the bottom joined on met1 (pg). Under
+      each unit, straight below its source column, its res_high_po 1/22 in the same well,
+      its top head on the source (s) by a met2 stub across pg, its bottom head on the
+      ring (vdd). The dummies' resistors have both ends on vdd.
+    - Row 2, 1.3 um above the vdd well: the eleven cascodes 20/0.5 and two dummies, two
+      fingers of 10 um each (sources outside, the drain on the middle column), each in its
+      own n-well, all thirteen wells alike, with an n-tap strip under the diffusion tied to
+      the sources on li1. Each unit's drain column runs straight up into its cascode's
+      first source column; gate bars on top on the pc strap. r runs on met2 under the
+      cascodes' poly ends, from a short met1 stub on each drain. pg comes up on met1 over
+      the middle of XM5's gate; d goes down on met1 from XM6's drain through the gap beside
+      XM5, over a vdd li1 patch where it crosses the substrate, then on met2 between the
+      resistors.
+    - Below, one deep n-well (64/18) whose n-well ring is the vdd well: two isolated
+      p-wells side by side, split by an n-well bar under d's route. The left one holds the
+      follower XMF (12 fingers of 10 um, vdd on the seven even columns, pg on the six odd
+      ones, gate bar d at the bottom) and its p-tap (pg); the right one holds XCD (8.5/8.5,
+      gate vdd at the top, both columns and the p-tap below on d). d leaves on met1 along
+      XCD's tap, over the n-well, to its pad: every wire of d lies over the n-well, XCD's
+      own well or vdd metal. Right of the deep n-well, in the same vdd well, the pc
+      capacitor XCPC (5/5 pfet, columns up onto the ring, gate bar at the bottom); pc comes
+      down to it on met2 inside the ring's right side, hopping r on met1.
     - Above, in a p-tap ring (vss): XMFS (6 fingers of 5 um, pg on the three odd columns),
-      XMPCS, and XRPC as three horizontal res_high_po segments of 50.22 um joined at
-      alternate ends (res_hpo_h).
+      XRPC as three horizontal res_high_po segments of 20 um joined at alternate ends
+      (res_hpo_h), and XMPCS.
     Pads on the right edge (d, vdd, r, nb), vss on the p-ring's top side."""
     c = Cell(ly, "ccii_pmirror")
     n = len(ORDER)
+    cw = mos_width(LC, 2)
     x0 = [k * P for k in range(n)]
     xc = [x + LU + 0.29 for x in x0]          # cascode k: its first source column on unit k's drain
-    units, cascs = [], []
+    active = [k for k in range(n) if ORDER[k] != "D"]
+    kin = ORDER.index("I")
+    units = [mos(c, "p", WU, LU, 1, x0[k], 0.0, gate_top=False) for k in range(n)]
+
+    # vdd n-tap ring round the resistors, its top side under the units' gate bars
+    head = 2.16
+    rtop = -1.71 - 0.69                          # resistors' poly top
+    ry0 = rtop - RU - 2 * head
+    rin = (-1.0, ry0 - 0.68, xc[-1] + cw + 0.9, -1.71)
+    nr = ring(c, "n", *rin)
+    ring_l, ring_r = rin[0] - TAPW / 2, rin[2] + TAPW / 2      # met1 centre lines of the sides
+    ring_b = rin[1] - TAPW / 2
+    xr_pad = nr[2] + 0.85                        # the pads' column
+
+    # n-tap strips up both sides of the unit row and across its top (li1 only there, the
+    # unit-cascode links cross it): the units' middle is then within 15 um of a tap (LU.3)
+    yts1 = WU + 0.595
+    yts2 = yts1 + TAPW
+    ytsc = (yts1 + yts2) / 2
+    for x1 in (rin[0] - TAPW, rin[2]):
+        tap_strip(c, "n", x1, rin[3] + 0.1, x1 + TAPW, yts2)
+    tap_strip(c, "n", rin[0], yts1, rin[2], yts2, m1=False)
+    hbox(c, "li", ytsc, ring_l, ring_r, 0.17)
+
+    # unit resistors under the source columns: top head s, bottom head onto the ring
     for k in range(n):
-        units.append(mos(c, "p", WU, LU, 1, x0[k], 0.0, gate_top=False))
+        xs = units[k].src()[0]
+        bot, top = res_hpo(c, 1.0, RU, xs - 0.5, ry0)
+        yh = (top[1] + top[3]) / 2
+        via1(c, xs, 0.2)
+        vbox(c, "met2", xs, yh, 0.2)
+        via1(c, xs, yh)
+        c.box("met1", xs - 0.17, ring_b, xs + 0.17, bot[3])
+
+    # pg line: the active units' gate bars joined on met1
+    ypg = (units[0].gate[1] + units[0].gate[3]) / 2
+    g1, g2 = units[active[0]].gate, units[active[-1]].gate
+    c.box("met1", g1[0], g1[1], g2[2], g1[3])
+
+    # dummies: gate, source and drain on a met1 plate onto the ring's side (vdd)
+    for k, side in ((0, ring_l - 0.15), (n - 1, ring_r + 0.15)):
+        u = units[k]
+        c.box("met1", min(side, u.sd_x[0] - 0.13), u.gate[1], max(side, u.sd_x[-1] + 0.13), 0.2)
+
+    # cascodes, each in its own n-well with an n-tap strip under it (a5, a7_k)
+    ywell = yts2 + 0.25 + 1.3
+    yct1 = ywell + 0.25
+    yct2 = yct1 + TAPW
+    cascs = []
+    for k in range(n):
         m = mos(c, "p", WC, LC, 2, xc[k], YC0, gate_top=True, sd_m1=False)
         # met1 over the sources' whole length; over the drain (r) only a 0.6 stub at the
         # bottom, where r is strapped: the drain's li1 alone runs beside the gates
@@ -925,37 +1035,11 @@ def ccii_pmirror(ly, pins=True):
             top = YC0 + WC if (j % 2 == 0 or ORDER[k] in ("I", "D")) else YC0 + 0.6
             mcon_row(c, x - 0.085, YC0, x + 0.085, top, False)
             c.box("met1", x - 0.13, YC0, x + 0.13, top)
+        tap_strip(c, "n", xc[k], yct1, xc[k] + cw, yct2, m1=False)
+        for x in m.src():
+            c.box("li", x - 0.085, (yct1 + yct2) / 2, x + 0.085, YC0 + 0.01)
+        c.box("nwell", xc[k] - 0.25, ywell, xc[k] + cw + 0.25, YCT + 0.25)
         cascs.append(m)
-    active = [k for k in range(n) if ORDER[k] != "D"]
-    kin = ORDER.index("I")
-
-    # n-tap ring (vdd)
-    ypc = YCT + 0.475                            # cascode gate bars' centre line (pc strap)
-    ycross = ypc + 0.575                         # ring-crossing vias, under the ring's top side
-    rin = (-0.9, -1.3, xc[-1] + 1.87 + 0.9, ycross + 0.35)
-    nr = ring(c, "n", *rin)
-    ring_l, ring_r = rin[0] - TAPW / 2, rin[2] + TAPW / 2      # met1 centre lines of the sides
-    ring_b = rin[1] - TAPW / 2
-    xr_pad = nr[2] + 0.85                        # the pads' column
-
-    # n-tap strip (li1) between the rows, joined to the ring's sides: the units' middle is
-    # then within 15 um of a tap (LU.3)
-    tap_strip(c, "n", rin[0], WU + 0.595, rin[2], WU + 0.595 + TAPW, m1=False)
-    hbox(c, "li", WU + 0.595 + TAPW / 2, ring_l, ring_r, 0.17)
-
-    # vdd strap over the unit row: 4 um of met2, vias on every source column, both columns
-    # of the dummies and the ring's two sides; out to the vdd pad on the right
-    c.box("met2", ring_l - 0.2, 3.5, ring_r + 0.2, 7.5)
-    vys = [3.8 + 0.485 * j for j in range(8)]
-    for k in range(n):
-        cols = units[k].sd_x if ORDER[k] == "D" else units[k].src()
-        for x in cols:
-            for y in vys:
-                via1(c, x, y)
-    for x in (ring_l, ring_r):
-        for y in vys:
-            via1(c, x, y)
-    hbox(c, "met2", 5.5, ring_r, xr_pad, 0.6)
 
     # unit drain -> cascode source (straight up in met1); cascode sources joined on met2
     for k in range(n):
@@ -963,18 +1047,15 @@ def ccii_pmirror(ly, pins=True):
         c.box("met1", xd - 0.13, WU - 0.1, xd + 0.13, YC0 + 0.1)
         hstrap(c, cascs[k].src(), YC0 + 0.8)
 
-    # dummies: gate, source and drain on vdd
+    # dummy cascodes: gate and columns on one plate (their source is the dummy unit's drain)
     for k in (0, n - 1):
-        u, m = units[k], cascs[k]
-        c.box("met1", u.sd_x[0] - 0.13, u.gate[1], u.sd_x[-1] + 0.13, 0.2)
+        m = cascs[k]
         c.box("met1", m.sd_x[0] - 0.13, YCT - 0.2, m.sd_x[-1] + 0.13, m.gate[3])
 
-    # pg strap under the unit row's gate bars
-    ypg = (units[0].gate[1] + units[0].gate[3]) / 2
-    gxs = [(units[k].gate[0] + units[k].gate[2]) / 2 for k in active]
-    hstrap(c, gxs, ypg)
-    # pg channel: met1 straight up the middle of XM5's gate, over its own poly, so the
-    # outputs on either side stand equally far from it
+    # pc strap over the cascodes' gate bars; pg channel: met1 straight up the middle of
+    # XM5's gate, over its own poly, so the outputs on either side stand equally far from it
+    ypc = YCT + 0.475
+    ycross = ypc + 0.575
     xpg = x0[kin] + SD + LU / 2
     vbox(c, "met1", xpg, ypg - 0.145, ycross)
     via1(c, xpg, ycross)
@@ -982,7 +1063,7 @@ def ccii_pmirror(ly, pins=True):
     # r strap over the cascodes' drains
     # r runs in the row gap, under the cascodes' poly ends: it crosses only the unit-cascode
     # links, no gate (in the cascode row it took 5 fF from pc and 13 fF from the links)
-    yr = YC0 - 0.3
+    yr = snap((yct2 + YC0) / 2)
     c.box("met2", cascs[active[0]].drn()[0] - 0.16, yr - 0.15, xr_pad, yr + 0.15)
     for k in active:
         if k != kin:
@@ -990,34 +1071,27 @@ def ccii_pmirror(ly, pins=True):
             c.box("met1", xd - 0.13, yr - 0.145, xd + 0.13, YC0 + 0.1)
             via1(c, xd, yr)
 
-    # d: XM6's drain column straight down the gap between XM5 and the next unit, under the
-    # pg strap, onto met2 across the ring's bottom side
+    # d: XM6's drain column straight down the gap between XM5 and the next unit, over a vdd
+    # li1 patch where it crosses the substrate between the wells, onto met2 over the pg line
     xd = cascs[kin].drn()[0]
-    ydv = ypg - 0.475
-    vbox(c, "met1", xd, ydv, YC0 + 0.1, M1W)
-    via1(c, xd, ydv)
-
-    # pc strap over the cascodes' gate bars (its vertical comes down from XRPC's end)
-    xr0 = 0.0                                    # XRPC's left end
-    xpc = xr0 + 50.22 + 2 * 2.16 - 1.08          # its right heads' centre line
-    c.box("met2", cascs[active[0]].drn()[0] - 0.16, ypc - 0.15, xpc + 0.15, ypc + 0.15)
-    for k in active:
-        via1(c, cascs[k].drn()[0], ypc)
+    vbox(c, "met1", xd, 0.2, YC0 + 0.1, M1W)
+    via1(c, xd, 0.2)
+    c.box("li", xd - 0.2, ytsc, xd + 0.2, yct1 + 0.12 - 0.2)
 
     # deep n-well: two holes in the n-well, XMF's (pg) left of d's route and XCD's (d) right
     hy2 = rin[1] - TAPW - 0.45                   # holes' top: 0.45 under the ring's n-tap
-    cdw, cdl = 14.0, 14.0
+    cdw, cdl = 8.5, 8.5
     ydt = hy2 - 0.85                             # both devices' diffusion top
     ty2 = ydt - cdw - 0.4                        # XCD's tap strip under it
     ty1 = ty2 - TAPW
-    hy1 = ty1 - 0.2
+    hy1 = min(ty1 - 0.2, ydt - 10.0 - GATE_PAD - 0.35 - 0.6)
     sep = (xd - 0.625, xd + 0.625)               # the n-well bar between the holes
     mfw = mos_width(0.5, 12)
     hole_f = (sep[0] - mfw - 1.33, hy1, sep[0], hy2)
     hole_c = (sep[1], hy1, sep[1] + mos_width(cdl, 1) + 0.92, hy2)
     dnw = (hole_f[0] - 1.05, hy1 - 1.05, hole_c[2] + 1.05, hy2 + 1.05)
     c.box("dnwell", *dnw)
-    box_with_holes(c, "nwell", [(nr[0] - 0.25, dnw[1] - 0.5, nr[2] + 0.25, nr[3] + 0.25)],
+    box_with_holes(c, "nwell", [(nr[0] - 0.25, dnw[1] - 0.5, nr[2] + 0.25, yts2 + 0.25)],
                    [hole_f, hole_c])
 
     # XMF: gate bar (d) at the bottom; vdd columns up to a met1 plate on the ring's bottom
@@ -1031,8 +1105,9 @@ def ccii_pmirror(ly, pins=True):
     vbox(c, "li", xtf, mf.y1 + 0.05, mf.y2 - 0.05, 0.17)
     ypga = (mf.y1 + mf.y2) / 2
     hstrap(c, mf.drn() + [xtf], ypga)
-    xpgl = mf.drn()[3]                           # up to the pg strap
+    xpgl = mf.drn()[3]                           # up between two resistors to the pg line
     vbox(c, "met2", xpgl, ypga, ypg)
+    via1(c, xpgl, ypg)
 
     # XCD: gate bar (vdd) at the top, a met1 plate onto the ring; columns down to the tap
     cd = mos(c, "n", cdw, cdl, 1, sep[1] + 0.45, ydt - cdw, gate_top=True)
@@ -1043,72 +1118,72 @@ def ccii_pmirror(ly, pins=True):
     for x in cd.sd_x:
         c.box("met1", x - 0.13, ytd, x + 0.13, cd.y1 + 0.01)
 
-    # d: down the n-well bar to XMF's gate bar and XCD's left column, out along XCD's tap
+    # d: down between the resistors and the n-well bar to XMF's gate bar, across to XCD's
+    # left column, out along XCD's tap
     yfg = (mf.gate[1] + mf.gate[3]) / 2
-    vbox(c, "met2", xd, yfg, ydv)
+    vbox(c, "met2", xd, yfg, 0.2)
     via1(c, xd, yfg)
     hbox(c, "met1", yfg, mf.gate[2] - 0.1, cd.sd_x[0] + 0.13)
+    c.box("met1", cd.sd_x[0] - 0.13, yfg - 0.15, cd.sd_x[0] + 0.13, ytd)
     hbox(c, "met1", ytd, hole_c[2] - 0.2, xr_pad - 0.4)
     via1_end(c, xr_pad - 0.55, ytd)
     hbox(c, "met2", ytd, xr_pad - 0.55, xr_pad)
 
     # NMOS part above, in a p-tap ring (vss)
-    YA0 = nr[3] + 0.9 + TAPW + 1.4               # bottom of the NMOS devices' diffusion
-    seg0 = 6.6                                   # XRPC's first segment over YA0
-    pin = (rin[0], YA0 - 1.4, rin[2], YA0 + seg0 + 5.0 + 0.8)
-    pr = ring(c, "p", *pin)
+    pin1 = ycross + 0.86
+    YA0 = pin1 + 1.4                             # bottom of the NMOS devices' diffusion
+    pin = (rin[0], pin1, rin[2], YA0 + 5.8)
+    ring(c, "p", *pin)
     pring_l, pring_r = pin[0] - TAPW / 2, pin[2] + TAPW / 2
     pring_t = pin[3] + TAPW / 2
 
     # XMFS: 6 fingers of 5 um, l = 2 (total 30 um); pg on the 3 odd columns
-    fs = mos(c, "n", 5.0, 2.0, 6, 10.0, YA0, gate_top=False)
-    # XMPCS: 2/2, left column vss, right column pc
-    xps = xpc - 0.6 - 2.58
-    ps = mos(c, "n", 2.0, 2.0, 1, xps, YA0, gate_top=False)
-    for x in ps.sd_x:                            # li 0.08 past the end licons at w = 2
-        c.box("li", x - 0.085, YA0 - 0.03, x + 0.085, YA0 + 2.03)
-    # XRPC: three horizontal segments of 50.22, 2.0 apart
-    lseg = 50.22
-    segs = [res_hpo_h(c, 1.0, lseg, xr0, YA0 + seg0 + 2.0 * j) for j in range(3)]
-    c.box("rpm", xr0 - 0.2, YA0 + seg0 - 0.2, xr0 + lseg + 4.32 + 0.2, YA0 + seg0 + 5.2)
-
-    # pg: XMFS's odd columns on a met2 strap from XRPC's pg end to the channel from the units
-    ypgn = YA0 + 3.0
-    hl = segs[0][0]
-    xpgr = (hl[0] + hl[2]) / 2
-    c.box("met2", xpgr - 0.15, ypgn - 0.15, xpg + 0.15, ypgn + 0.15)
-    for x in fs.drn():
-        via1(c, x, ypgn)
-    vbox(c, "met2", xpg, ycross, ypgn)
-    via1(c, xpgr, (hl[1] + hl[3]) / 2)
-    vbox(c, "met2", xpgr, ypgn, (hl[1] + hl[3]) / 2)
-
-    # XRPC's joints: right ends of segments 0-1, left ends of 1-2
+    fs = mos(c, "n", 5.0, 2.0, 6, 4.0, YA0, gate_top=False)
+    # XRPC: three horizontal segments of 20, 2.0 apart, pg at the first one's left end
+    # over the pg channel
+    lseg = 20.0
+    xr0 = xpg - 1.08
+    segs = [res_hpo_h(c, 1.0, lseg, xr0, YA0 + 2.0 * j) for j in range(3)]
+    c.box("rpm", xr0 - 0.2, YA0 - 0.2, xr0 + lseg + 2 * head + 0.2, YA0 + 5.2)
     for (a, b, side) in ((0, 1, 1), (1, 2, 0)):
         ha, hb = segs[a][side], segs[b][side]
         c.box("met1", ha[0], ha[1], ha[2], hb[3])
+    # XMPCS: 2/2, left column vss, right column pc
+    ps = mos(c, "n", 2.0, 2.0, 1, xr0 + lseg + 2 * head + 0.8, YA0, gate_top=False)
+    for x in ps.sd_x:                            # li 0.08 past the end licons at w = 2
+        c.box("li", x - 0.085, YA0 - 0.03, x + 0.085, YA0 + 2.03)
 
-    # pc: from segment 2's right end (met2 down over the joint), met1 past XMPCS's drain,
-    # met2 across both rings onto the pc strap
+    # pg: XMFS's odd columns on a met2 strap to XRPC's pg end, where the channel comes up
+    ypgn = YA0 + 0.5
+    c.box("met2", fs.drn()[0] - 0.16, ypgn - 0.15, xpg + 0.15, ypgn + 0.15)
+    for x in fs.drn():
+        via1(c, x, ypgn)
+    vbox(c, "met2", xpg, ycross, ypgn)
+    via1(c, xpg, ypgn)
+
+    # pc: from segment 2's right end on met1 past XMPCS's drain, met2 across the ring onto
+    # the pc strap
+    xpc = ps.drn()[0] + 0.745
     hr = segs[2][1]
     yh = (hr[1] + hr[3]) / 2
-    via1(c, xpc, yh)
-    ypcv = YA0 + seg0 - 0.8                      # under the first segment
-    vbox(c, "met2", xpc, ypcv, yh)
-    via1(c, xpc, ypcv)
-    vbox(c, "met1", xpc, YA0 + 0.05, ypcv)
+    hbox(c, "met1", yh, hr[0], xpc + 0.15, 0.34)
+    vbox(c, "met1", xpc, YA0 + 0.05, yh)
     hbox(c, "met1", YA0 + 1.73, ps.drn()[0] - 0.13, xpc + 0.15)
     via1(c, xpc, YA0 + 0.2)
     vbox(c, "met2", xpc, ypc - 0.15, YA0 + 0.2)
+    c.box("met2", cascs[active[0]].drn()[0] - 0.16, ypc - 0.15, xpc + 0.15, ypc + 0.15)
+    for k in active:
+        via1(c, cascs[k].drn()[0], ypc)
 
     # vss: XMFS's sources on a met2 strap to the ring's left side, XMPCS's to its right side
-    yvs = YA0 + 1.2
+    yvs = YA0 + 2.5
     c.box("met2", pring_l - 0.16, yvs - 0.15, fs.src()[-1] + 0.16, yvs + 0.15)
     for x in fs.src() + [pring_l]:
         via1(c, x, yvs)
-    c.box("met2", ps.src()[0] - 0.16, yvs - 0.15, pring_r + 0.16, yvs + 0.15)
+    yvp = YA0 + 1.2
+    c.box("met2", ps.src()[0] - 0.16, yvp - 0.15, pring_r + 0.16, yvp + 0.15)
     for x in ps.src() + [pring_r]:
-        via1(c, x, yvs)
+        via1(c, x, yvp)
 
     # nb: XMFS's and XMPCS's gate bars on met1, out over the ring's right side on met2
     ynb = (fs.gate[1] + fs.gate[3]) / 2
@@ -1117,8 +1192,31 @@ def ccii_pmirror(ly, pins=True):
     via1(c, xnb, ynb)
     hbox(c, "met2", ynb, xnb - 0.16, xr_pad)
 
+    # vdd: the right tap strip out to its pad
+    yvdd = 5.5
+    via1(c, ring_r, yvdd)
+    hbox(c, "met2", yvdd, ring_r, xr_pad, 0.6)
+
+    # XCPC: in the vdd well under the ring's bottom right corner, gate bar (pc) at the
+    # bottom, 4 um clear of d; both columns straight up onto the ring
+    cp = mos(c, "p", 5.0, 5.0, 1, 48.0, rin[1] - TAPW - 0.59 - 5.0, gate_top=False)
+    for x in cp.sd_x:
+        c.box("met1", x - 0.13, cp.y2 - 0.01, x + 0.13, ring_b)
+
+    # pc down to it on met2 inside the ring's right side, over the n-well; r hopped on met1
+    xpr = rin[2] - 0.36
+    ycp = (cp.gate[1] + cp.gate[3]) / 2
+    c.box("met1", cp.gate[0], cp.gate[1], xpr + 0.13, cp.gate[3])
+    via1(c, xpr, ycp)
+    hbox(c, "met2", ypc, xpc, xpr + 0.15)
+    vbox(c, "met2", xpr, yr + 0.6, ypc + 0.15)
+    vbox(c, "met2", xpr, ycp, yr - 0.6)
+    vbox(c, "met1", xpr, yr - 0.6, yr + 0.6, M1W)
+    via1(c, xpr, yr + 0.6)
+    via1(c, xpr, yr - 0.6)
+
     # pads
-    pad(c, "vdd", xr_pad, 5.5, pins)
+    pad(c, "vdd", xr_pad, yvdd, pins)
     pad(c, "vss", 40.0, pring_t, pins)
     via1(c, 40.0, pring_t)
     pad(c, "r", xr_pad, yr, pins)
@@ -1432,7 +1530,7 @@ def tobresonread(ly, pins=True):
 # the upper row, left to right: (leaf, rotation in degrees so that its ports face down,
 # left edge); M4 stands over I1's pad (x), the pmirror's d pad at its near end, beside M4's
 UPPER = [("ccii_ea", 270, -10.5), ("ccii_input", 270, 32.5), ("ccii_pmirror", 270, 46.6),
-         ("ccii_nmirror", 90, 114.8)]
+         ("ccii_nmirror", 90, 138.8)]
 # stubs that step aside on met4 before they go down: (leaf, net) -> step in x
 JOG = {("ccii_nmirror", "ia"): 2.0}
 
