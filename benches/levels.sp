@@ -1,24 +1,6 @@
-* levels: headroom of every stack at the settled idle point, at every corner
-* Each figure is the least saturation margin |V_DS| - |V_DSsat| - 50 mV (in mV) of the
-* devices named beside it, at the end of a 25 us transient with no input (architecture,
-* headroom table: each rule holds with 50 mV to spare when the figure is >= 0). The
-* reference current is the deck parameter ibias.
-*   i1_mv       I1 (drain at x = 0.5 V, over its 20 kOhm)
-*   k_mv        K sink: a K unit and its cascode
-*   m4_mv       the input cascode M4 (x to d)
-*   ea_tail_mv  the error amplifier's tail
-*   ea_out_mv   the error amplifier's output stacks at g (NMOS cascode, PMOS load)
-*   pmirror_mv  pmirror input unit and cascode, an output unit and its cascode
-*   pg_sink_mv  the sink under the pmirror's follower (the PMOS gate line's floor)
-*   nmirror_mv  nmirror input unit and cascode, an output unit and its cascode
-*   fvf_mv      the nmirror's flipped follower and its PMOS source (b)
-*   rb_source_mv    the rb line's source XMRBP (the kcas chain's current too)
-*   pc_sink_mv      the sink under the pmirror's cascode line pc (XMPCS)
-*   kcas_replica_mv the K cascode's replica XMKR
-*   kcas_amp_mv     the amplifier that holds kd at V(x): tail, pair and loads
-*   lines_mv        the other line devices: units B and A, the nb and ncas sources
-* residual_ua: the second mirror's input bias at rest (id of its input unit), which the
-* residual M I1 - K Iref moves (design review R3).
+* levels: headroom of every stack at the settled idle point
+* each figure is the least |V_DS| - |V_DSsat| - 50 mV, in mV, of its devices after 25 us
+* with no input; residual_ua is the second mirror's input bias at rest
 .include cells/tobresonread.spice
 Vdd vdd 0 {vdd}
 .param ibias=10u
@@ -42,6 +24,10 @@ Cl z 0 2p
 .save @m.x1.xea.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.x1.xea.xm8.msky130_fd_pr__pfet_01v8[vds]
 .save @m.x1.xea.xm8.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.x1.xea.xm3.msky130_fd_pr__nfet_01v8[vds]
+.save @m.x1.xea.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.x1.xea.xmfp.msky130_fd_pr__pfet_01v8[vds]
+.save @m.x1.xea.xmfp.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.x1.xpm.xm5.msky130_fd_pr__pfet_01v8[vds]
 .save @m.x1.xpm.xm5.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.x1.xpm.xm6.msky130_fd_pr__pfet_01v8[vds]
@@ -109,6 +95,10 @@ let ea_out_mv_0 = abs(@m.x1.xea.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.x
 let ea_out_mv_1 = abs(@m.x1.xea.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xea.xm8.msky130_fd_pr__pfet_01v8[vdsat])
 let ea_out_mv = 1000*(min(ea_out_mv_0[length(ea_out_mv_0)-1], ea_out_mv_1[length(ea_out_mv_1)-1])) - 50
 echo "ea_out_mv = $&ea_out_mv"
+let ea_sink_mv_0 = abs(@m.x1.xea.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xea.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+let ea_sink_mv_1 = abs(@m.x1.xea.xmfp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xea.xmfp.msky130_fd_pr__pfet_01v8[vdsat])
+let ea_sink_mv = 1000*(min(ea_sink_mv_0[length(ea_sink_mv_0)-1], ea_sink_mv_1[length(ea_sink_mv_1)-1])) - 50
+echo "ea_sink_mv = $&ea_sink_mv"
 let pmirror_mv_0 = abs(@m.x1.xpm.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xpm.xm5.msky130_fd_pr__pfet_01v8[vdsat])
 let pmirror_mv_1 = abs(@m.x1.xpm.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xpm.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let pmirror_mv_2 = abs(@m.x1.xpm.xm7_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xpm.xm7_1.msky130_fd_pr__pfet_01v8[vdsat])

@@ -2,7 +2,9 @@
 .include benches/resonator.spice
 .include cells/tobresonread.spice
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+* the reference and the pad are parameters, so rows can hold them at 8-12 ua and 3 pf
+.param ibias=10u cpad=1p
+Iref vdd ibias {ibias}
 Vy y 0 0.5
 Vzr vdd zret 0
 X1 vdd 0 ibias y x z zret tobresonread
@@ -10,7 +12,7 @@ Iin 0 x dc 0 ac 1
 Vdrv vd 0 dc 2.5
 Rs vd drv 50
 Xres drv x 0 resonator vpol=2
-Cpad x 0 1p
+Cpad x 0 {cpad}
 Cl z 0 2p
 .control
 set num_threads=1

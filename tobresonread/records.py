@@ -329,7 +329,7 @@ def bench_params(corners=CORNERS, run=True, out=f"{SCRATCH}/model", jobs=2):
 MODEL_AMPS = np.geomspace(0.05e-6, 2e-6, 30)
 TRANSISTOR_AMPS = (0.2e-6, 0.5e-6, 0.9e-6, 1.2e-6)
 THD_DECK = "benches/thd.sp"
-THD_SOURCE = "sin(0 0.5u 1.5meg)"
+THD_SOURCE = "sin({idc} 0.5u 1.5meg)"
 
 
 def _toml(v):
@@ -376,7 +376,7 @@ def write_thd_config(amps=TRANSISTOR_AMPS, where=SCRATCH):
     for amp in amps:
         name = _bench_name(amp)
         path = f"{where}/{name}.sp"
-        body = deck.replace(THD_SOURCE, f"sin(0 {amp * 1e6:.4g}u 1.5meg)")
+        body = deck.replace(THD_SOURCE, f"sin({{idc}} {amp * 1e6:.4g}u 1.5meg)")
         title = (f"* {name}: a copy of {THD_DECK} with a {amp * 1e6:.4g} uA-peak source "
                  f"(written by {COMMAND})\n")
         with open(os.path.join(ROOT, path), "w") as fh:

@@ -23,17 +23,31 @@ KEYS = ("sweep_ms", "acquire_ms", "error_ppm", "bound_ppm", "expected_ppm", "amp
         "d_top", "locked", "case_failures")
 
 
-def compile_bench(out, bench):
-    image = os.path.join(out, f"{bench}.vvp")
+def compile_bench(out, bench, jobs):
     source = os.path.join(ROOT, "benches", "rtl", f"{bench}.sv")
-    subprocess.run(["iverilog", "-g2012", "-o", image, source, RTL], check=True)
-    return image
+    if bench == "tb_reset":
+        image = os.path.join(out, f"{bench}.vvp")
+        subprocess.run(["iverilog", "-g2012", "-o", image, source, RTL], check=True)
+        return ["vvp", "-n", image]
+
+    # the loop bench under Verilator: about twenty times faster than Icarus, with the same
+    # $dist_normal draws; the reset test stays in Icarus, whose four-state values show an unknown
+    build = os.path.join(out, f"{bench}_verilator")
+    log = os.path.join(out, "verilator.log")
+    with open(log, "w") as fh:
+        code = subprocess.run(["verilator", "--binary", "--timing", "-O3", "-Wno-WIDTH", "-j", str(jobs),
+                               "--top-module", bench, "-Mdir", build, source, RTL],
+                              stdout=fh, stderr=subprocess.STDOUT).returncode
+    if code != 0:
+        print(f"verilator failed (exit {code}): {log}", file=sys.stderr)
+        sys.exit(1)
+    return [os.path.join(build, f"V{bench}"), "+verilator+quiet"]
 
 
-def run_case(out, image, name, args):
+def run_case(out, command, name, args):
     log = os.path.join(out, f"{name}.log")
     with open(log, "w") as fh:
-        code = subprocess.run(["vvp", "-n", image, *args], stdout=fh, stderr=subprocess.STDOUT).returncode
+        code = subprocess.run([*command, *args], stdout=fh, stderr=subprocess.STDOUT).returncode
     with open(log) as fh:
         text = fh.read()
     figures = dict(FIGURE.findall(text))
@@ -50,10 +64,10 @@ def main():
     out = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "rtl")
     os.makedirs(out, exist_ok=True)
     start = time.time()
-    image = compile_bench(out, "tb_reset" if options.reset else "tb_osc_track")
+    command = compile_bench(out, "tb_reset" if options.reset else "tb_osc_track", max(1, options.jobs))
 
     if options.reset:
-        name, code, figures = run_case(out, image, "reset", [])
+        name, code, figures = run_case(out, command, "reset", [])
         if code != 0 or "failures" not in figures:
             print(f"reset bench did not finish (exit {code})", file=sys.stderr)
             return 1
@@ -65,7 +79,7 @@ def main():
 
     cases = [c for c in CASES if not options.cases or c[0] in options.cases]
     with ThreadPoolExecutor(max(1, options.jobs)) as pool:
-        results = list(pool.map(lambda c: run_case(out, image, *c), cases))
+        results = list(pool.map(lambda c: run_case(out, command, *c), cases))
 
     failures, broken = 0, 0
     for name, code, figures in results:

@@ -240,7 +240,7 @@ module tb_osc_track;
                         // at 60 degrees off the loop is four times slower, so its pull-in reaches into the window
                         expect_ppm = -$tan((lag_deg - trim_deg) * PI / 180.0) / (2.0 * Q) * 1e6;
                         $display("  expected_ppm = %0.3f", expect_ppm);
-                        if ($abs(ppm - expect_ppm) > bound_ppm - 0.1 * expect_ppm) failures++;
+                        if ((ppm > expect_ppm ? ppm - expect_ppm : expect_ppm - ppm) > bound_ppm - 0.1 * expect_ppm) failures++;
                     end
                 end
             end
