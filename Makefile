@@ -1,11 +1,14 @@
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIG := signoff/tobresonread.toml
-# the analog configuration first (drc, lvs, pex of every drawn cell), then the main one,
-# then the schematic-only levels configuration, then the oscillator's logic
+# one after another, each extracting its own cells into build/signoff/NAME/: beside the
+# read-out's runs the flow took more than its bench's 40 minutes
 CONFIGS := signoff/tobresonread_analog.toml signoff/tobresonread.toml signoff/tobresonread_levels.toml \
            signoff/osc_track.toml
 JOBS ?= $(shell nproc)
+FLOW_THREADS ?= $(JOBS)
+RTL_JOBS ?= $(shell echo $$(( ($(JOBS) + 1) / 2 )))
+READOUT_JOBS ?= $(JOBS)
 CORNER ?= tt
 
 .PHONY: resonance test deps pytest gds signoff bench plots records rtl rtl-reset flow
@@ -27,17 +30,29 @@ deps:
 gds: deps
 	python3 layout/draw.py build/gds
 
+# every configuration runs even if one fails; the target fails unless each ends SIGNOFF PASS
+# or OPEN
 signoff:
 	@mkdir -p build
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
-	@for c in $(CONFIGS); do \
-	  n=$$(basename $$c .toml); \
-	  echo "--- signoff run $$c ---"; \
-	  signoff run $$c -j $(JOBS) | tee build/signoff-$$n.log; \
-	  tail -n 1 build/signoff-$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || \
-	    { echo "$$c: the sign-off run did not end SIGNOFF PASS or OPEN"; exit 1; }; \
-	done
+	@$(MAKE) --no-print-directory -k -j 1 \
+	  $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+# osc_track's four benches start at once
+signoff-osc_track: RUN_JOBS = 4
+signoff-osc_track: export FLOW_THREADS := $(FLOW_THREADS)
+signoff-osc_track: export RTL_JOBS := $(RTL_JOBS)
+$(patsubst signoff/%.toml,signoff-%,$(filter-out signoff/osc_track.toml,$(CONFIGS))): RUN_JOBS = $(READOUT_JOBS)
+
+signoff-%:
+	@mkdir -p build
+	@echo "--- signoff run signoff/$*.toml -j $(RUN_JOBS) ---"
+	@start=$$(date +%s); \
+	  signoff run signoff/$*.toml -j $(RUN_JOBS) 2>&1 | tee build/signoff-$*.log || true; \
+	  echo "--- signoff/$*.toml took $$(( ($$(date +%s) - start + 30) / 60 )) minutes ---"
+	@grep -E '^SIGNOFF ' build/signoff-$*.log | tail -n 1 | grep -Eq '^SIGNOFF (PASS|OPEN) ' || \
+	  { echo "signoff/$*.toml: the sign-off run did not end SIGNOFF PASS or OPEN"; exit 1; }
 
 # one bench at one corner while designing: make bench BENCH=ac CORNER=ss_hot
 bench: gds
@@ -59,7 +74,7 @@ records: gds
 	python3 -m tobresonread.records
 	python3 -m tobresonread.oscillator_records
 
-# the tracking loop's logic: the Icarus loop bench (its cases in parallel, JOBS at a
+# the tracking loop's logic: the Verilator loop bench (its cases in parallel, JOBS at a
 # time) and the reset test, scratch in build/rtl/
 rtl:
 	python3 benches/rtl/run.py -j $(JOBS)
@@ -70,4 +85,4 @@ rtl-reset:
 # osc_track through the OpenROAD flow on sky130hd (scratch in build/flow/), then its
 # slacks at the slow and fast corners, drc counts, cells and area
 flow:
-	NUM_CORES=$(JOBS) flow/run.sh
+	FLOW_THREADS=$(JOBS) flow/run.sh

@@ -8,7 +8,15 @@ results=$work/results/sky130hd/osc_track/base
 logs=$work/logs/sky130hd/osc_track/base
 reports=$work/reports/sky130hd/osc_track/base
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
-flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-$(nproc)}")
+
+# signoff hands its command benches NUM_CORES=1 and OMP_NUM_THREADS=1, which would leave the
+# router on one thread: the flow takes FLOW_THREADS, by default half the machine's cores
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+threads=${FLOW_THREADS:-$(( (cores + 1) / 2 ))}
+# and it runs without the make flags of whatever make called it (make test's -j and -k
+# would run the flow's own stages out of order)
+flow=(env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL OMP_NUM_THREADS="$threads" make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
+      NUM_CORES="$threads")
 
 rm -rf "$work"
 mkdir -p "$work"
