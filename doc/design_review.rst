@@ -11,7 +11,8 @@ those of 2026-12-24:
 - **analog**: ``signoff run signoff/tobresonread_analog.toml`` (drc, lvs, pex of the six
   cells, one row a block, the layout fault);
 - **crossings**: ``signoff sim`` of the block benches on their extractions at the five
-  crossings (design notes, note 36);
+  crossings (design notes, note 36), and of the top's noise bench (3 pF at x) and thd bench
+  at ibias 8, 10 and 12 µA on the extraction of the redrawn top (design note 111);
 - **records**: ``make records``;
 - **pytest**: ``python3 -m pytest tests``.
 
@@ -34,17 +35,17 @@ Design review of the plan
      - ss_cold, node d: the pmirror's diode left M4 no headroom; Zin 3-10 kΩ
      - high
      - active-input pmirror, an NMOS follower from d drives the gate line
-     - levels (m4, pmirror, pg_sink) at every corner: M4 keeps 505.8 mV over V_DSsat + 50 mV at ss_cold, the pmirror stacks 21.4 mV (ff_cold), the follower's sink 246.7 mV; met
+     - levels (m4, pmirror, pg_sink) at every corner: M4 keeps 401.3 mV over V_DSsat + 50 mV at ss_cold, the pmirror stacks 27.1 mV (ff_cold, 8 µA), the follower's sink 143.6 mV; met
    * - R2
      - tt and ss_hot, ac: the matched arrays' 1.5-3 pF left 4 MHz of bandwidth
      - high
      - followers charge the gate lines; local loops as own rows
-     - main: ac and loop at every corner: bandwidth 18.6 MHz (ff_hot) or more; local loops 67.7° (pmirror) and 64.0° (nmirror) or more; met
+     - main: ac and loop at every corner: bandwidth 21.7 MHz (ss_hot) or more; local loops 64.2° (pmirror) and 66.0° (nmirror) or more; met
    * - R3
      - tt at 3σ: the residual into the second mirror unbudgeted, 3 µA at 3σ
      - high
      - I1, K and the reference in one common-centroid row at one V_DS
-     - main: offset, 100 samples (residual_3sigma, gain_3sigma); levels (residual): second mirror's bias 11.9 µA at mean − 3σ (≥ 7), 14.8-15.1 µA at rest; gain 97.0-103.3 at ±3σ; met
+     - main: offset, 100 samples (residual_3sigma, gain_3sigma); levels (residual): second mirror's bias 13.1 µA at mean − 3σ (≥ 7), 14.8-15.1 µA at rest; gain 97.8-102.8 at ±3σ; met
    * - R4
      - ff_hot in the THD trough: the K cascode in triode
      - high
@@ -54,7 +55,7 @@ Design review of the plan
      - ss_hot, x: a cascoded I1 cannot keep its noise overdrive
      - high
      - I1 one long degenerated unit, no cascode
-     - levels (levels_i1 at 8, 10, 12 µA) and main noise: I1 37.9 mV at ss_hot and 12 µA; noise 1.91 pA/√Hz at ff_hot (≤ 2); met, with 0.09 pA/√Hz to spare
+     - levels (levels_i1 at 8, 10, 12 µA) and main noise: I1 38.0 mV at ss_hot and 12 µA; noise 1.71 pA/√Hz at ff_hot (≤ 2), 1.85 with 3 pF at x and 12 µA (C1); met
    * - R6
      - records at 1 and 20 V: scaling Rres alone moves Q by V²
      - medium
@@ -120,7 +121,7 @@ Review of the layout plan
      - residual_3sigma: MAS copied a diode in another block
      - medium
      - MAS copies a local diode fed by one unit of the matched row
-     - main offset, levels residual: second mirror's bias 11.9 µA at mean − 3σ (≥ 7), 14.8-15.1 µA at rest; gain 97.0-103.3 at ±3σ; met
+     - main offset, levels residual: second mirror's bias 13.1 µA at mean − 3σ (≥ 7), 14.8-15.1 µA at rest; gain 97.8-102.8 at ±3σ; met
    * - L5
      - faults and lvs: no check caught a fault after layout
      - high
@@ -144,26 +145,26 @@ Review of the signed-off read-out, off its bench
      - high
      - the pmirror's integrating capacitor returned to vdd in an isolated p-well; MF and MG
        in isolated p-wells tied to their sources (design notes 30, 31, 35)
-     - main: psrr bench, own row psrr_input (≤ 1 nA/mV) at every corner: 0.59-0.90 nA/mV (worst ss_cold), 0.81 at the crossings; met
+     - main: psrr bench, own row psrr_input (≤ 1 nA/mV) at every corner: 0.57-0.88 nA/mV (worst ss_cold); met
    * - S2
      - THD at ss_hot: −38.4 dB at mean + 3σ, −37.7 dB at 8 µA
      - high
      - 15 µA into the second mirror (MAS 108/2 over MAD 72/2), C_b and R_Z re-tuned (design
        notes 44, 45, 35)
      - main: own rows thd_ibias (8 and 12 µA, every corner) and thd_mismatch (ss_hot, 30
-       samples, mean + 3σ); supply_budget (≤ 470 µA at tt): 8 µA −41.6 dB (ss_hot), 12 µA −48.5 dB or less; ss_hot mean + 3σ −43.5 dB; supply 441.3 µA; met
+       samples, mean + 3σ); supply_budget (≤ 470 µA at tt): 8 µA −43.3 dB (ss_hot), 12 µA −50.5 dB or less; ss_hot mean + 3σ −45.8 dB; supply 449.5 µA; met
    * - S3
      - a 2-3 pF pad took the x loop to 46.5-54.5°
      - high
      - 5 kΩ in series with the error amplifier's compensation capacitor (design note 34)
-     - main: own row pm_pad_3p (loop at 3 pF) at every corner: 67.3° (ff_hot) or more with 3 pF; Zin 0.89 kΩ at worst (≤ 1.5 kΩ aim); met
+     - main: own row pm_pad_3p (loop at 3 pF) at every corner: 66.2° (ff_hot) or more with 3 pF; Zin 0.93 kΩ at worst (≤ 1.5 kΩ aim); met
    * - S4
      - XMRBP in triode at ss, XMPCS near it; the K drains 0.426-0.575 V against I1's 0.5 V
      - medium
      - kd held at V(x) by a local amplifier that also drives rb; pmirror units 22/2.2 so the pc
        sink has headroom (design notes 33, 40-43)
      - levels: binding rows for I1, the rb source, the pc sink, the kcas replica and amplifier
-       and the other lines at 8, 10 and 12 µA; main: pm_kd (the amplifier's loop): least margins 18.6 mV (pc sink), 22.1 mV (kd amplifier), 37.9 mV (I1), 61.7 mV (rb source), all at 12 µA; kd servo loop 71.9° or more; met
+       and the other lines at 8, 10 and 12 µA; main: pm_kd (the amplifier's loop): least margins 18.1 mV (pc sink), 21.9 mV (kd amplifier), 38.0 mV (I1), 61.5 mV (rb source), all at 12 µA; kd servo loop 71.8° or more; met
    * - S5
      - the crossings of the ranges were never run
      - medium
@@ -175,7 +176,7 @@ Review of the signed-off read-out, off its bench
      - rows on the model's bw, Zin and noise; a strict loader; tests against a nodal solution;
        a third circuit fault that moves Zin (design notes 60-64)
      - main: model_bw_agreement, model_zin_agreement, model_noise_agreement; the fault
-       circuit_ea_cascode_from_nb; pytest: within 4.7 % (bw, ff_hot), 0.95 % (Zin, ss_cold), 0.055 dB (noise, ss_hot); the fault caught at every corner (Zin 37-39 % off); a pole at a quarter of its value fails a row at every corner (trial on a copy); pytest: removing the x loop term or flipping its sign fails 34 tests
+       circuit_ea_cascode_from_nb; pytest: within 6.3 % (bw, ff_hot), 0.79 % (Zin, ff_cold), 0.009 dB (noise, ff_hot); the fault caught at every corner (Zin 37-39 % off); a pole at a quarter of its value fails a row at every corner (trial on a copy); pytest: removing the x loop term or flipping its sign fails 34 tests
    * - S7
      - the records kept f at 1.50253 MHz from 1 to 20 V
      - high
@@ -186,14 +187,87 @@ Review of the signed-off read-out, off its bench
      - medium
      - dummies and 2 µm of well round the pair and loads; row D K K K K K B I1 R A K K K K K D;
        nb's pin on the channel side; pg channel centred (design notes 80, 81)
-     - analog (drc, lvs, pex); main offset, 100 samples: drc, lvs and pex pass; offset −7.29 to +5.86 mV at mean ± 3σ, unchanged within 0.2 mV (the mismatch model holds no well-proximity or gradient term, so the move cannot show in simulation)
+     - analog (drc, lvs, pex); main offset, 100 samples: drc, lvs and pex pass; offset −6.42 to +5.15 mV at mean ± 3σ (−7.29 to +5.86 before the noise change of design note 104) (the mismatch model holds no well-proximity or gradient term, so the move cannot show in simulation)
+
+Review of the front-end and tracking plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 35
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - F1
+     - the RTL bench acquires at S/σ ≈ 0.3, ten times the real 0.027 at 2 V
+     - high
+     - acquisition and lock cases at each bias's real S/σ; sweep rate and threshold from c_i
+       at D_acq
+     - not built yet: the loop bench's cases still run at S/σ ≈ 0.3 (signoff/pending lists
+       the front-end blocks this needs)
+   * - F2
+     - a type-II loop's peaking raises the word's Allan deviation 1.27 times at 2 V
+     - high
+     - the word as W plus the detuning c_q reads, averaged over its window
+     - not built yet: osc_track is of type I in frequency
+   * - F3
+     - 15 V, 0.026 gap: the floor is 0.96 ppm against the 0.6 ppm row
+     - high
+     - the row stays pending with this analysis unless a tip past the fold or a quieter read
+       of x gains 2.2-2.7 times
+     - main: oscillator bench, osc_allan_15v 1.43-1.89 ppm (ss_cold worst), pending after
+       three recorded attempts (design notes 101, 102); the read-out's noise fell by 10 %
+       (design note 104), which this row needs about three times of
+   * - F4
+     - osc_gain's gain drift and V_t's poly reach the word: 47 ppm over 105 °C at 15 V
+     - high
+     - gain drift ≤ 0.2 dB, V_t from R_L's units, a 10-bit drive, the model taking G at each
+       temperature
+     - not built yet: osc_gain, osc_comp and osc_dac (signoff/pending)
+   * - F5
+     - a deterministic mixed run cannot judge the one-bit interface
+     - medium
+     - a seeded-noise run of osc_gain, osc_comp and the sampling flop at every corner
+     - not built yet: osc_interface (signoff/pending)
+
+Review of the landed read-out under its operating conditions
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 35
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - C1
+     - input noise 2.11-2.15 pA/√Hz at ff_hot with 3 pF at x and ibias 10-12 µA
+     - high
+     - the pmirror's units over 7.3 kΩ of poly, the cascodes 20/0.5 in matched wells of their
+       own, pc 20 kΩ under pg with a capacitor to vdd; the error amplifier's folding sinks
+       over 4 kΩ from a local degenerated line (design notes 104-108)
+     - main: own row noise_pad_ibias (3 pF, 8, 10 and 12 µA, every corner): 1.85 pA/√Hz at
+       worst (ff_hot, 12 µA); crossings (scratch configuration, extracted): 1.86 at worst
+       (ss with low R and C, 85 °C, 12 µA); levels at 8-12 µA: every margin ≥ 18.1 mV; met
+   * - C2
+     - THD at ss_hot, ibias 8 µA, 30 samples: mean + 3σ −39.38 dB
+     - medium
+     - the pmirror's degeneration (C1) linearises the first mirror: H2 at 8 µA falls by about
+       2 dB (design note 104)
+     - main: own row thd_mismatch_8u (ss_hot, 8 µA, 30 samples, mean + 3σ): −41.4 dB;
+       thd_ibias at 8 µA −43.3 dB (ss_hot); crossings at 8 µA: −43.2 dB at worst; met
 
 Review of the oscillator plan (limiter loop)
 --------------------------------------------
 
 The limiter loop was set aside; each finding shaped the tracking loop that replaced it.
-Runs: **osc_track**, ``signoff run signoff/osc_track.toml`` of 2026-12-24 (the Icarus loop
-bench and reset test); **oscillator**, the oscillator bench in the main run (the loop's
+Runs: **osc_track**, ``signoff run signoff/osc_track.toml`` of 2026-12-24 (the loop bench under
+Verilator and the reset test under Icarus); **oscillator**, the oscillator bench in the main run (the loop's
 model on the read-out's extraction at each corner).
 
 .. list-table::

@@ -12,6 +12,9 @@ Every figure below names the run that made it. All of 2026-12-24:
 - **conditions**: `signoff sim signoff/tobresonread.toml thd --corner ss_hot --at
   ibias=8u --at idc=0.1u,-1u --schematic`, and the start-up bench's settle_us in the
   extracted run;
+- **sequencing**: `signoff sim signoff/tobresonread.toml startup_ref --corner tt`, then
+  `--corner ss_cold,ss_hot,ff_cold,ff_hot -j 2`, extracted; the clamp's leakage from a
+  scratch ngspice run of the lone device at ff_hot;
 - **levels**: `signoff run signoff/tobresonread_levels.toml`, schematic only;
 - **records**: `make records` (tobresonread/records.py), its CSVs in docs/records/;
 - **curves**: `make plots` (tobresonread/plots.py, layout/plot.py).
@@ -22,9 +25,9 @@ Every figure below names the run that made it. All of 2026-12-24:
 |---|---|---|---|
 | vdd | supply | 1.71–1.89 V | analog supply |
 | vss | ground | 0 V | substrate and ground |
-| ibias | input | about 0.88 V | 10 µA reference sourced into the pin; the gate line of the matched NMOS array |
+| ibias | input | about 0.88 V | 10 µA reference sourced into the pin; the gate line of the matched NMOS array, clamped to vdd |
 | y | input | 0.5 V | Vref; drives the error amplifier's gate only |
-| x | input/output | V(y) | cantilever electrode; at most 0.55 (ss_cold) to 0.89 kΩ (ff_hot) from 100 kHz to 2 MHz, extracted |
+| x | input/output | V(y) | cantilever electrode; at most 0.58 (ff_cold) to 0.93 kΩ (ss_hot) from 100 kHz to 2 MHz, extracted |
 | z | output | V(zret) − 105 mV + 70 kΩ·Ix | transimpedance output into at most 2 pF |
 | zret | input | vdd | return of the internal 700 Ω load; read z against zret |
 
@@ -38,18 +41,35 @@ run named beside it.
 | condition | range | covered by |
 |---|---|---|
 | supply | 1.71–1.89 V, −20 to 85 °C | the five corners of every row |
-| reference current into ibias | 8–12 µA (10 µA nominal) | own rows thd_ibias (extracted) and the levels rows (schematic) at 8, 10 and 12 µA |
+| reference current into ibias | 8–12 µA (10 µA nominal) | own rows thd_ibias, thd_mismatch_8u and noise_pad_ibias (extracted) and the levels rows (schematic) at 8, 10 and 12 µA |
 | Vref on y | 0.5 V | every bench; the headroom of the levels rows is set for it |
-| capacitance at x (pad, ESD, cantilever) | at most 3 pF | own row pm_pad_3p: 67.3° (ff_hot) or more with 3 pF, extracted |
-| load at z | at most 2 pF to ground, read against zret | the ac bench: 18.6 MHz of bandwidth (ff_hot) or more into 2 pF, extracted |
-| DC current into x | −1 to +0.1 µA | conditions: THD −40.6 dB at +0.1 µA and −48.2 dB at −1 µA (ss_hot, 8 µA, schematic) |
-| supply ripple at 1.5 MHz | read z against zret | own row psrr_input: at most 0.90 nA of input current per mV of ripple (ss_cold), extracted |
-| start-up | 1 µs supply ramp, reference applied later | own row startup_x_err; x settles to 1 mV within 0.86 µs of the reference (ss_cold), extracted |
+| capacitance at x (pad, ESD, cantilever) | at most 3 pF | own rows pm_pad_3p: 66.2° (ff_hot) or more with 3 pF; pm_nmirror_pad_3p: 68.1° (ss_cold) or more; noise_pad_ibias: 1.85 pA/√Hz (ff_hot, 12 µA) or less with 3 pF at 8, 10 and 12 µA; extracted |
+| load at z | at most 2 pF to ground, read against zret | the ac bench: 21.7 MHz of bandwidth (ss_hot) or more into 2 pF, extracted |
+| DC current into x | −1 to +0.1 µA | conditions: THD −42.2 dB at +0.1 µA and −51.7 dB at −1 µA (ss_hot, 8 µA, schematic) |
+| supply ripple at 1.5 MHz | read z against zret | own row psrr_input: at most 0.88 nA of input current per mV of ripple (ss_cold), extracted |
+| start-up | 1 µs supply ramp, reference applied later | own row startup_x_err; x settles to 1 mV within 0.88 µs of the reference (ss_cold), extracted |
+| start-up, reference first | reference on from 3.3 V through 240 kΩ, 10 µs before a 1 µs supply ramp | own row startup_ref_x_err, extracted; the pin's levels below (sequencing) |
 
 The DC current into x is limited on the positive side by the class-A output: the first
 mirror's input carries I1 − Ix and the second mirror's 15 µA − 10·Ix, so the read-out
 clips near Ix = +1.5 µA, and a DC current into x spends that room. A DC current out of x
 only lowers the second mirror's swing towards the top rail.
+
+The reference may be applied before or after vdd. A 5/1 PMOS (XMCL) from ibias to vdd, its
+gate on vdd, is off in operation and leaks at most 2.6 pA at ff_hot with the pin at its
+0.83 V. Once the pin rises above vdd its drain junction and channel conduct, so a reference
+applied first flows into vdd and the pin stays within a junction drop of it. vdd must sink
+that current while it is off, because a floating supply is charged by it. The pin's largest
+voltage is reached at the end of the supply ramp, for about 0.3 µs before the array takes
+the reference current. Sequencing run, reference on from 3.3 V through 240 kΩ:
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| largest V(ibias), V | 2.06 | 2.18 | 1.99 | 2.08 | 1.87 |
+| largest V(ibias) − V(vdd), V | 0.77 | 0.85 | 0.66 | 0.85 | 0.66 |
+
+A reference source of higher compliance or lower series resistance applied first is not
+covered by a row.
 
 Absolute maximum ratings: the kit on this machine gives no numeric limits for its 1.8 V
 devices (its safe-operating-area parameters cover the 20 V devices only), so none are
@@ -69,41 +89,50 @@ at every corner where it is judged.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| current_gain at 1.5 MHz (92–108) | 100.15 | 99.93 | 100.14 | 100.21 | 100.34 |
-| bandwidth, MHz (≥ 10) | 20.2 | 22.6 | 19.2 | 21.9 | 18.6 |
-| input_impedance, kΩ (≤ 2) | 0.71 | 0.55 | 0.88 | 0.56 | 0.89 |
-| thd at 0.5 µA, dB (≤ −40) | −46.3 | −47.1 | −45.5 | −47.0 | −45.4 |
-| input_noise, pA/√Hz (≤ 2) | 1.77 | 1.65 | 1.83 | 1.72 | 1.91 |
-| loop_phase_margin, ° (≥ 55) | 92.2 | 93.3 | 91.7 | 90.7 | 87.0 |
-| model_gain_agreement, dB (≤ 0.5) | 0.031 | 0.029 | 0.039 | 0.026 | 0.034 |
-| dynamic_range (stretch), dB (≥ 70) | 81.4 | 82.5 | 80.4 | 82.1 | 80.1 |
+| current_gain at 1.5 MHz (92–108) | 100.18 | 99.89 | 100.16 | 100.26 | 100.48 |
+| bandwidth, MHz (≥ 10) | 24.4 | 24.1 | 21.7 | 28.5 | 24.5 |
+| input_impedance, kΩ (≤ 2) | 0.74 | 0.59 | 0.93 | 0.58 | 0.92 |
+| thd at 0.5 µA, dB (≤ −40) | −48.2 | −49.0 | −47.4 | −48.9 | −47.3 |
+| input_noise, pA/√Hz (≤ 2) | 1.54 | 1.40 | 1.58 | 1.52 | 1.71 |
+| loop_phase_margin, ° (≥ 55) | 91.3 | 93.5 | 90.9 | 90.0 | 86.1 |
+| model_gain_agreement, dB (≤ 0.5) | 0.033 | 0.034 | 0.042 | 0.026 | 0.033 |
+| dynamic_range (stretch), dB (≥ 70) | 83.8 | 85.0 | 83.0 | 84.4 | 82.4 |
 
 At tt only (as the specification sets them): resonance at 1.5025 MHz, 19.92 dB over the
-output at 1.45 MHz, 28.05 µV at the peak; supply current 441.3 µA. Offset (stretch), 100
-mismatch samples at tt: −7.29 to +5.86 mV at mean ± 3σ. Noise is specified on the
-schematic; the extraction reads the same to 0.01 pA/√Hz (1.91 at ff_hot on both).
+output at 1.45 MHz, 28.05 µV at the peak; supply current 449.5 µA. Offset (stretch), 100
+mismatch samples at tt: −6.42 to +5.15 mV at mean ± 3σ. Noise is specified on the
+schematic; the extraction reads the same to 0.01 pA/√Hz (1.71 at ff_hot on both).
 
 ## Off the bench: the project's own rows
 
-Extracted, at each corner (binding unless marked):
+Extracted, at each corner (binding unless marked); startup_ref_x_err from the sequencing
+run:
 
 | own row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| psrr_input, nA/mV (≤ 1) | 0.72 | 0.90 | 0.84 | 0.60 | 0.59 |
-| pm_pad_3p, 3 pF at x, ° (≥ 55) | 72.1 | 73.8 | 71.4 | 70.8 | 67.3 |
-| thd_ibias at 8 µA, dB (≤ −40) | −42.5 | −43.3 | −41.6 | −43.3 | −41.6 |
-| thd_ibias at 12 µA, dB (≤ −40) | −49.3 | −50.1 | −48.6 | −49.9 | −48.5 |
-| pm_pmirror, ° (≥ 55) | 69.3 | 67.7 | 68.4 | 69.5 | 69.9 |
-| pm_nmirror, ° (≥ 55) | 65.5 | 66.6 | 65.4 | 65.3 | 64.0 |
-| pm_kd, ° (≥ 55) | 73.8 | 71.9 | 72.5 | 74.4 | 75.1 |
-| startup_x_err, mV (≤ 10) | 0.50 | 0.72 | 0.61 | 0.41 | 0.28 |
+| psrr_input, nA/mV (≤ 1) | 0.70 | 0.88 | 0.82 | 0.58 | 0.57 |
+| pm_pad_3p, 3 pF at x, ° (≥ 55) | 71.1 | 73.8 | 70.4 | 69.9 | 66.2 |
+| noise_pad_ibias, 3 pF at x, 8 µA, pA/√Hz (≤ 2) | 1.63 | 1.46 | 1.70 | 1.57 | 1.82 |
+| noise_pad_ibias, 3 pF at x, 10 µA, pA/√Hz (≤ 2) | 1.64 | 1.48 | 1.70 | 1.59 | 1.83 |
+| noise_pad_ibias, 3 pF at x, 12 µA, pA/√Hz (≤ 2) | 1.66 | 1.49 | 1.71 | 1.62 | 1.85 |
+| thd_ibias at 8 µA, dB (≤ −40) | −44.2 | −45.0 | −43.3 | −45.0 | −43.3 |
+| thd_ibias at 12 µA, dB (≤ −40) | −51.3 | −52.2 | −50.7 | −51.9 | −50.5 |
+| pm_pmirror, ° (≥ 55) | 66.5 | 67.8 | 66.7 | 65.3 | 64.2 |
+| pm_nmirror, ° (≥ 55) | 67.9 | 70.7 | 66.5 | 69.1 | 66.0 |
+| pm_nmirror_pad_3p, 3 pF at x, ° (≥ 55) | 73.0 | 68.1 | 71.3 | 74.1 | 69.3 |
+| pm_kd, ° (≥ 55) | 73.8 | 71.8 | 72.5 | 74.4 | 75.1 |
+| startup_x_err, mV (≤ 10) | 0.45 | 0.63 | 0.54 | 0.37 | 0.26 |
+| startup_ref_x_err, reference first, mV (≤ 10) | 0.45 | 0.63 | 0.54 | 0.37 | 0.26 |
 
-THD at ss_hot over 30 mismatch samples (thd_mismatch): −43.5 dB at mean + 3σ. Supply at tt
-(supply_budget, ≤ 470 µA): 441.3 µA. From the offset bench's 100 samples at tt (stretch):
-the second mirror's bias 11.9 µA at mean − 3σ (≥ 7 µA), current gain 97.0–103.3 at ±3σ.
-Headroom (levels, schematic): every bias-line device keeps its margin over V_DSsat + 50 mV
-at 8, 10 and 12 µA at every corner, least the pmirror's pc sink (18.6 mV at ss_cold,
-12 µA) and the kd amplifier (22.1 mV at ss_cold, 12 µA).
+THD at ss_hot over 30 mismatch samples, mean + 3σ: −45.8 dB at 10 µA (thd_mismatch) and
+−41.4 dB at 8 µA (thd_mismatch_8u; `signoff sim signoff/tobresonread.toml thd_mc --corner
+ss_hot --samples 30 --at ibias=8u`, extracted). Supply at tt (supply_budget, ≤ 470 µA):
+449.5 µA. From the offset bench's 100 samples at tt (stretch): the second mirror's bias
+13.1 µA at mean − 3σ (≥ 7 µA), current gain 97.8–102.8 at ±3σ. Headroom (levels,
+schematic): every bias-line device, the pmirror's stacks and the error amplifier's folding
+sinks keep their margin over V_DSsat + 50 mV at 8, 10 and 12 µA at every corner, least the
+pmirror's pc sink (18.1 mV at ss_cold, 12 µA), the kd amplifier (21.9 mV at ss_cold,
+12 µA) and the pmirror's stacks (27.1 mV at ff_cold, 8 µA).
 
 ## Transimpedance seen by the next stage
 
@@ -111,13 +140,34 @@ at 8, 10 and 12 µA at every corner, least the pmirror's pc sink (18.6 mV at ss_
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| at 1.5 MHz (kΩ) | 70.3 | 77.8 | 80.9 | 60.0 | 62.4 |
-| peaking over 100 kHz (dB) | 0.05 | 0.03 | 0.10 | 0.03 | 0.09 |
-| −3 dB bandwidth (MHz) | 20.2 | 22.6 | 19.2 | 21.9 | 18.6 |
+| at 1.5 MHz (kΩ) | 70.3 | 77.7 | 80.9 | 60.0 | 62.4 |
+| peaking over 100 kHz (dB) | 0.24 | 0.06 | 0.24 | 0.30 | 0.58 |
+| −3 dB bandwidth (MHz) | 24.4 | 24.1 | 21.7 | 28.5 | 24.5 |
 
 The spread at 1.5 MHz is the 700 Ω res_high_po load's own corner (the current gain stays
 99.9–100.3): a next stage that needs a set gain takes its reference from a resistor of
 the same kind.
+
+## Noise against the capacitance at x and the reference
+
+Input-referred current noise at 1.5 MHz in pA/√Hz (noise bench, extracted; `signoff sim
+signoff/tobresonread.toml noise --at cpad=1p,2p,3p --at ibias=8u,10u,12u` of 2026-12-24).
+The capacitance is the pad's, with the bench's 50 fF of cantilever and the resonator
+beside it. The error amplifier's own noise reaches x through that capacitance, so the
+density grows with it; the pmirror's input unit and I1 carry the reference's current, so
+it grows with ibias.
+
+| C at x, ibias | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 1 pF, 8 µA | 1.49 | 1.36 | 1.53 | 1.46 | 1.65 |
+| 1 pF, 10 µA | 1.54 | 1.40 | 1.58 | 1.52 | 1.71 |
+| 1 pF, 12 µA | 1.58 | 1.43 | 1.61 | 1.56 | 1.75 |
+| 2 pF, 8 µA | 1.54 | 1.40 | 1.60 | 1.50 | 1.72 |
+| 2 pF, 10 µA | 1.58 | 1.43 | 1.63 | 1.54 | 1.76 |
+| 2 pF, 12 µA | 1.61 | 1.46 | 1.65 | 1.58 | 1.79 |
+| 3 pF, 8 µA | 1.63 | 1.46 | 1.70 | 1.57 | 1.82 |
+| 3 pF, 10 µA | 1.64 | 1.48 | 1.70 | 1.59 | 1.83 |
+| 3 pF, 12 µA | 1.66 | 1.49 | 1.71 | 1.62 | 1.85 |
 
 ## Curves
 
@@ -137,6 +187,11 @@ second mirror's 15 µA of bias runs out near Ix = +1.5 µA, past which it clips 
 
 ![THD against amplitude](records_thd.png)
 
+These THD records (and docs/records/dynamic_range.csv) were made on the read-out before
+its noise change (design note 104) and were not remade; at 0.5 µA the present extraction
+reads about 1.9 dB less THD at every corner than the runs they were made from (the rows at
+each corner above against −45.4 to −47.1 dB before).
+
 The resonance records from Vbias − Vref = 1 to 20 V (records; docs/records/resonance.csv).
 The bench resonator is scaled by the coupling (Rres, Lres ∝ 1/V²) and softened by the
 electrostatic spring, Cres = η²/(k0 − k_e(V)) with k_e ∝ V², exact at 2 V where its values
@@ -154,33 +209,36 @@ read-out's extraction is simulated only to compare. Extracted run:
 
 | corner | gain at 1.5 MHz, model / transistors | bandwidth, MHz | Zin max, kΩ | noise, pA/√Hz | full scale, µA | THD of the transistors at it |
 |---|---|---|---|---|---|---|
-| tt | 100.51 / 100.15 | 19.8 / 20.2 | 0.704 / 0.706 | 1.777 / 1.769 | 0.930 | −39.9 dB |
-| ss_cold | 100.27 / 99.93 | 22.3 / 22.6 | 0.559 / 0.554 | 1.661 / 1.653 | 0.992 | −39.8 dB |
-| ss_hot | 100.59 / 100.14 | 18.5 / 19.2 | 0.891 / 0.884 | 1.842 / 1.830 | 0.865 | −39.9 dB |
-| ff_cold | 100.51 / 100.21 | 21.4 / 21.9 | 0.554 / 0.558 | 1.726 / 1.720 | 0.988 | −39.8 dB |
-| ff_hot | 100.73 / 100.34 | 17.7 / 18.6 | 0.893 / 0.893 | 1.918 / 1.910 | 0.865 | −39.9 dB |
+| tt | 100.58 / 100.21 | 23.9 / 24.4 | 0.733 / 0.737 | 1.539 / 1.540 | 1.065 | −39.5 dB |
+| ss_cold | 100.28 / 99.89 | 24.6 / 24.1 | 0.587 / 0.587 | 1.399 / 1.400 | 1.119 | −39.4 dB |
+| ss_hot | 100.67 / 100.18 | 21.3 / 21.7 | 0.929 / 0.926 | 1.578 / 1.578 | 0.999 | −39.6 dB |
+| ff_cold | 100.55 / 100.25 | 27.0 / 28.5 | 0.576 / 0.580 | 1.515 / 1.516 | 1.123 | −39.4 dB |
+| ff_hot | 100.87 / 100.48 | 22.9 / 24.5 | 0.921 / 0.923 | 1.706 / 1.708 | 1.004 | −39.6 dB |
 
 The model is judged on each of these against the drawn top (own rows: bandwidth within
-10 %, Zin within 10 %, noise within 0.5 dB): at worst 4.7 % (ff_hot), 0.95 % (ss_cold) and
-0.055 dB (ss_hot). Full scale is the model's: the smaller of its −40 dB point and 0.9 of
+10 %, Zin within 10 %, noise within 0.5 dB): at worst 6.3 % (ff_hot), 0.79 % (ff_cold) and
+0.009 dB (ff_hot). Full scale is the model's: the smaller of its −40 dB point and 0.9 of
 the clip at I_r/M' (design review R7); each mirror's distortion is taken from its own runs,
 so the model's growth towards the clip is the blocks'. The transistors' THD at that full
-scale (one transient of the extracted top) lands within 0.3 dB of the −40 dB it was chosen
+scale (one transient of the extracted top) lands within 0.6 dB of the −40 dB it was chosen
 for. Dynamic range is that full scale's rms over the model's input noise in 1 kHz at
-1.5 MHz: 80.1 dB (ff_hot) to 82.5 dB.
+1.5 MHz: 82.4 dB (ff_hot) to 85.0 dB.
 
 ## Layout
 
-The whole read-out is one klayout.db script (layout/draw.py, `make gds`); 35 889 µm² of
-bounding box. The bias array at the bottom (one matched row D K K K K K B I1 R A K K K K K
-D with its resistors in a matching row, and the kd amplifier beside it), the error
-amplifier (pair D A B B A D in its own n-well, every active finger 2 µm or more from the
-well's edges), M4 and the two mirrors (unit rows D O O O O O I O O O O O D with their
-cascodes above in the same order) in a row above, each block in its own guard ring. MF
+The whole read-out is one klayout.db script (layout/draw.py, `make gds`); 43 124 µm² of
+bounding box (224.0 × 192.6 µm). The bias array at the bottom (one matched row D K K K K K
+B I1 R A K K K K K D with its resistors in a matching row, and the kd amplifier beside it),
+the error amplifier (pair D A B B A D in its own n-well, every active finger 2 µm or more
+from the well's edges), M4 and the two mirrors (unit rows D O O O O O I O O O O O D with
+their cascodes above in the same order) in a row above, each block in its own guard ring.
+The pmirror's source resistors stand in a row under its units, each in line with its unit
+and over the vdd n-well, and its thirteen cascodes sit in thirteen like n-wells. MF
 and the integrating capacitor at d sit in two isolated p-wells of one deep n-well under the
 pmirror's units, and MG in its own under the nmirror's; d is routed over the n-well or vdd
-metal only. Between the blocks a channel of met4 trunks, one a net, reached on straight
-met3 stubs. analog run: drc, lvs and pex pass for all six cells.
+metal only. The capacitor that holds the pmirror's cascode line pc to vdd sits in the same
+vdd well, right of the deep n-well. Between the blocks a channel of met4 trunks, one a net,
+reached on straight met3 stubs. analog run: drc, lvs and pex pass for all six cells.
 
 ![Layout of the top cell](layout.png)
 
@@ -254,13 +312,13 @@ changed, and why:
 10. **Supply rejection by isolated p-wells.** The pmirror's integrating capacitor returns
    to vdd (an nfet in its own isolated p-well at d, gate on vdd) and the two followers
    sit in isolated p-wells tied to their sources, so that 1 mV of supply ripple reads as
-   at most 0.9 nA of input current.
+   at most 0.88 nA of input current.
 
 The present figures against those of the original (context only), on the extraction of the
-drawn read-out: bandwidth 18.6 MHz worst into 2 pF (the original: 7.5 MHz into 30 pF);
-input impedance at most 0.89 kΩ in band (under 3 kΩ); input current noise 1.65–1.91 pA/√Hz
+drawn read-out: bandwidth 21.7 MHz worst into 2 pF (the original: 7.5 MHz into 30 pF);
+input impedance at most 0.93 kΩ in band (under 3 kΩ); input current noise 1.40–1.71 pA/√Hz
 (0.5 pA/√Hz), where a 10 µA branch at 1.8 V cannot run the overdrives that 5 V allowed;
-441.3 µA at tt from 1.8 V (230 µA from 5 V), the two followers, the cascode lines, the kd
+449.5 µA at tt from 1.8 V (230 µA from 5 V), the two followers, the cascode lines, the kd
 amplifier and MAS's local diode included.
 
 ## Oscillator mode: osc_track ports and configuration
@@ -430,8 +488,11 @@ stop, lock the time to lock; D is the code at the end and the largest code of th
 With the noise raised 13 % (noise_step_2v) the amplitude moved by −1.02 %. Without the
 resonator (removed_15v) the loop did not lock in 0.3 s and D stayed at d_acq (72). In no
 case did D pass d_acq in the sweep or d_max in tracking. The twelve cases run as parallel
-Icarus processes, each about 11 µs per clk_ref cycle, so a case of 0.7 s takes 4 to 5
-minutes and the set about 19 minutes on three cores.
+Verilator processes, which print the same figures as Icarus for every case because both
+draw $dist_normal by the standard's algorithm. A case of 0.7 s takes about half a minute,
+and the set took 2.9 minutes on two cores (`RTL_JOBS=2 signoff sim signoff/osc_track.toml
+rtl`, 2026-12-24). The reset test runs under Icarus, whose four-state values show an
+unknown output.
 
 The reset test (benches/rtl/tb_reset.sv) asserts rst_n with no clock edge, releases it
 between edges, locks on a looped-back drive with dumps of 32 cycles, loses lock on a random
@@ -499,45 +560,39 @@ dump run falls out of lock). At 0.026 gap the fold is 13° from lock at worst (f
 
 ### Figures at each corner
 
-Run: `signoff sim signoff/tobresonread.toml oscillator --schematic` on the five corners,
-as made by `python3 -m tobresonread.oscillator_records --schematic` of 2026-12-24. The
-read-out is its schematic (the drawn cells' extraction was not run for this table).
-Allan deviations are of the word at 0.1 s: the dump run (40 000 dumps, seed 1), with
-the equations' phase and amplitude paths beside it.
+Run: the oscillator bench in the extracted run (the loop's model on the drawn read-out's
+extraction at each corner). Allan deviations are of the word at 0.1 s: the dump run
+(40 000 dumps, seed 1), with the equations' phase and amplitude paths beside it.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Allan, 2 V (ppm) | ≤ 4 | 3.09 | 3.35 | 3.42 | 2.80 | 2.79 |
-| phase path, 2 V (ppm) | | 2.91 | 3.09 | 3.26 | 2.56 | 2.71 |
-| amplitude path, 2 V (ppm) | | 0.007 | 0.007 | 0.007 | 0.007 | 0.008 |
-| Allan, 15 V (ppm) | ≤ 0.6 | 1.80 | 2.06 | 1.86 | 1.80 | 1.46 |
-| phase path, 15 V (ppm) | | 1.73 | 1.84 | 1.93 | 1.53 | 1.61 |
-| amplitude path, 15 V (ppm) | | 0.045 | 0.045 | 0.045 | 0.046 | 0.046 |
-| drift after trim, worst bias (ppm/°C) | ≤ 0.1 | 0.049 | 0.049 | 0.049 | 0.049 | 0.049 |
-| largest tip in acquisition from ±2 kHz (gap) | ≤ 0.5 | 0.136 | 0.146 | 0.150 | 0.124 | 0.125 |
-| fold over phase jitter, worst bias | ≥ 5 | 7.6 | 17.9 | 17.5 | 5.5 | 5.4 |
-| read-out lag at 1.5025 MHz (°) | | 10.1 | 9.4 | 11.0 | 9.3 | 10.9 |
-| read-out input noise at 1.5025 MHz (pA/√Hz) | | 1.77 | 1.65 | 1.83 | 1.72 | 1.91 |
-| noise at the comparator (mV rms) | | 76.9 | 81.1 | 93.3 | 63.8 | 72.8 |
+| Allan, 2 V (ppm) | ≤ 4 | 2.94 | 3.03 | 3.20 | 2.71 | 2.76 |
+| phase path, 2 V (ppm) | | 2.77 | 2.80 | 3.05 | 2.49 | 2.68 |
+| amplitude path, 2 V (ppm) | | 0.008 | 0.008 | 0.007 | 0.008 | 0.007 |
+| Allan, 15 V (ppm) | ≤ 0.6 | 1.74 | 1.89 | 1.75 | 1.73 | 1.43 |
+| phase path, 15 V (ppm) | | 1.66 | 1.68 | 1.81 | 1.49 | 1.60 |
+| amplitude path, 15 V (ppm) | | 0.046 | 0.046 | 0.046 | 0.047 | 0.046 |
+| drift after trim, worst bias (ppm/°C) | ≤ 0.1 | 0.044 | 0.044 | 0.044 | 0.043 | 0.043 |
+| largest tip in acquisition from ±2 kHz (gap) | ≤ 0.5 | 0.135 | 0.138 | 0.150 | 0.125 | 0.125 |
+| fold over phase jitter, worst bias | ≥ 5 | 7.7 | 18.9 | 18.2 | 5.5 | 5.4 |
+| read-out lag at 1.5025 MHz (°) | | 9.5 | 9.5 | 10.7 | 8.4 | 9.5 |
+| read-out input noise at 1.5025 MHz (pA/√Hz) | | 1.54 | 1.40 | 1.58 | 1.52 | 1.71 |
+| noise at the comparator (mV rms) | | 70.8 | 69.4 | 83.9 | 60.1 | 71.8 |
 | tip held at 15 V (gap) | | 0.026 | 0.023 | 0.023 | 0.030 | 0.030 |
-
-On the drawn read-out's extraction (`signoff sim signoff/tobresonread.toml oscillator` of
-2026-12-24, all five corners) the rows read: Allan deviation 2.78–3.41 ppm at 2 V and
-1.45–2.06 ppm at 15 V (missed, pending), drift 0.050 ppm/°C, largest tip 0.124–0.150 gap,
-fold 5.4σ (ff_hot) or more; the read-out's lag at 1.5025 MHz 9.6–11.4°.
-| PI bandwidth, 2 V and 15 V (Hz) | | 8.7, 7.7 | 8.0, 7.1 | 7.2, 6.4 | 10.5, 9.3 | 9.5, 8.4 |
+| PI bandwidth, 2 V and 15 V (Hz) | | 9.5, 8.4 | 9.6, 8.5 | 8.1, 7.2 | 11.2, 9.9 | 9.6, 8.5 |
 
 The lag and noise are those of the read-out with the pad, the cantilever and the
 feed-through at x, read at v(z, zret). The drift at each corner holds that corner's
 process and supply from −20 to 85 °C; it is 4.7° of lag (1.6° of it the read-out's) and
 the held tip's softening. From ±2 kHz the loop starts tracking after 0.18–0.21 s and
-raises lock when the AGC's fast gain ends, 255 dumps later (0.44–0.47 s). The word is then
-within 20 ppm of its final value, or within 0.55 s at worst (15 V, ss_hot).
+raises lock when the AGC's fast gain ends, 255 dumps later (0.44–0.60 s in the extracted
+run). The word is then within 20 ppm of its final value in every case of that run but one:
+at tt and 15 V, started below the resonance, it took 3.7 s (one seed).
 
-The 15 V row is missed by a factor of 2.4 to 3.4. Three things set it. The fold limits
+The 15 V row is missed by a factor of 2.4 to 3.1. Three things set it. The fold limits
 the tip to about 0.026 gap (0.39 nA). The comparator sees the read-out's noise out to
-about 30 MHz, and the 32 MHz clock folds it into the correlators: 77 mV rms at the
-comparator against 12.7 µV/√Hz at f₀, so the correlators see twice the density that a
+about 30 MHz, and the 32 MHz clock folds it into the correlators: 71 mV rms at the
+comparator at tt against 11 µV/√Hz at f₀, so the correlators see twice the density that a
 linear detector at f₀ would. The one-bit comparator and the square references lose 2/π
 and 8/π² more. A low-pass ahead of the comparator (osc_gain's poles at 8 MHz, 22° of lag)
 takes the phase path at 15 V to 1.27 ppm at tt. The row would need about three times
@@ -551,7 +606,8 @@ corners) writes docs/records/osc_allan.csv (Allan deviation against τ from 0.01
 osc_acquisition.csv (lock and settling time against the start's offset from −2.5 to
 +2.5 kHz, three seeds, tt) and osc_drift.csv (the word at −20, 27 and 85 °C after the trim,
 every corner), and the plot below. The committed records were made on the schematic
-(`--schematic`).
+(`--schematic`) of the read-out before its noise change (design note 104), and were not
+remade.
 
 ![Oscillator records](records_oscillator.png)
 

@@ -1,15 +1,15 @@
 # Design notes
 
-Each design failure met while building the read-out and its oscillator mode, with its
-cause and fix, grouped by the work in which it was met: notes 1–11 on the first-cut
-schematic, 12–22 while drawing it, 23–27 while building the model, 30–45 while taking the
-read-out off its bench (supply ripple, pad, reference current, mismatch, bias headroom,
-crossings), 60–64 on the model's agreement and the records' softening, 80–94 while
-redrawing the layout, 87–89 and 100–102 on the oscillator mode. Figures name the run that
-showed them: `signoff sim ... BENCH --corner C` (on the schematic before the layout, on the
-extraction after, unless a note says which), a drc/lvs/pex run of a scratch configuration
-on one leaf, or a scratch ngspice run where said. Scratch runs and configurations are not
-in the repository.
+Each design failure met while building the read-out and its oscillator mode, with its cause
+and fix, grouped by the work in which it was met: notes 1–11 on the first-cut schematic,
+12–22 while drawing it, 23–27 while building the model, 30–45 while taking the read-out off
+its bench (supply ripple, pad, reference current, mismatch, bias headroom, crossings),
+60–64 on the model's agreement and the records' softening, 80–94 while redrawing the
+layout, 87–89 and 100–102 on the oscillator mode, 103 on the power-up order, 104–108 on the read-out's noise under its operating conditions, 109–110 and 112 on CI's time, 111 on the crossings with the pad and the reference. Figures name
+the run that showed them: `signoff sim ... BENCH --corner C` (on the schematic before the
+layout, on the extraction after, unless a note says which), a drc/lvs/pex run of a scratch
+configuration on one leaf, or a scratch ngspice run where said. Scratch runs and
+configurations are not in the repository.
 
 ## 1. PMOS V_SG read 0.6 V low in the first device table
 - Seen: a scratch characterisation table (plain ngspice, `.lib ... tt` and the corners)
@@ -593,11 +593,138 @@ osc_gain's poles at 8 MHz (phase path 1.27 ppm at tt). Not fixed: the row needs 
 times less input noise. The row is pending. Run: `python3 -m tobresonread.oscillator_records
 --schematic` of 2026-12-24.
 
+## 103. The reference applied first held ibias at 3.3 V
+- Seen: `signoff sim signoff/tobresonread.toml startup_ref --corner tt --schematic` before
+  the clamp, with the reference on from 3.3 V through 240 kΩ 10 µs before vdd. ibias sat at
+  3.3 V while vdd was down and peaked at 3.44 V during the ramp (3.43 V at ff_hot). The
+  read-out recovered (x within 0.50 mV of y at 40 µs), but the array's 1.8 V gates saw the
+  source's whole compliance. An ideal 10 µA source drives the pin to tens of volts.
+- Cause: nothing on ibias conducts while vdd is down. The reference diode XMR takes its
+  current only through XMRC, whose gate kcas comes up with vdd.
+- Fix: XMCL, a 5/1 PMOS from ibias to vdd with its gate on vdd. Its drain junction and
+  channel conduct once ibias is above vdd: the pin stays within 0.85 V of vdd and peaks at
+  2.17 V at the end of the ramp, x within 0.71 mV of y at 40 µs (all at ss_cold; `signoff
+  sim signoff/tobresonread.toml startup_ref`, five corners, extracted). Off in operation
+  the lone device leaks 2.6 pA at ff_hot with its drain at 0.83 V (scratch ngspice run,
+  ngspice's gmin included), 0.26 ppm of the reference. Schematic at tt: noise 1.767 pA/√Hz
+  and the ac bench (gain 100.19, 20.52 MHz) as before, the pin at 0.885 V at 40 µs of the
+  start-up deck in both. Extracted psrr_input rose from 0.899 to 0.905 nA/mV at ss_cold and
+  from 0.716 to 0.721 at tt (`signoff sim ... psrr`), the clamp's coupling of vdd into the
+  gate line. It stands in the line generators' PMOS n-well, clear of x and the matched row,
+  and its drain reaches the gate line left of K1 on met3. A scratch run of the same deck
+  with an ideal 10 µA source in place of the 3.3 V one also starts (x within 0.59 mV at
+  ss_cold) but peaks at 2.53 V, because that source does not fall off as the pin rises.
+
+## 104. Input noise over 2 pA/√Hz with a 3 pF pad and the reference high
+- Seen: `signoff sim signoff/tobresonread.toml noise --schematic --at cpad=3p --at
+  ibias=8u,10u,12u` before the change: 2.149 pA/√Hz at ff_hot and 12 µA, 2.077 at ss_hot,
+  1.981 at tt. A per-device breakdown of the same deck (ngspice `noise` with a summary
+  point, scratch run) at ff_hot, 3 pF, 12 µA: the pmirror's input unit XM5 1.36 pA/√Hz
+  (40 % of the power), I1's resistor 0.91 and I1 0.78, the error amplifier's folding sinks
+  0.56 each (their noise times ωC at x), the nmirror's input unit 0.36.
+- Cause: XM5 carries M4's whole current at a V_SG of 1.18–1.32 V, so its thermal noise is
+  set by its gm (128 µS at 12 µA) and nothing degenerates it. The folding sinks take their
+  gate from nb, shared by every sink of the read-out, so they could not be degenerated
+  alone; their noise reaches x through the amplifier's input pair and the pad.
+- Fix: 7.3 kΩ of res_high_po (w = 1, l = 22) under each of the pmirror's eleven units
+  (gm·R about 1): XM5 and its resistor together fall from 1.84 to 1.40 pA²/Hz at ff_hot.
+  The folding sinks sit over 4 kΩ each and take their gate from a local line, a pb unit
+  into a 5/2 diode over 6 kΩ (10 µA more supply): 0.63 to 0.19 pA²/Hz. Same runs after:
+  1.851 pA/√Hz at ff_hot, 3 pF and 12 µA, 1.713 at ss_hot; 1.708 at ff_hot with 1 pF and
+  10 µA (1.907 before). The pmirror's degeneration also took THD at 8 µA from −41.6 to
+  −43.5 dB at ss_hot (`thd --at ibias=8u`, schematic).
+
+## 105. The degenerated units left the pc sink 103 mV short at ss_cold
+- Seen: `signoff sim signoff/tobresonread_levels.toml levels --at ibias=8u,12u` with the
+  units degenerated (10 kΩ) and the cascodes as before: pc_sink −103 mV at ss_cold and
+  12 µA, −79 mV at ss_hot; bandwidth 5.3–6.8 MHz (`ac`, schematic).
+- Cause: pg falls by I·R, and pc, taken 0.2 V under pg, with it; at ss_cold and 1.71 V pg
+  was already only 0.42 V. The cascodes' V_SG (1.26 V at ss_cold, with 0.36 V of body
+  bias) set how far under pg the line must sit.
+- Fix: the cascodes 20/0.5, each in its own n-well tied to its source: V_SG falls by about
+  0.1 V, so pc needs only 4 µA × 20 kΩ under pg (was 50 kΩ), and R is 7.3 kΩ. Same run after:
+  pc sink 18 mV over its floor at ss_cold and 12 µA (as before the change), the pmirror's
+  stacks 35 mV (ff_cold, 8 µA). The integrating capacitor XCD went from 14/14 to 8.5/8.5
+  (0.48–0.51 pF, `op` of the levels deck) to follow the units' lower transconductance:
+  bandwidth 22.4 MHz at ss_hot, the pmirror's loop 66.1° at ff_hot (`ac loop`, schematic).
+  At 9/9 the model's bandwidth stood 11 % off the transistors' at ss_cold, because the
+  pmirror's own pole (21 MHz) then set the read-out's bandwidth and its second-order fit
+  misses a third pole; at 8.5/8.5 the model is within 6.8 % (`model`, schematic).
+
+## 106. A cascode well tied to its source drew supply ripple into the input
+- Seen: the psrr deck with 20 fF from the input cascode's source a5 to ground (an estimate of
+  its own n-well's capacitance, which the schematic leaves out): 1.02 nA/mV at ss_cold
+  against 0.83 without (`psrr --schematic`); 40 fF gave 1.23.
+- Cause: a5 follows vdd, so a capacitance from a5 to the substrate draws j·ω·C·v_ripple
+  out of the input unit's current, which the mirror then copies to z.
+- Fix: all eleven cascodes sit in identical wells tied to their own sources. Each output
+  cascode's well draws the same current from its own unit, which cancels the input's
+  through the 1:10 ratio: with 20 fF on a5 and on each output source the same deck reads
+  0.827 nA/mV at ss_cold, as without. Unequal wells would bring the first case back, so the
+  drawing keeps them alike.
+
+## 107. The error amplifier's source resistors too close to the ring's implant
+- Seen: `signoff run signoff/tobresonread_analog.toml --only drc,lvs,pex` once XR3, XRFD and
+  XR4 were drawn: psdm.1 (KLayout) at six places in ccii_ea and the same in the top, along
+  the bottom of the resistor row.
+- Cause: the row stood 0.6 µm above the ring's inner edge, which left 0.365 µm between its
+  psdm and the ring's (0.38 µm needed).
+- Fix: the row stands 0.7 µm above it; drc passes.
+
+## 108. The nmirror's loop fell to 54° with 3 pF at x
+- Seen: pm_nmirror 54° at ss_cold with 3 pF at x (`loop`), against 55°.
+- Cause: the cascode line pc is fed from pg through XRPC's 60 kΩ and had no capacitance
+  of its own to vdd, so it was not held to vdd at the nmirror loop's crossover.
+- Fix: XCPC, a 5/5 pfet of about 0.2 pF from pc to vdd, drawn in the pmirror's vdd well
+  right of the deep n-well, its gate bar 4 µm from d. pc reaches it on met2 inside the
+  ring's right side over the n-well, crossing r once on met1. The route adds 0.08 fF from
+  pc to d and 0.11 fF to r in the pmirror's extraction.
+  `signoff sim signoff/tobresonread.toml loop --corner ss_cold --at cpad=1p,3p -j 2` on the
+  extraction: pm_nmirror 68.1° with 3 pF and 70.7° with 1 pF (69.2° on the schematic with
+  3 pF), pm_pmirror 67.6°.
+
+## 109. The flow ran past its 40 minutes on one thread
+signoff hands its command benches NUM_CORES=1 and OMP_NUM_THREADS=1, and flow/run.sh passed
+NUM_CORES on to the flow scripts, so OpenROAD ran on one thread. Pin access alone took 8 to
+10 minutes and runs three times (global route, detailed route, and again after the
+antenna diodes). On a shared machine `signoff sim signoff/osc_track.toml flow` stopped at
+the bench's 40-minute limit in the detailed router's second iteration. Fix: the flow takes
+FLOW_THREADS (half the cores by default, every core under `make test`). On four threads
+of the same shared machine it took 29.9 minutes, with 0.682 ns of setup slack at the slow
+corner, 0.124 ns of hold slack at the fast one, no router or GDS violation and 10194
+cells. Run: `signoff sim signoff/osc_track.toml flow` of 2026-12-24, before and after.
+
+## 110. The loop bench took most of CI's logic time under Icarus
+The twelve cases of the loop bench need about 11 µs of Icarus per clk_ref cycle, some
+70 CPU-minutes in all. On three cores of a shared machine the bench stopped at its
+30-minute limit with three cases still to start. Fix: the loop bench runs under Verilator
+(the reset test stays in Icarus). Both draw $dist_normal by the standard's algorithm, so
+every case prints the same figures. With the logic fault lock_2v_s1 reads −43.5 ppm and fails.
+Run: `RTL_JOBS=2 signoff sim signoff/osc_track.toml rtl` of 2026-12-24, 2.9 minutes.
+
+## 111. The crossings with the pad and the reference
+The noise bench with 3 pF at x and the thd bench, each at ibias 8, 10 and 12 µA, were run
+once on the extraction of the redrawn top at the five crossings of note 36 (a scratch
+configuration beside the main one's corners, not committed). Noise reads 1.86 pA/√Hz at
+worst (ss with low R and C, 85 °C, 12 µA) and 1.85 at ff with 1.71 V and 85 °C; THD
+−43.2 dB at worst (ff at 1.71 V and 85 °C, 8 µA). No case missed, so none became a row.
+Runs: `signoff sim` of the noise and thd benches on the extraction of 2026-12-24.
+
+## 112. The flow stopped or timed out under make test
+- Seen: two clean-clone runs of `bash .ci/run` on 2026-12-24. In the first, with the
+  configurations side by side under `make -k -j 2`, the flow stopped after the floorplan
+  ("No rule to make target 2_1_floorplan.sdc"). In the second, after the fix below, it ran
+  beside the main configuration and passed its bench's 40 minutes at the last step.
+- Cause: the flow scripts' make inherited make test's MAKEFLAGS (-j and -k) and ran its
+  stages out of order. Beside the main configuration's ngspice runs on six cores, the
+  flow's eight threads shared the machine, and the detailed router ran twice as long.
+- Fix: flow/run.sh runs the flow without its caller's make flags, and `make signoff` runs
+  the four configurations one after another, each on every core.
+
 ## Open against the architecture's targets (not rows of the specification)
 All on the extraction, `signoff run signoff/tobresonread.toml` of 2026-12-24.
-- THD −45.4 dB at ff_hot, the worst corner at 10 µA, against the −46 dB target; −41.6 dB
-  with the reference at 8 µA (ss_hot), which its own row allows.
-- Noise 1.91 pA/√Hz at ff_hot against the 1.5 target, 0.09 under the specification's limit
-  (note 33).
+- Noise 1.71 pA/√Hz at ff_hot against the 1.5 target (1.85 with 3 pF at x and 12 µA).
 - b carries 28.5 fF of wiring against its 20 fF budget (notes 19, 93); the nmirror's loop
-  keeps 64.0° and THD holds its rows.
+  keeps 66.0° and THD holds its rows.
+- The transimpedance peaks by 0.58 dB at ff_hot (0.09 dB before note 105): the pmirror's
+  own pole now sits near the read-out's bandwidth.
