@@ -15,8 +15,8 @@ module osc_track (
     input  logic [15:0] thr_lock,
     input  logic [15:0] thr_lost,
     input  logic [7:0]  lost_dumps,
-    input  logic [7:0]  d_acq,
-    input  logic [7:0]  d_max,
+    input  logic [9:0]  d_acq,
+    input  logic [9:0]  d_max,
     input  logic [9:0]  target,
     input  logic [4:0]  agc_fast,
     input  logic [4:0]  agc_slow,
@@ -25,7 +25,7 @@ module osc_track (
     input  logic [1:0]  dither_log,
     output logic        i,
     output logic        t,
-    output logic [7:0]  d,
+    output logic [9:0]  d,
     output logic [1:0]  rng,
     output logic [39:0] f_word,
     output logic [17:0] amp,
@@ -184,7 +184,7 @@ module osc_track (
     logic signed [28:0] scaled_t;
     logic signed [20:0] agc_error;
     logic signed [41:0] error_wide, agc_step, code_sum, code_next;
-    logic [27:0] code;
+    logic [29:0] code;
     logic [4:0]  agc_shift;
 
     assign scaled_t   = (c_t * $signed({1'b0, target})) >>> 8;
@@ -193,9 +193,9 @@ module osc_track (
     assign settled    = settle == agc_settle;
     assign agc_shift  = settled ? agc_slow : agc_fast;
     assign agc_step   = error_wide >>> agc_shift;
-    assign code_sum   = $signed({14'd0, code}) - agc_step;
+    assign code_sum   = $signed({12'd0, code}) - agc_step;
     assign code_next  = code_sum < 0 ? 42'sd0
-                      : code_sum > $signed({14'd0, d_max, 20'd0}) ? $signed({14'd0, d_max, 20'd0})
+                      : code_sum > $signed({12'd0, d_max, 20'd0}) ? $signed({12'd0, d_max, 20'd0})
                       : code_sum;
 
     // loop state
@@ -242,7 +242,7 @@ module osc_track (
             end else begin
                 integ <= integ_next[47:0];
                 w     <= word_next[47:0];
-                code  <= code_next[27:0];
+                code  <= code_next[29:0];
                 if (!settled) settle <= settle + 8'd1;
                 if (under_lost) lost <= lost + 8'd1;
                 else begin
@@ -252,7 +252,7 @@ module osc_track (
             end
         end
 
-    assign d = code[27:20];
+    assign d = code[29:20];
 
     // f_word: w averaged over 2^avg_log dumps in lock
     assign lock = track && settled;

@@ -25,7 +25,7 @@ module osc_track_words;
 
     logic clk = 1'b0, rst_n, s;
     logic i, t, lock, valid;
-    logic [7:0] d;
+    logic [9:0] d;
     logic [1:0] rng;
     logic [39:0] f_word;
     logic [17:0] amp;
@@ -36,7 +36,7 @@ module osc_track_words;
         .avg_log(4'(AVG_LOG)), .kp(5'(KP)), .ki(5'(KI)), .w_start(32'(W_START)),
         .w_lo(32'(W_LO)), .w_hi(32'(W_HI)), .sweep_step(16'(SWEEP_STEP)),
         .sweep_down(1'(SWEEP_DOWN)), .thr_lock(16'(THR_LOCK)), .thr_lost(16'(THR_LOST)),
-        .lost_dumps(8'(LOST_DUMPS)), .d_acq(8'(D_ACQ)), .d_max(8'(D_MAX)),
+        .lost_dumps(8'(LOST_DUMPS)), .d_acq(10'(D_ACQ)), .d_max(10'(D_MAX)),
         .target(10'(TARGET)), .agc_fast(5'(AGC_FAST)), .agc_slow(5'(AGC_SLOW)),
         .agc_settle(8'(AGC_SETTLE)), .range_sel(2'(RANGE_SEL)), .dither_log(2'(DITHER_LOG)),
         .i(i), .t(t), .d(d), .rng(rng), .f_word(f_word), .amp(amp), .lock(lock),

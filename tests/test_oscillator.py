@@ -77,14 +77,14 @@ def rtl_trace(cfg, bits, name, tmp_path):
 SWEEP_LOCK_LOSE = osc.Config(
     trim=0x0800, dump_log=6, avg_log=2, kp=0, ki=2, w_start=201_300_000,
     w_lo=201_299_750, w_hi=201_300_250, sweep_step=100, sweep_down=0, thr_lock=16,
-    thr_lost=8, lost_dumps=3, d_acq=200, d_max=150, target=300, agc_fast=2, agc_slow=6,
+    thr_lost=8, lost_dumps=3, d_acq=800, d_max=600, target=300, agc_fast=2, agc_slow=6,
     agc_settle=5, range_sel=2, dither_log=2)
 
 # short dumps, no average, the dither every clock, the loop's shifts at their largest
 SHORT_DUMPS = osc.Config(
     trim=0xF000, dump_log=3, avg_log=0, kp=31, ki=31, w_start=0x0C000000,
     w_lo=0x0B000000, w_hi=0x0D000000, sweep_step=0xFFFF, sweep_down=1, thr_lock=2,
-    thr_lost=1, lost_dumps=0, d_acq=7, d_max=255, target=1023, agc_fast=0, agc_slow=31,
+    thr_lost=1, lost_dumps=0, d_acq=7, d_max=1023, target=1023, agc_fast=0, agc_slow=31,
     agc_settle=255, range_sel=1, dither_log=0)
 
 

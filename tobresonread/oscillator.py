@@ -101,7 +101,7 @@ class FrontEnd:
     comp_offset: float = 10e-3
     v_t: float = 5e-3                   # dither at the comparator, at 27 C
     ranges: tuple = (10e-3, 2.0e-3, 0.33e-3)   # drive full scale by rng, at tt and 27 C
-    codes: int = 255
+    codes: int = 1023
 
     def gain_response(self, f):
         s = 1j * np.asarray(f, dtype=float)
@@ -244,8 +244,8 @@ class Config:
     thr_lock: int = 0
     thr_lost: int = 0
     lost_dumps: int = 7
-    d_acq: int = 255
-    d_max: int = 255
+    d_acq: int = 1023
+    d_max: int = 1023
     target: int = 0
     agc_fast: int = 8
     agc_slow: int = 15
@@ -297,7 +297,7 @@ class Track:
 
     @property
     def d(self):
-        return (self.code >> 20) & 0xFF
+        return (self.code >> 20) & 0x3FF
 
     @property
     def lock(self):
@@ -515,9 +515,9 @@ class Operating:
 
 
 OPERATING = {
-    2.0: Operating(tip=0.10, range_sel=0, acq_tip=0.14, ki=3, agc_slow=15, lock_sigmas=3.0),
-    5.0: Operating(tip=0.05, range_sel=1, acq_tip=0.06, ki=3, agc_slow=15, lock_sigmas=3.0),
-    15.0: Operating(tip=0.026, range_sel=2, acq_tip=0.026, ki=4, agc_slow=15, lock_sigmas=3.0),
+    2.0: Operating(tip=0.10, range_sel=0, acq_tip=0.14, ki=3, agc_slow=13, lock_sigmas=3.0),
+    5.0: Operating(tip=0.05, range_sel=1, acq_tip=0.06, ki=3, agc_slow=13, lock_sigmas=3.0),
+    15.0: Operating(tip=0.026, range_sel=2, acq_tip=0.026, ki=4, agc_slow=13, lock_sigmas=3.0),
 }
 
 
@@ -556,7 +556,7 @@ def configure(pt27, op, start=None, fe=FE):
         sweep_down=int((start or 0.0) > 0), thr_lock=int(round(op.lock_sigmas * math.sqrt(n))),
         thr_lost=int(round(op.lost_sigmas * math.sqrt(n))), lost_dumps=7,
         d_acq=code_for(op.acq_tip, pt27.bias, op.range_sel, fe), d_max=fe.codes,
-        target=target_of(pt27.bias, op, fe), agc_fast=6, agc_slow=op.agc_slow,
+        target=target_of(pt27.bias, op, fe), agc_fast=4, agc_slow=op.agc_slow,
         agc_settle=255, range_sel=op.range_sel, dither_log=1)
 
 

@@ -41,11 +41,11 @@ module tb_osc_track;
     logic [15:0] trim;
     logic [31:0] w_start, w_lo, w_hi;
     logic [15:0] sweep_step, thr_lock, thr_lost;
-    logic [7:0]  d_acq, d_max;
+    logic [9:0]  d_acq, d_max;
     logic [9:0]  target;
     logic [1:0]  range_sel;
     logic        i, t, lock, valid;
-    logic [7:0]  d;
+    logic [9:0]  d;
     logic [1:0]  rng;
     logic [39:0] f_word;
     logic [17:0] amp;
@@ -55,7 +55,7 @@ module tb_osc_track;
         .dump_log(4'(DUMP_LOG)), .avg_log(4'(AVG_LOG)), .kp(5'd3), .ki(5'd5),
         .w_start(w_start), .w_lo(w_lo), .w_hi(w_hi), .sweep_step(sweep_step),
         .sweep_down(1'b0), .thr_lock(thr_lock), .thr_lost(thr_lost), .lost_dumps(8'd7),
-        .d_acq(d_acq), .d_max(d_max), .target(target), .agc_fast(5'd8), .agc_slow(5'd11),
+        .d_acq(d_acq), .d_max(d_max), .target(target), .agc_fast(5'd6), .agc_slow(5'd9),
         .agc_settle(8'd128), .range_sel(range_sel), .dither_log(2'd1),
         .i(i), .t(t), .d(d), .rng(rng), .f_word(f_word), .amp(amp), .lock(lock),
         .valid(valid));
@@ -71,7 +71,7 @@ module tb_osc_track;
     real noise_scale = 1.0;
     int  rand_state;
 
-    always @(d) drive = gain_in * full_scale * real'(d) / 256.0;
+    always @(d) drive = gain_in * full_scale * real'(d) / 1024.0;
     always @(noise_scale) noise_gain = noise_scale * sigma * 1.0e-6;
 
     always @(negedge clk) begin
@@ -139,15 +139,15 @@ module tb_osc_track;
         f0 = f_law(volts);
         rm = 40.0e6 * (2.0 / volts) ** 2;
         if (volts < 3.5) begin
-            range_code = 0; full_scale = 10.0e-3; acq_code = 240;
+            range_code = 0; full_scale = 10.0e-3; acq_code = 960;
         end else if (volts < 8.0) begin
-            range_code = 1; full_scale = 2.5e-3; acq_code = 154;
+            range_code = 1; full_scale = 2.5e-3; acq_code = 616;
         end else begin
-            range_code = 2; full_scale = 0.6e-3; acq_code = 72;
+            range_code = 2; full_scale = 0.6e-3; acq_code = 288;
         end
-        op_code  = 200;
-        max_code = 250;
-        sigma = GAIN * 4.0 / PI * full_scale * op_code / 256.0 / rm / SNR;
+        op_code  = 800;
+        max_code = 1000;
+        sigma = GAIN * 4.0 / PI * full_scale * op_code / 1024.0 / rm / SNR;
 
         theta   = 2.0 * PI * f0 / FCLK;
         radius  = $exp(-theta / (2.0 * Q));
@@ -167,8 +167,8 @@ module tb_osc_track;
         sweep_step = word(25.0e3 * real'(1 << DUMP_LOG) / FCLK);
         thr_lock   = 16'(5 * (1 << (DUMP_LOG / 2)));
         thr_lost   = 16'(2 * (1 << (DUMP_LOG / 2)));
-        d_acq      = 8'(acq_code);
-        d_max      = 8'(max_code);
+        d_acq      = 10'(acq_code);
+        d_max      = 10'(max_code);
         target     = 10'(longint'(256.0 * 2.0 / PI * SNR * sigma / V_T));
         range_sel  = 2'(range_code);
 

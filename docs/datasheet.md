@@ -347,8 +347,8 @@ in the first cycle after the release and again at each return to the sweep.
 | thr_lock | in | 16 | the sweep stops when c_i > thr_lock |
 | thr_lost | in | 16 | lock is lost after lost_dumps + 1 dumps in a row with c_i < thr_lost |
 | lost_dumps | in | 8 | see thr_lost |
-| d_acq | in | 8 | drive code held during the sweep |
-| d_max | in | 8 | largest drive code in lock |
+| d_acq | in | 10 | drive code held during the sweep |
+| d_max | in | 10 | largest drive code in lock |
 | target | in | 10 | AGC target for c_i/c_t, 8 fraction bits |
 | agc_fast, agc_slow | in | 5 | AGC gains 2^-agc_fast and 2^-agc_slow code per count |
 | agc_settle | in | 8 | dumps of tracking at the fast AGC gain before lock rises |
@@ -356,7 +356,7 @@ in the first cycle after the release and again at each return to the sweep.
 | dither_log | in | 2 | t is held 2^dither_log cycles |
 | i | out | 1 | drive phase (1 in the first half turn of the NCO) |
 | t | out | 1 | dither sign at the comparator (1: +V_t) |
-| d | out | 8 | drive code D |
+| d | out | 10 | drive code D |
 | rng | out | 2 | drive range, range_sel registered |
 | f_word | out | 40 | mean word, 32 integer and 8 fraction bits; f = f_word · f_clk / 2^40 |
 | amp | out | 18 | c_i of the last dump, two's complement |
@@ -405,7 +405,7 @@ w ← clamp(integ_new + (q >>> kp)), where clamp limits to [w_lo·2^16, w_hi·2^
 **AGC.** At the same dump: a = (c_t·target) >>> 8 (29 bits), e = c_i − a[20:0] (21 bits,
 two's complement), shift = agc_slow when settle = agc_settle (settled) else agc_fast,
 code ← clamp(code − ((e·2^20) >>> shift)) to [0, d_max·2^20]; settle counts up to
-agc_settle and holds. D = code[27:20].
+agc_settle and holds. D = code[29:20].
 
 **Lock and loss.** During tracking, lost counts the dumps in a row with c_i < thr_lost
 and clears on any other dump, at which kept ← w[47:16] (the word of the dump just ended).
@@ -435,10 +435,10 @@ suit S/σ ≈ 0.3 at the comparator. In use, agc_slow is raised until the AGC's 
 | w_start | f0 ∓ 2 kHz | sweep_down = 0, so a start above f0 bounces at w_hi first |
 | sweep_step | 1718 | 25 kHz/s |
 | thr_lock, thr_lost, lost_dumps | 640, 256, 7 | 5√N and 2√N |
-| d_acq | 240, 154, 72 | about 0.3 nA of motional current at 2, 5 and 15 V |
-| d_max | 250 | |
-| target | 57, 89, 192 | S = 0.3σ at D = 200 |
-| agc_fast, agc_slow, agc_settle | 8, 11, 128 | lock 65 ms after the sweep stops |
+| d_acq | 960, 616, 288 | about 0.3 nA of motional current at 2, 5 and 15 V |
+| d_max | 1000 | |
+| target | 57, 89, 192 | S = 0.3σ at D = 800 |
+| agc_fast, agc_slow, agc_settle | 6, 9, 128 | lock 65 ms after the sweep stops |
 | range_sel | 0, 1, 2 | 10, 2.5 and 0.6 mV full scale |
 | dither_log | 1 | t held two cycles |
 
@@ -486,7 +486,7 @@ stop, lock the time to lock; D is the code at the end and the largest code of th
 | untrimmed_2v | 69.1 | 134.7 | −117.288 (−111.029 expected) | 1.328 | 250, 250 |
 
 With the noise raised 13 % (noise_step_2v) the amplitude moved by −1.02 %. Without the
-resonator (removed_15v) the loop did not lock in 0.3 s and D stayed at d_acq (72). In no
+resonator (removed_15v) the loop did not lock in 0.3 s and D stayed at d_acq (288). In no
 case did D pass d_acq in the sweep or d_max in tracking. The twelve cases run as parallel
 Verilator processes, which print the same figures as Icarus for every case because both
 draw $dist_normal by the standard's algorithm. A case of 0.7 s takes about half a minute,
@@ -537,20 +537,20 @@ Front-end budgets the model uses:
 |---|---|
 | osc_gain | 40 dB, two poles at 31 MHz (−3 dB at 20 MHz), AC coupling at 50 kHz, 30 nV/√Hz, lag drift 2° over −20 to 85 °C |
 | osc_comp | 10 ns delay, drift 2 ns over −20 to 85 °C, 10 mV offset; dither ±5 mV at 27 °C |
-| osc_dac | V_d = full scale · D/255; full scale 10, 2.0 and 0.33 mV (rng 0, 1, 2) at tt, following the poly's resistance |
+| osc_dac | V_d = full scale · D/1023; full scale 10, 2.0 and 0.33 mV (rng 0, 1, 2) at tt, following the poly's resistance |
 
 ### Operating configuration
 
 At every bias: dump_log 15 (N = 32768, 1.024 ms), kp 31 (no proportional path), avg_log
-7, agc_fast 6, agc_slow 15, agc_settle 255, dither_log 1, lost_dumps 7, thr_lock 3·√N
-(543), thr_lost 0.5·√N (91), d_max 255, sweep 10 kHz/s over f_law ± 3 kHz. The trim is
+7, agc_fast 4, agc_slow 13, agc_settle 255, dither_log 1, lost_dumps 7, thr_lock 3·√N
+(543), thr_lost 0.5·√N (91), d_max 1023, sweep 10 kHz/s over f_law ± 3 kHz. The trim is
 set per part at 27 °C.
 
 | bias | f_law (MHz) | Q | tip held (gap) | 2Qκa² | rng | D at tt | d_acq | ki | target |
 |---|---|---|---|---|---|---|---|---|---|
-| 2 V | 1.5025 | 7789 | 0.10 | −0.34 | 0 | 172 | 243 | 3 | 49 |
-| 5 V | 1.4908 | 7728 | 0.05 | −0.56 | 1 | 171 | 206 | 3 | 61 |
-| 15 V | 1.3738 | 7121 | 0.026 | −1.80 | 2 | 166 | 166 | 4 | 88 |
+| 2 V | 1.5025 | 7789 | 0.10 | −0.34 | 0 | 690 | 973 | 3 | 49 |
+| 5 V | 1.4908 | 7728 | 0.05 | −0.56 | 1 | 687 | 828 | 3 | 61 |
+| 15 V | 1.3738 | 7121 | 0.026 | −1.80 | 2 | 668 | 668 | 4 | 88 |
 
 At 15 V the tip is set by the fold. With a held drive the softened response folds within
 a few degrees of lock once 2Qκa² passes a few units: at 0.07 gap (2Qκa² = −13) the fold is
