@@ -144,7 +144,7 @@ def plot(allan, acq, drift, path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog=COMMAND, description=__doc__.split("\n\n")[0])
-    ap.add_argument("--docs", default="docs", help="where the CSVs and the PNG go")
+    ap.add_argument("--docs", default="doc", help="where the CSVs and the PNG go")
     ap.add_argument("--schematic", action="store_true",
                     help="the read-out's schematic rather than its extraction")
     ap.add_argument("--readout", help="a finished oscillator bench run to read (its --out)")

@@ -3,10 +3,10 @@
 Reads the data that `signoff sim` leaves (make plots runs the resonance bench at tt and
 the ac and noise benches at the five corners first) and writes, as generated files of
 this script, committed:
-- docs/resonance.png      the resonance at the output, tt (resonance bench);
-- docs/transimpedance.png |v(z)/Ix| into 2 pF at the five corners (ac bench);
-- docs/zin.png            |Zin| at x, the read-out's own pin, at the five corners (ac bench);
-- docs/noise.png          input-referred current noise density at the five corners
+- doc/resonance.png      the resonance at the output, tt (resonance bench);
+- doc/transimpedance.png |v(z)/Ix| into 2 pF at the five corners (ac bench);
+- doc/zin.png            |Zin| at x, the read-out's own pin, at the five corners (ac bench);
+- doc/noise.png          input-referred current noise density at the five corners
                           (noise bench, ngspice .noise).
 """
 import os
@@ -41,7 +41,7 @@ def _save(fig, ax, name, legend=True):
     if legend:
         ax.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "docs", name))
+    fig.savefig(os.path.join(ROOT, "doc", name))
     plt.close(fig)
 
 

@@ -13,15 +13,15 @@
    amplitudes, run by `signoff sim` on a scratch configuration in build/records/);
 3. dynamic range at the five corners: model.full_scale, noise_density, dynamic_range_db.
 
-Each record writes docs/records/NAME.csv (a row a point; '#' lines name the command, the
+Each record writes doc/records/NAME.csv (a row a point; '#' lines name the command, the
 date, the corner and each point that failed, and why) and the datasheet's PNGs
-docs/records_resonance.png and docs/records_thd.png.
+doc/records_resonance.png and doc/records_thd.png.
 
 The parameters at a corner come from the model bench: `signoff sim
 signoff/tobresonread.toml model --corner C --out build/records/model` leaves
 build/records/model/spec/model/C/model_params.json. A missing or garbled file stops the
 run (RecordsError, exit 1). While designing, --params FILE takes one hand-written JSON
-for every corner and --docs DIR keeps the outputs out of docs/.
+for every corner and --docs DIR keeps the outputs out of doc/.
 """
 import argparse
 import csv
@@ -620,7 +620,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog=COMMAND, description=__doc__.split("\n\n")[0])
     ap.add_argument("--params", help="one hand-written params JSON for every corner "
                     "(while designing; the model bench is not run)")
-    ap.add_argument("--docs", default="docs", help="where the CSVs and PNGs go")
+    ap.add_argument("--docs", default="doc", help="where the CSVs and PNGs go")
     ap.add_argument("--no-transistor", action="store_true",
                     help="leave out the extracted top's THD points (no signoff run)")
     ap.add_argument("--jobs", type=int, default=2, help="cores for signoff sim (2)")

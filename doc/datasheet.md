@@ -16,7 +16,7 @@ Every figure below names the run that made it. All of 2026-12-24:
   `--corner ss_cold,ss_hot,ff_cold,ff_hot -j 2`, extracted; the clamp's leakage from a
   scratch ngspice run of the lone device at ff_hot;
 - **levels**: `signoff run signoff/tobresonread_levels.toml`, schematic only;
-- **records**: `make records` (tobresonread/records.py), its CSVs in docs/records/;
+- **records**: `make records` (tobresonread/records.py), its CSVs in doc/records/;
 - **curves**: `make plots` (tobresonread/plots.py, layout/plot.py).
 
 ## Pins
@@ -182,17 +182,17 @@ and the resonance at the output at tt (resonance bench, extracted; curves):
 ![Noise density](noise.png) ![Resonance](resonance.png)
 
 THD against the input amplitude at 1.5 MHz, the model's lines and the transistors' points
-on the extracted top (records; docs/records/thd.csv). The read-out is class A: the
+on the extracted top (records; doc/records/thd.csv). The read-out is class A: the
 second mirror's 15 µA of bias runs out near Ix = +1.5 µA, past which it clips hard:
 
 ![THD against amplitude](records_thd.png)
 
-These THD records (and docs/records/dynamic_range.csv) were made on the read-out before
+These THD records (and doc/records/dynamic_range.csv) were made on the read-out before
 its noise change (design note 104) and were not remade; at 0.5 µA the present extraction
 reads about 1.9 dB less THD at every corner than the runs they were made from (the rows at
 each corner above against −45.4 to −47.1 dB before).
 
-The resonance records from Vbias − Vref = 1 to 20 V (records; docs/records/resonance.csv).
+The resonance records from Vbias − Vref = 1 to 20 V (records; doc/records/resonance.csv).
 The bench resonator is scaled by the coupling (Rres, Lres ∝ 1/V²) and softened by the
 electrostatic spring, Cres = η²/(k0 − k_e(V)) with k_e ∝ V², exact at 2 V where its values
 were measured: f falls from 1.5042 MHz at 1 V to 1.4908 MHz at 5 V, 1.4480 MHz at 10 V and
@@ -601,7 +601,7 @@ less input noise. At 15 V the word reaches 0.75 ppm at 1 s and 0.41 ppm at 10 s 
 ### Records
 
 `make records` (tobresonread/oscillator_records.py, on the oscillator bench at the five
-corners) writes docs/records/osc_allan.csv (Allan deviation against τ from 0.01 to 10 s at
+corners) writes doc/records/osc_allan.csv (Allan deviation against τ from 0.01 to 10 s at
 2, 5 and 15 V, the equations at every corner and a 205 s dump run at tt),
 osc_acquisition.csv (lock and settling time against the start's offset from −2.5 to
 +2.5 kHz, three seeds, tt) and osc_drift.csv (the word at −20, 27 and 85 °C after the trim,
