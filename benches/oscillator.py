@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from tobresonread import oscillator  # noqa: E402
+from tobresonread import oscillator, resonator  # noqa: E402
 
 # the read-out as the loop meets it: the motional current into x beside the pad, the
 # cantilever and the feed-through (its driver is AC ground), z read against zret; a poly
@@ -75,7 +75,7 @@ def need(figs, name):
 
 def readout(header, netlist, work, vdd, corner, temp):
     """Simulate the read-out at the corner and collect oscillator.ReadOut."""
-    f0s = [oscillator.f_law(v) for v in oscillator.BIASES]
+    f0s = [resonator.f_law(v) for v in oscillator.BIASES]
     path = os.path.join(work, "oscillator.sp")
     with open(path, "w") as fh:
         fh.write(deck(header, netlist, vdd, f0s))

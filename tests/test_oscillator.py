@@ -10,7 +10,7 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from tobresonread import oscillator as osc
-from tobresonread import records
+from tobresonread import resonator
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -131,15 +131,15 @@ def test_python_words_follow_the_datasheet_on_one_dump():
 def free_frequency(v, tip):
     """The free oscillation's frequency at amplitude `tip` (of the gap), by integrating
     m x'' = -k0 x + eps0 H L V^2 / (2 (D - x)^2) about its rest and timing a period."""
-    m, k0 = records.meff(), records.k0()
-    c = records.EPS0 * records.H * records.L * v ** 2 / 2
-    u = records.static_deflection(v) * records.D
+    m, k0 = resonator.meff(), resonator.k0()
+    c = resonator.EPS0 * resonator.H * resonator.L * v ** 2 / 2
+    u = resonator.static_deflection(v) * resonator.D
 
     def rhs(_, y):
-        return [y[1], (-k0 * (u + y[0]) + c / (records.D - u - y[0]) ** 2) / m]
+        return [y[1], (-k0 * (u + y[0]) + c / (resonator.D - u - y[0]) ** 2) / m]
 
-    t_end = 3 / osc.f_law(v)
-    sol = solve_ivp(rhs, (0, t_end), [tip * records.D, 0.0], rtol=1e-11, atol=1e-20,
+    t_end = 3 / resonator.f_law(v)
+    sol = solve_ivp(rhs, (0, t_end), [tip * resonator.D, 0.0], rtol=1e-11, atol=1e-20,
                     dense_output=True, max_step=t_end / 3000)
     t = np.linspace(0, t_end, 300001)
     x = sol.sol(t)[0]
@@ -152,28 +152,28 @@ def test_kappa_against_the_plate_force_integrated():
     # the free oscillation about the beam's deflected rest, at two tips, against kappa at
     # the deflected gap (referred to the drawn gap); the model's own is the drawn gap's
     v = 15.0
-    u = records.static_deflection(v)
+    u = resonator.static_deflection(v)
     f1 = np.mean(free_frequency(v, 0.01))
     f2 = np.mean(free_frequency(v, 0.04))
     k_run = (f2 / f1 - 1) / (0.04 ** 2 - 0.01 ** 2)
-    assert k_run == pytest.approx(osc.kappa(v, records.D * (1 - u)) / (1 - u) ** 2, rel=0.03)
-    assert osc.kappa(v) == pytest.approx(-0.19, abs=0.01)
-    assert osc.kappa(2.0) == pytest.approx(-0.0022, abs=0.0003)
+    assert k_run == pytest.approx(resonator.kappa(v, resonator.D * (1 - u)) / (1 - u) ** 2, rel=0.03)
+    assert resonator.kappa(v) == pytest.approx(-0.19, abs=0.01)
+    assert resonator.kappa(2.0) == pytest.approx(-0.0022, abs=0.0003)
 
 
 def test_q_current_and_feedthrough():
-    assert osc.q_factor(2.0) == pytest.approx(7789, rel=1e-3)
-    assert osc.q_factor(15.0) / osc.q_factor(2.0) == pytest.approx(
-        osc.f_law(15.0) / osc.f_law(2.0), rel=1e-9)
+    assert resonator.q_factor(2.0) == pytest.approx(7789, rel=1e-3)
+    assert resonator.q_factor(15.0) / resonator.q_factor(2.0) == pytest.approx(
+        resonator.f_law(15.0) / resonator.f_law(2.0), rel=1e-9)
     # 0.054 nA per volt at 0.05 gap and 1.5 MHz
-    assert 0.05 * osc.current_per_gap(2.0) == pytest.approx(0.108e-9, rel=0.01)
-    assert math.degrees(osc.feedthrough_rad(2.0)) == pytest.approx(5.9, abs=0.1)
+    assert 0.05 * resonator.current_per_gap(2.0) == pytest.approx(0.108e-9, rel=0.01)
+    assert math.degrees(resonator.feedthrough_rad(2.0)) == pytest.approx(5.9, abs=0.1)
 
 
 def test_fold_where_the_response_turns_over():
-    assert osc.fold_rad(0.5) is None
+    assert resonator.fold_rad(0.5) is None
     for a in (-2.0, -5.0, -13.0):
-        u = math.tan(osc.fold_rad(a))
+        u = math.tan(resonator.fold_rad(a))
         x = lambda w: w + a / (1 + w * w)            # noqa: E731
         h = 1e-6
         assert (x(-u + h) - x(-u - h)) / (2 * h) == pytest.approx(0, abs=1e-5)

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import pytest
 
-from tobresonread import model, records
+from tobresonread import model, records, resonator
 
 CASES = Path(__file__).resolve().parent / "cases"
 GOOD = CASES / "model_params_tt.json"       # the model bench's output at tt
@@ -61,15 +61,15 @@ def test_resonance_follows_the_first_order_softening(p, v):
 def test_softening_in_figures(p):
     # exact at the bench's 2 V; to first order -k_e/(2 k0): 1.4908 MHz at 5 V, 1.448
     # MHz at 10 V, near 1.37 MHz at 15 V
-    assert records.bvd(2) == pytest.approx((R2, L2, C2), rel=1e-12, abs=0)
-    assert records.f_law(2) == pytest.approx(F2, rel=1e-12)
-    assert records.f_law(5) / 1e6 == pytest.approx(1.4908, abs=1e-4)
-    assert records.f_law(10) / 1e6 == pytest.approx(1.4480, abs=1e-4)
-    assert records.f_law(15) / 1e6 == pytest.approx(1.374, abs=1e-3)
+    assert resonator.bvd(2) == pytest.approx((R2, L2, C2), rel=1e-12, abs=0)
+    assert resonator.f_law(2) == pytest.approx(F2, rel=1e-12)
+    assert resonator.f_law(5) / 1e6 == pytest.approx(1.4908, abs=1e-4)
+    assert resonator.f_law(10) / 1e6 == pytest.approx(1.4480, abs=1e-4)
+    assert resonator.f_law(15) / 1e6 == pytest.approx(1.374, abs=1e-3)
     for v in (1, 2, 10):
         ke = EPS0 * HGT * LEN * v ** 2 / GAP ** 3
-        assert records.f_law(v) / records.f_mech() == pytest.approx(
-            1 - ke / (2 * records.k0()), abs=(ke / records.k0()) ** 2)
+        assert resonator.f_law(v) / resonator.f_mech() == pytest.approx(
+            1 - ke / (2 * resonator.k0()), abs=(ke / resonator.k0()) ** 2)
 
 
 def test_peak_is_measured_on_a_grid_much_finer_than_its_width(p):
@@ -81,16 +81,16 @@ def test_peak_is_measured_on_a_grid_much_finer_than_its_width(p):
 
 def test_static_deflection_solves_the_force_balance():
     for v in (2, 10, 15):
-        u = records.static_deflection(v)
+        u = resonator.static_deflection(v)
         force = EPS0 * HGT * LEN * v ** 2 / (2 * (GAP * (1 - u)) ** 2)
-        assert records.k0() * u * GAP == pytest.approx(force, rel=1e-9, abs=0)
+        assert resonator.k0() * u * GAP == pytest.approx(force, rel=1e-9, abs=0)
         assert 0 < u < 1 / 3
-    assert records.static_deflection(15) == pytest.approx(0.104, abs=1e-3)
-    assert records.static_deflection(21) is None
+    assert resonator.static_deflection(15) == pytest.approx(0.104, abs=1e-3)
+    assert resonator.static_deflection(21) is None
 
 
 def test_points_near_and_past_pull_in_and_deflected_are_flagged(p):
-    vpi = records.pull_in_v()
+    vpi = resonator.pull_in_v()
     assert vpi == pytest.approx(20.0, abs=0.1)
     for v in (vpi, 21.0):
         assert "pull-in (V >= V_PI" in records.resonance_point(v, p)["flag"]

@@ -1,5 +1,5 @@
 """The oscillator mode's tracking loop, in the form of its equations: the resonator with
-its softening, the front-end, the one-bit correlators, osc_track's PI and AGC, its NCO.
+its softening (tobresonread.resonator), the front-end, the one-bit correlators, osc_track's PI and AGC, its NCO.
 SI units; phases in radians unless a name ends in _deg. a = x/D is the tip over the gap.
 
     resonator     f(V, a)  = f_law(V) (1 + kappa(V) a^2),  Q = w0 Lres / Rres
@@ -30,59 +30,19 @@ from dataclasses import dataclass, asdict
 import numpy as np
 from scipy.special import erf
 
-from tobresonread.records import D, C_FT, bvd, eta, f_law, k0, k_e
+from tobresonread.resonator import (C_FT, current_per_gap, f_law, feedthrough_rad, fold_rad,
+                                     kappa, motional_resistance, q_factor, tau_r,
+                                     thermal_noise)
 
 F_CLK = 32e6
 BIASES = (2.0, 5.0, 15.0)
 TEMPS = (-20.0, 27.0, 85.0)
 T_TRIM = 27.0
-K_BOLTZMANN = 1.380649e-23
 LSB_HZ = F_CLK / 2 ** 32
 
 
 class OscillatorError(RuntimeError):
     """Missing or garbled read-out figures, or a loop that cannot run."""
-
-
-# the resonator
-
-def q_factor(v):
-    """Q = w0 Lres / Rres: the damping and the mass are fixed, so Q follows f."""
-    r, l, _ = bvd(v)
-    return 2 * math.pi * f_law(v) * l / r
-
-
-def motional_resistance(v):
-    return bvd(v)[0]
-
-
-def tau_r(v):
-    """2 Q / w0: the envelope's time constant (1.65 ms at 2 V)."""
-    return 2 * q_factor(v) / (2 * math.pi * f_law(v))
-
-
-def kappa(v, gap=D):
-    """f(a)/f - 1 = kappa a^2 (a of the gap `gap`): the backbone of m x'' + k x + k2 x^2 +
-    k3 x^3, kappa = 3 k3 / (8 k) g^2 - 5 k2^2 / (12 k^2) g^2, with the plate's k2 =
-    -3 k_e / (2 g) and k3 = -2 k_e / g^2, k = k0 - k_e. At the drawn gap, as f_law; the
-    static deflection (0.10 of the gap at 15 V) would double it there."""
-    r = k_e(v, gap) / (k0() - k_e(v, gap))
-    return -0.75 * r - 15.0 / 16.0 * r * r
-
-
-def current_per_gap(v):
-    """Im for a = 1: eta w0 D."""
-    return eta(v) * 2 * math.pi * f_law(v) * D
-
-
-def feedthrough_rad(v):
-    """atan(w0 C_ft Rres): the feed-through's lead on the motional current at resonance."""
-    return math.atan(2 * math.pi * f_law(v) * C_FT * motional_resistance(v))
-
-
-def thermal_noise(v, temp):
-    """sqrt(4 k T / Rres), A/rtHz: the damping's own noise at resonance."""
-    return math.sqrt(4 * K_BOLTZMANN * (temp + 273.15) / motional_resistance(v))
 
 
 # the front-end
@@ -645,24 +605,6 @@ class Noise:
     nonlinearity: float       # 2 Q kappa a^2
     fold_deg: float           # the fold's distance from lock, in the resonator's phase
     jitter_deg: float         # the resonator's phase about lock, rms
-
-
-def fold_rad(nonlinearity):
-    """The resonator's phase at the fold nearest lock, for a drive held at its frequency:
-    with u = 2Q (f_nco - f)/f0 and x = u + A / (1 + u^2) (A = 2 Q kappa a^2 at the peak),
-    dx/du = 0 where 2 |A| |u| = (1 + u^2)^2 on the side the softening bends to. None
-    where there is no fold (|A| < 8 / 3^1.5)."""
-    a = abs(nonlinearity)
-    if a < 8 / 3 ** 1.5:
-        return None
-    lo, hi = 0.0, 1 / math.sqrt(3)
-    for _ in range(60):
-        mid = 0.5 * (lo + hi)
-        if 2 * a * mid > (1 + mid * mid) ** 2:
-            hi = mid
-        else:
-            lo = mid
-    return math.atan(0.5 * (lo + hi))
 
 
 def held_code(pt, cfg, im):

@@ -37,6 +37,8 @@ from dataclasses import fields
 import numpy as np
 
 from tobresonread import measure, model
+from tobresonread.resonator import (C_CANT, C_FT, D, V_BENCH, bvd, eta, f_law, f_mech, f_static,
+                                     k0, k_e, meff, pull_in_v, static_deflection, tip_m)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/tobresonread.toml"
@@ -49,94 +51,14 @@ class RecordsError(RuntimeError):
     """A record cannot be made: missing or garbled parameters, a failed simulation."""
 
 
-# the resonator
+# the bench's drive and the model's ends
 
-# Table I of the original paper: the cantilever's width, length, height and gap
-W, L, H, D = 265e-9, 14.5e-6, 580e-9, 650e-9
-EPS0 = 8.8541878128e-12
-C_STAT = EPS0 * H * L / D      # the plate capacitance of eq. (4), 0.115 fF
-# the bench resonator at its reference bias (benches/resonator.spice)
-V_BENCH = 2.0
-R_RES, L_RES, C_RES = 40e6, 33e3, 0.34e-18
-C_FT = 275e-18                 # plate and fringing feed-through, fixed
-C_CANT = 50e-15                # cantilever to ground, fixed (in p.c_x, with the pad)
 C_PAD = 1e-12
 R_SRC = 50.0                   # the driver's source resistance
 DRIVE = 15.8e-3                # -26 dBm, V peak
 TIP_MAX = 0.1                  # of the gap: the linear model's end (design review R6)
 STATIC_MAX = 0.01              # f moved this much by the static deflection: the law's end
 NEAR_PULL_IN = 0.9             # of V_PI
-
-
-def eta(v):
-    """eta = eps0 H L V / D^2 (eq. (4)): the electromechanical coupling at V = Vbias - Vref."""
-    return EPS0 * H * L * v / D ** 2
-
-
-def k_e(v, gap=D):
-    """k_e = eps0 H L V^2 / gap^3 (= eta^2 / C_STAT at the drawn gap): the electrostatic
-    spring, the slope of the plate's force eps0 H L V^2 / (2 gap^2). The paper's equations
-    did not survive its text; this is recomputed from its Table I and eq. (4)."""
-    return EPS0 * H * L * v ** 2 / gap ** 3
-
-
-def k0():
-    """k0 = eta(2 V)^2 / Cres + k_e(2 V): the mechanical spring. Table IV's Cres was taken
-    at 2 V, from a spring already softened by k_e(2 V)."""
-    return eta(V_BENCH) ** 2 / C_RES + k_e(V_BENCH)
-
-
-def meff():
-    """meff = Lres eta^2 at the bench's 2 V: the effective mass (bias-independent)."""
-    return L_RES * eta(V_BENCH) ** 2
-
-
-def f_mech():
-    """sqrt(k0 / meff) / 2 pi: the resonance with no bias."""
-    return math.sqrt(k0() / meff()) / (2 * math.pi)
-
-
-def f_law(v):
-    """f(V) = f_mech sqrt(1 - k_e(V)/k0): the first-order softening (the paper's section V
-    reports f falling with the square of the bias)."""
-    return f_mech() * math.sqrt(1 - k_e(v) / k0())
-
-
-def pull_in_v():
-    """V_PI = sqrt(8 k0 D^3 / (27 eps0 H L)): the parallel-plate pull-in voltage."""
-    return math.sqrt(8 * k0() * D ** 3 / (27 * EPS0 * H * L))
-
-
-def static_deflection(v):
-    """u = x/D, the beam's rest under the bias: the stable root (u < 1/3) of
-    u (1 - u)^2 = k_e(V) / (2 k0), where k0 x meets the plate's force. None past pull-in."""
-    c = k_e(v) / (2 * k0())
-    if c > 4 / 27:
-        return None
-    lo, hi = 0.0, 1 / 3
-    for _ in range(80):
-        mid = 0.5 * (lo + hi)
-        if mid * (1 - mid) ** 2 < c:
-            lo = mid
-        else:
-            hi = mid
-    return 0.5 * (lo + hi)
-
-
-def f_static(v):
-    """The resonance with the spring taken at the deflected gap D (1 - u), which the
-    first-order law leaves out; None past pull-in."""
-    u = static_deflection(v)
-    if u is None:
-        return None
-    return f_mech() * math.sqrt(max(0.0, 1 - k_e(v, D * (1 - u)) / k0()))
-
-
-def bvd(v):
-    """(Rres, Lres, Cres) at V: Rres = b / eta^2 with the damping b fixed, Lres = meff /
-    eta^2, Cres = eta^2 / (k0 - k_e(V)); the bench's own values at 2 V."""
-    e2 = (v / V_BENCH) ** 2
-    return R_RES / e2, L_RES / e2, eta(v) ** 2 / (k0() - k_e(v))
 
 
 def response(f, v, drive, p):
@@ -153,11 +75,6 @@ def response(f, v, drive, p):
     ix = drive / (R_SRC + zres + zx)
     im = (drive - ix * R_SRC - ix * zx) / zm
     return im, ix, ix * model.transimpedance(f, p)
-
-
-def tip_m(im, v, f):
-    """Tip amplitude x = |i_m| / (eta w), m: the motional current is eta dx/dt."""
-    return abs(im) / (eta(v) * 2 * math.pi * f)
 
 
 def _crossing(f, y, target, k, step):

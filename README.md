@@ -222,7 +222,8 @@ prints before the runs.
 - `rtl/`: osc_track, the tracking loop's logic; `flow/`: its OpenROAD flow.
 - `signoff/`: the four configurations, the locked limits (a copy of the locked file) and
   the pending list.
-- `tobresonread/`: `model.py` (the read-out's equations and their fits), `records.py`
+- `tobresonread/`: `model.py` (the read-out's equations and their fits), `resonator.py`
+  (the cantilever's physics: its BVD values with V, the softening and the fold), `records.py`
   (the long records), `oscillator.py` and `oscillator_records.py` (the tracking loop's
   model and records), `measure.py` (bandwidth, THD and harmonics, phase margin, value at a
   frequency) and `plots.py`.
