@@ -1,5 +1,6 @@
 """The oscillator mode's tracking loop, in the form of its equations: the resonator with
-its softening (tobresonread.resonator), the front-end, the one-bit correlators, osc_track's PI and AGC, its NCO.
+its softening (tobresonread.resonator), the front-end, the one-bit correlators,
+osc_track's PI and AGC, its NCO.
 SI units; phases in radians unless a name ends in _deg. a = x/D is the tip over the gap.
 
     resonator     f(V, a)  = f_law(V) (1 + kappa(V) a^2),  Q = w0 Lres / Rres
