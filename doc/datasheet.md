@@ -49,6 +49,7 @@ run named beside it.
 | supply ripple at 1.5 MHz | read z against zret | own row psrr_input: at most 0.88 nA of input current per mV of ripple (ss_cold), extracted |
 | start-up | 1 µs supply ramp, reference applied later | own row startup_x_err; x settles to 1 mV within 0.88 µs of the reference (ss_cold), extracted |
 | start-up, reference first | reference on from 3.3 V through 240 kΩ, 10 µs before a 1 µs supply ramp | own row startup_ref_x_err, extracted; the pin's levels below (sequencing) |
+| reference current's drift, oscillator mode | ibias constant over −20 to 85 °C; a temperature coefficient of 100 ppm/°C adds at most 0.026 ppm/°C to the word at 15 V | the oscillator's drift row takes ibias constant. V_t and the drive scale with ibias, so the AGC holds a tip proportional to it, and at 15 V (κa² = −128 ppm at 0.026 gap) each 1 % of ibias moves the word by 2.6 ppm |
 
 The DC current into x is limited on the positive side by the class-A output: the first
 mirror's input carries I1 − Ix and the second mirror's 15 µA − 10·Ix, so the read-out
