@@ -26,9 +26,11 @@ pytest:
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# the drawn read-out: build/gds/CELL.gds for the five leaves and the top (never committed)
+# the drawn read-out: build/gds/CELL.gds for the five leaves and the top, and the top's LEF
+# abstract in build/lef/ (never committed)
 gds: deps
 	python3 layout/draw.py build/gds
+	python3 layout/lef.py build/gds build/lef tobresonread
 
 # every configuration runs even if one fails; the target fails unless each ends SIGNOFF PASS
 # or OPEN
