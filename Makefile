@@ -1,17 +1,19 @@
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIG := signoff/tobresonread.toml
-# one after another, each extracting its own cells into build/signoff/NAME/: beside the
-# read-out's runs the flow took more than its bench's 40 minutes
-CONFIGS := signoff/tobresonread_analog.toml signoff/tobresonread.toml signoff/tobresonread_levels.toml \
-           signoff/osc_track.toml
+# two lanes side by side: the analog configurations one after another, each extracting its
+# own cells into build/signoff/NAME/, and the logic's beside them (its flow on a few threads)
+READOUT := signoff/tobresonread_analog.toml signoff/tobresonread.toml \
+           signoff/tobresonread_levels.toml signoff/osc_front.toml
+LOGIC := signoff/osc_track.toml
 JOBS ?= $(shell nproc)
-FLOW_THREADS ?= $(JOBS)
-RTL_JOBS ?= $(shell echo $$(( ($(JOBS) + 1) / 2 )))
-READOUT_JOBS ?= $(JOBS)
+FLOW_THREADS ?= 3
+RTL_JOBS ?= 2
+READOUT_JOBS ?= $(shell echo $$(( $(JOBS) > 6 ? $(JOBS) - 3 : ($(JOBS) + 1) / 2 )))
 CORNER ?= tt
 
-.PHONY: resonance test deps pytest gds signoff bench plots records rtl rtl-reset flow
+.PHONY: resonance test deps pytest gds signoff lane-readout lane-logic bench plots records rtl \
+        rtl-reset flow
 
 resonance: gds
 	signoff sim $(CONFIG) resonance --corner tt
@@ -33,19 +35,22 @@ gds: deps
 	python3 layout/lef.py build/gds build/lef tobresonread
 
 # every configuration runs even if one fails; the target fails unless each ends SIGNOFF PASS
-# or OPEN
+# or OPEN. Each lane's output is printed when the lane ends.
 signoff:
 	@mkdir -p build
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
-	@$(MAKE) --no-print-directory -k -j 1 \
-	  $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+	@$(MAKE) --no-print-directory -k -j 2 --output-sync=target lane-readout lane-logic
+
+lane-readout lane-logic: lane-%:
+	@failed=0; for name in $(patsubst signoff/%.toml,%,$(if $(filter readout,$*),$(READOUT),$(LOGIC))); do \
+	  $(MAKE) --no-print-directory signoff-$$name || failed=1; done; exit $$failed
 
 # osc_track's four benches start at once
 signoff-osc_track: RUN_JOBS = 4
 signoff-osc_track: export FLOW_THREADS := $(FLOW_THREADS)
 signoff-osc_track: export RTL_JOBS := $(RTL_JOBS)
-$(patsubst signoff/%.toml,signoff-%,$(filter-out signoff/osc_track.toml,$(CONFIGS))): RUN_JOBS = $(READOUT_JOBS)
+$(patsubst signoff/%.toml,signoff-%,$(READOUT)): RUN_JOBS = $(READOUT_JOBS)
 
 signoff-%:
 	@mkdir -p build
