@@ -37,7 +37,7 @@ XG1R g1r vb vss sky130_fd_pr__res_high_po w=0.35 l=1000
 * first stage
 * 8 units of nt, 21 ua
 XT1 s1 nt vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* 4 x xb1: gm about 0.27 ms; 40 um^2 keeps 1/f under 1.5 mhz
+* 4 x xb1 at its density: gm about 0.27 ms
 XM1 d1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XM1R d1r g1r s1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 * loads: six units, 60 kohm, gain about 12
