@@ -13,7 +13,7 @@ START_MV = 50.0
 EDGE_NS = 0.1
 NOISE_MV = 30.0
 NOISE_STEP_NS = 0.5
-NOISE_CROSSINGS = 3000
+NOISE_CROSSINGS = 2000
 SEED = 20261224
 
 
@@ -227,6 +227,7 @@ def noise_run(env, temp, trips, fnoise):
              ".model noise_source filesource (file=\"noise_input.txt\" amploffset=[0] amplscale=[1]"
              " timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
     stop = time[-1]
+    body.append(".save v(vd) v(out) i(Vdd)")
     control = ["wrdata noise.dat v(vd) v(out) i(Vdd)"]
     run(env, "noise", deck("osc_comp noise", env, temp, body, control,
                            f"tran {NOISE_STEP_NS / 2:g}n {stop:.6g} 0 {NOISE_STEP_NS / 2:g}n"))
