@@ -3,6 +3,7 @@
 
 * dither loop
 * the source and the sink sit on the same side, so osc_gain's outputs carry no dither current
+* six r_l units per side: 1.25 ua x 6 r_l = 5.2 mv
 XRA1  in  ra1 vss sky130_fd_pr__res_high_po w=1.41 l=1.84
 XRA2  ra1 ra2 vss sky130_fd_pr__res_high_po w=1.41 l=1.84
 XRA3  ra2 ra3 vss sky130_fd_pr__res_high_po w=1.41 l=1.84
@@ -38,7 +39,7 @@ XTP   tb  t   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XTN   tb  t   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * first preamp
-* 16 um^2 per input, weak inversion
+* 16 um^2 per input for 2 mv of offset sigma, weak inversion
 XM1   a1m ga  s1  vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XM2   a1p gb  s1  vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9
 * one nb unit, 10 ua
