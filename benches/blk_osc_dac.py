@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 FULL_SCALE_MV = (10.0, 2.0, 0.33)
-STEP_CODES = (1023, 900, 700, 512)
+STEP_CODES = (1023, 900, 700, 668, 512)
 
 
 def amplitudes(path, codes):

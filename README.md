@@ -161,8 +161,12 @@ amplitude against a known dither at the comparator's input.
 - **tobresonread/oscillator.py**: the loop's model on the read-out's own lag and noise at
   each corner (benches/oscillator.py), with the RTL's arithmetic reproduced bit for bit
   (tests/test_oscillator.py runs both on the same input).
-- Not built yet: the analog front-end and drive (osc_gain, osc_comp with its dither,
-  osc_dac) on transistors; the model takes them at their architecture budgets.
+- **osc_gain, osc_comp, osc_dac** (cells/): the front-end and drive on transistors, each on
+  its own bench at every corner (`signoff run signoff/osc_front.toml`, schematic): a 40 dB
+  gain with its gm held to a poly ratio, a comparator with its dither from R_L units, and a
+  10-bit drive. Seven of their rows miss (signoff/pending, design notes 113-115).
+- Not built yet: the three blocks drawn, osc_front, the model on their figures (it takes
+  them at their architecture budgets), and the mixed runs in ngspice.
 
 The word's Allan deviation at 0.1 s is met at 2 V and missed at 15 V (1.43–1.89 ppm against
 0.6 ppm, extracted run above): the resonator's spring softening folds its response above a small tip, which

@@ -510,7 +510,8 @@ and osc_track's PI, AGC and NCO. The class `Track` reproduces osc_track's regist
 arithmetic bit for bit. `simulate` runs the loop one dump at a time with that arithmetic,
 drawing each dump's three sums about their means. The read-out's transimpedance, lag and
 input noise at each resonance come from its own simulation at the corner (the oscillator
-bench). osc_gain, osc_comp and osc_dac are not built yet and enter as their budgets.
+bench). osc_gain, osc_comp and osc_dac enter as their budgets: their transistor benches
+(design notes 113-115) do not feed the model yet.
 
 | part | equation |
 |---|---|
@@ -614,8 +615,8 @@ remade.
 
 ### Limits of the model
 
-- osc_gain, osc_comp and osc_dac are not built: their lag, gain, noise, delay, drift and
-  full scale are the budgets above. Their transistor benches replace them.
+- osc_gain, osc_comp and osc_dac enter at the budgets above (lag, gain, noise, delay, drift
+  and full scale), not at their transistor benches' figures.
 - The resonator follows the first-order softening of the bench resonator (f_law). The
   beam's static deflection (0.10 of the gap at 15 V) is left out. Counted, it doubles κ
   at 15 V (−0.386 against −0.187), and the tip held there would have to fall by √2 for the

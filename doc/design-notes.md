@@ -721,6 +721,48 @@ Runs: `signoff sim` of the noise and thd benches on the extraction of 2026-12-24
 - Fix: flow/run.sh runs the flow without its caller's make flags, and `make signoff` runs
   the four configurations one after another, each on every core.
 
+## 113. osc_gain's gain drift under mismatch
+- The pairs' gates sit at a diode's level through 1 MΩ of poly, and a constant-gm bias over
+  the same poly sets gm to 4 ln 4 / R_B in weak inversion, so the gain of the two stages
+  (60 kΩ, then 100 kΩ against 400 kΩ to vss) is a ratio of poly resistances.
+- The drift still misses under mismatch: 0.54 dB at mean + 3σ of 30 samples at tt against
+  0.2 (row osc_gain_drift_mismatch). The constant-gm core's own offsets add a voltage that
+  does not scale as n U_T ln 4 does, so its gm drifts with temperature by a random amount.
+  Not mended; it is listed in signoff/pending.
+- Without mismatch: gain 39.1–40.1 dB at 1.37 MHz, drift 0.08–0.14 dB, lag drift 0.67–0.74°,
+  input noise 17.2–21.0 nV/√Hz, fold ratio 0.070–0.196, 38.6–60.6 µA. Run: `signoff run
+  signoff/osc_front.toml` of 2026-12-24 (schematic).
+
+## 114. osc_comp: the dither's current and its crossings
+- V_t is 1.25 µA through six units of R_L a side, the current a quarter of one pb finger.
+  A narrow pb copy drifted with temperature; one finger of pb's own geometry, divided by
+  four equal long fingers, holds the ratio better, but V_t/R_L still spreads 1.7–1.8 % over
+  −20 to 85 °C against 1 % (row comp_vt_drift): pb follows the read-out's bias, not R_L.
+- `.options temp` in a bench is overridden by the header's `.temp` line, so a bench that
+  sweeps temperature sets `.temp` after the header.
+- A level stage (an lvt pfet like the mirror's load, over half an nb unit) replaced the
+  first output inverter, so the mirror's drains sit alike at the trip; the systematic
+  offset fell, and the delay is 8.3–9.7 ns at 5 mV overdrive.
+- Not met and listed in signoff/pending: crossings lost 11–14 % against 10 (the delay
+  against the noise's crossing interval), V_t 6.5 mV at ss_hot against 6, offset 13.3 mV at
+  3σ against 10 (the preamp's 16 µm² inputs and the later stages), 40.8 µA at ff_hot
+  against 40.
+
+## 115. osc_dac: one step is more than 0.1 % of the drive below code 1000
+The drive is linear in D, so one step is 1/D of the amplitude: 0.098 % at 1023, 0.111 % at
+900, 0.143 % at 700 and 0.195 % at 512 (every corner). The loop's operating codes at tt
+are 668–690, so one step there is about 0.15 %, against the row's 0.1 %. Not mended; it
+needs the operating code above 1000 (the AGC's target and the ranges) or a finer step, and
+is listed in signoff/pending. Without mismatch every step is within 2·10⁻⁵ LSB of ideal and
+the full scales read 9.96, 1.99 and 0.327 mV at tt. Run: `signoff run
+signoff/osc_front.toml` of 2026-12-24 (schematic).
+
+## 116. Icarus under d_cosim left its outputs at zero
+ngspice's d_cosim ran a Verilator build of a small counter (`ngspice vlnggen`) as
+expected, the first node of a vector port being its most significant bit. With Icarus
+(simulation="ivlng" and the vvp file as its argument) the library and the design loaded,
+but every output stayed 0. The loop run in ngspice (not built yet) is planned on Verilator.
+
 ## Open against the architecture's targets (not rows of the specification)
 All on the extraction, `signoff run signoff/tobresonread.toml` of 2026-12-24.
 - Noise 1.71 pA/√Hz at ff_hot against the 1.5 target (1.85 with 3 pF at x and 12 µA).
