@@ -226,12 +226,17 @@ Review of the front-end and tracking plan
      - high
      - gain drift ≤ 0.2 dB, V_t from R_L's units, a 10-bit drive, the model taking G at each
        temperature
-     - not built yet: osc_gain, osc_comp and osc_dac (signoff/pending)
+     - osc_front: blk_osc_gain's osc_gain_drift 0.08-0.14 dB at every corner, but
+       osc_gain_drift_mismatch 0.54 dB at 3σ (pending); blk_osc_comp's comp_vt_drift
+       1.69-1.81 % against 1 (pending); osc_dac 10 bits; schematic, not drawn yet; the
+       model does not take G at each temperature yet (osc_frontend_model, pending)
    * - F5
      - a deterministic mixed run cannot judge the one-bit interface
      - medium
      - a seeded-noise run of osc_gain, osc_comp and the sampling flop at every corner
-     - not built yet: osc_interface (signoff/pending)
+     - not built yet: osc_interface (signoff/pending); blk_osc_comp_noise counts the
+       comparator's toggles against Rice's rate on a noise input alone, 11.1-13.6 % lost
+       against 10 (comp_crossings, pending)
 
 Review of the landed read-out under its operating conditions
 ------------------------------------------------------------
@@ -350,4 +355,4 @@ Review of the tracking-loop plan
      - a short closed-loop mixed run cannot decide its row
      - medium
      - an open-loop, deterministic run at 15 V and 0.1 gap at ±Δ of detuning
-     - not built yet: it needs osc_gain, osc_comp and osc_dac on transistors
+     - not built yet: it needs osc_front drawn (osc_interface, signoff/pending)
