@@ -46,7 +46,7 @@ module tb_reset;
         if ($isunknown(outputs)) begin
             unknown_cycles++;
             $display("  unknown output %s: %b", when, outputs);
-        end else if (outputs != {1'b1, 1'b0, 8'd0, 2'd0, 40'd0, 18'd0, 1'b0, 1'b0}) begin
+        end else if (outputs != {1'b1, 1'b0, 10'd0, 2'd0, 40'd0, 18'd0, 1'b0, 1'b0}) begin
             wrong_resets++;
             $display("  output not at its reset value %s: %b", when, outputs);
         end
