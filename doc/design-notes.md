@@ -763,6 +763,15 @@ expected, the first node of a vector port being its most significant bit. With I
 (simulation="ivlng" and the vvp file as its argument) the library and the design loaded,
 but every output stayed 0. The loop run in ngspice (not built yet) is planned on Verilator.
 
+## 117. CI's time with the front-end's blocks
+`make signoff` runs two lanes side by side: the analog configurations one after another
+on five cores (tobresonread_analog, tobresonread, tobresonread_levels, osc_front), and
+osc_track beside them with its flow on three threads. A clean clone with an empty HOME
+(`bash .ci/run` of 2026-12-24, 8 cores) took 62 minutes: tobresonread_analog and
+tobresonread_levels under a minute each, tobresonread 29, osc_front 32 and, beside them,
+osc_track 21. That is over the specification's 30 minutes. The longest single run is the
+osc_dac bench's sweep of all 1024 codes, 25 CPU-minutes at ff_cold.
+
 ## Open against the architecture's targets (not rows of the specification)
 All on the extraction, `signoff run signoff/tobresonread.toml` of 2026-12-24.
 - Noise 1.71 pA/√Hz at ff_hot against the 1.5 target (1.85 with 3 pF at x and 12 µA).
