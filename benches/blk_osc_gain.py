@@ -6,6 +6,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from tobresonread import measure  # noqa: E402
+
 TEMPS = (-20.0, 27.0, 85.0)
 F_SINE = 1.4e6
 # the read-out's output noise at z, white to about 20 mhz, differential
@@ -123,24 +126,6 @@ def start_deck(header, netlist, vdd, ibias):
     return "\n".join(out) + "\n"
 
 
-def figures(text):
-    out = {}
-    for line in text.splitlines():
-        m = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", line)
-        if m:
-            try:
-                out[m.group(1)] = float(m.group(2))
-            except ValueError:
-                continue
-    return out
-
-
-def need(figs, name):
-    if name not in figs or not math.isfinite(figs[name]):
-        raise BenchError(f"no figure {name}")
-    return figs[name]
-
-
 def simulate(work, name, text):
     path = os.path.join(work, name + ".sp")
     with open(path, "w") as fh:
@@ -152,7 +137,7 @@ def simulate(work, name, text):
         fh.write(log)
     if run.returncode != 0 or re.search(r"(?im)^\s*error|meas.*fail", log):
         raise BenchError(f"ngspice failed; see {name}.log")
-    return figures(log)
+    return measure.echoed(log)
 
 
 def table(work, name, columns):
@@ -192,12 +177,13 @@ def main():
     figs = simulate(work, "small_signal", small_signal_deck(header, netlist, vdd, ibias))
     out = {}
     for name in ("idd_ua", "cm_v", "offset_mv", "gain_1m37_db", "gain_1m5_db", "in_nv"):
-        out[name] = need(figs, name)
-    out["lag_deg"] = -need(figs, "phase_1m4")
-    out["f_low_khz"] = need(figs, "f_low") * 1e-3
-    out["f_high_mhz"] = need(figs, "f_high") * 1e-6
-    gains = np.array([[need(figs, f"gt_{x}_{k}") for x in "abc"] for k in range(len(TEMPS))])
-    phases = np.array([need(figs, f"pt_{k}") for k in range(len(TEMPS))])
+        out[name] = measure.need(figs, name)
+    out["lag_deg"] = -measure.need(figs, "phase_1m4")
+    out["f_low_khz"] = measure.need(figs, "f_low") * 1e-3
+    out["f_high_mhz"] = measure.need(figs, "f_high") * 1e-6
+    gains = np.array([[measure.need(figs, f"gt_{x}_{k}") for x in "abc"]
+                      for k in range(len(TEMPS))])
+    phases = np.array([measure.need(figs, f"pt_{k}") for k in range(len(TEMPS))])
     out["gain_drift_db"] = float(np.max(gains.max(axis=0) - gains.min(axis=0)))
     out["lag_drift_deg"] = float(phases.max() - phases.min())
 
@@ -232,7 +218,7 @@ def main():
 
     # the constant-gm loop also rests at zero current: it must leave it on the supply's ramp
     start = simulate(work, "start", start_deck(header, netlist, vdd, ibias))
-    out["start_error_pct"] = abs(need(start, "start_idd_ua") / out["idd_ua"] - 1) * 100
+    out["start_error_pct"] = abs(measure.need(start, "start_idd_ua") / out["idd_ua"] - 1) * 100
 
     for name, value in out.items():
         if not math.isfinite(value):

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from tobresonread import oscillator, resonator  # noqa: E402
+from tobresonread import measure, oscillator, resonator  # noqa: E402
 
 # the read-out as the loop meets it: the motional current into x beside the pad, the
 # cantilever and the feed-through (its driver is AC ground), z read against zret; a poly
@@ -55,24 +55,6 @@ def deck(header, netlist, vdd, f0s):
     return "\n".join(out) + "\n"
 
 
-def figures(text):
-    out = {}
-    for line in text.splitlines():
-        m = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", line)
-        if m:
-            try:
-                out[m.group(1)] = float(m.group(2))
-            except ValueError:
-                continue
-    return out
-
-
-def need(figs, name):
-    if name not in figs or not math.isfinite(figs[name]):
-        raise BenchError(f"no figure {name}")
-    return figs[name]
-
-
 def readout(header, netlist, work, vdd, corner, temp):
     """Simulate the read-out at the corner and collect oscillator.ReadOut."""
     f0s = [resonator.f_law(v) for v in oscillator.BIASES]
@@ -86,7 +68,7 @@ def readout(header, netlist, work, vdd, corner, temp):
         fh.write(log)
     if r.returncode != 0 or re.search(r"(?im)^\s*error", log):
         raise BenchError("ngspice failed; see oscillator.log")
-    figs = figures(log)
+    figs = measure.echoed(log)
     nt, nb = len(oscillator.TEMPS), len(f0s)
     spectra = []
     for k in range(nt):
@@ -96,10 +78,10 @@ def readout(header, netlist, work, vdd, corner, temp):
         spectra.append(table)
     return oscillator.ReadOut.from_dict({
         "corner": corner, "temp": temp,
-        "zt": [[[need(figs, f"zt_re_{k}_{j}"), need(figs, f"zt_im_{k}_{j}")]
+        "zt": [[[measure.need(figs, f"zt_re_{k}_{j}"), measure.need(figs, f"zt_im_{k}_{j}")]
                 for j in range(nb)] for k in range(nt)],
-        "noise": [[need(figs, f"in_{k}_{j}") for j in range(nb)] for k in range(nt)],
-        "r_poly": [need(figs, f"r_poly_{k}") for k in range(nt)],
+        "noise": [[measure.need(figs, f"in_{k}_{j}") for j in range(nb)] for k in range(nt)],
+        "r_poly": [measure.need(figs, f"r_poly_{k}") for k in range(nt)],
         "noise_f": spectra[0][:, 0].tolist(),
         "noise_out": [s[:, 1].tolist() for s in spectra],
     })

@@ -262,6 +262,26 @@ def thd_db(t, v, f0, nharm=9, periods=None):
     return 20.0 * math.log10(distortion / h[0])
 
 
+def echoed(text):
+    """name -> float of each line 'name = number' a deck's echo wrote; other lines are skipped."""
+    out = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                continue
+    return out
+
+
+def need(figs, name):
+    """figs[name], which must be there and finite."""
+    if name not in figs or not math.isfinite(figs[name]):
+        raise MeasureError(f"no figure {name}")
+    return figs[name]
+
+
 def _main(argv):
     usage = "usage: python3 -m tobresonread.measure thd FILE F0"
     if len(argv) != 3 or argv[0] != "thd":
