@@ -162,7 +162,7 @@ amplitude against a known dither at the comparator's input.
   each corner (benches/oscillator.py), with the RTL's arithmetic reproduced bit for bit
   (tests/test_oscillator.py runs both on the same input).
 - **osc_gain, osc_comp, osc_dac** (cells/): the front-end and drive on transistors, each on
-  its own bench at every corner (`signoff run signoff/osc_front.toml`, schematic): a 40 dB
+  its own bench at every corner (`signoff run signoff/osc_front.toml` of 2026-12-24, schematic): a 40 dB
   gain with its gm held to a poly ratio, a comparator with its dither from R_L units, and a
   10-bit drive. Seven of their rows miss (signoff/pending, design notes 113-115).
 - Not built yet: the three blocks drawn, osc_front, the model on their figures (it takes
