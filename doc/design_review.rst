@@ -266,6 +266,11 @@ Review of the landed read-out under its operating conditions
        2 dB (design note 104)
      - main: own row thd_mismatch_8u (ss_hot, 8 µA, 30 samples, mean + 3σ): −41.4 dB;
        thd_ibias at 8 µA −43.3 dB (ss_hot); crossings at 8 µA: −43.2 dB at worst; met
+   * - C3
+     - ibias 8 µA with +0.1 µA into x, mismatch, ss_hot and ff at 1.71 V, 85 °C: THD over −40 dB
+     - none given
+     - none, the specification sets THD at 10 µA with no DC current
+     - no row; the datasheet's operating conditions state it as failing
 
 Review of the oscillator plan (limiter loop)
 --------------------------------------------

@@ -25,8 +25,8 @@ Every figure below names the run that made it. All of 2026-12-24:
 |---|---|---|---|
 | vdd | supply | 1.71–1.89 V | analog supply |
 | vss | ground | 0 V | substrate and ground |
-| ibias | input | about 0.88 V | 10 µA reference sourced into the pin; the gate line of the matched NMOS array, clamped to vdd |
-| y | input | 0.5 V | Vref; drives the error amplifier's gate only |
+| ibias | input | about 0.88 V | 10 µA reference sourced into the pin; the gate line of the matched NMOS array, clamped to vdd. The noise figures take a noiseless reference, and its noise current adds to the input noise |
+| y | input | 0.5 V | Vref, into the error amplifier's gate. The noise figures take an ideal 0.5 V. Noise on y adds to the input noise through the capacitance at x, so y wants a low-impedance, low-noise source |
 | x | input/output | V(y) | cantilever electrode; at most 0.58 (ff_cold) to 0.93 kΩ (ss_hot) from 100 kHz to 2 MHz, extracted |
 | z | output | V(zret) − 105 mV + 70 kΩ·Ix | transimpedance output into at most 2 pF |
 | zret | input | vdd | return of the internal 700 Ω load; read z against zret |
@@ -36,7 +36,7 @@ Ix is positive into x. The output's small-signal sign: V(z) rises by 70 kΩ·Ix.
 ## Operating conditions
 
 Every figure of the next sections holds over these conditions, each covered by a row or a
-run named beside it.
+run named beside it, except for the one case that the DC-current row names.
 
 | condition | range | covered by |
 |---|---|---|
@@ -45,7 +45,7 @@ run named beside it.
 | Vref on y | 0.5 V | every bench; the headroom of the levels rows is set for it |
 | capacitance at x (pad, ESD, cantilever) | at most 3 pF | own rows pm_pad_3p: 66.2° (ff_hot) or more with 3 pF; pm_nmirror_pad_3p: 68.1° (ss_cold) or more; noise_pad_ibias: 1.85 pA/√Hz (ff_hot, 12 µA) or less with 3 pF at 8, 10 and 12 µA; extracted |
 | load at z | at most 2 pF to ground, read against zret | the ac bench: 21.7 MHz of bandwidth (ss_hot) or more into 2 pF, extracted |
-| DC current into x | −1 to +0.1 µA | conditions: THD −42.2 dB at +0.1 µA and −51.7 dB at −1 µA (ss_hot, 8 µA, schematic) |
+| DC current into x | −1 to +0.1 µA | conditions: THD −42.2 dB at +0.1 µA and −51.7 dB at −1 µA (ss_hot, 8 µA, schematic, no mismatch). With ibias at 8 µA and +0.1 µA into x together, THD fails −40 dB at mean + 3σ of the mismatch samples at ss_hot and at ff with 1.71 V and 85 °C |
 | supply ripple at 1.5 MHz | read z against zret | own row psrr_input: at most 0.88 nA of input current per mV of ripple (ss_cold), extracted |
 | start-up | 1 µs supply ramp, reference applied later | own row startup_x_err; x settles to 1 mV within 0.88 µs of the reference (ss_cold), extracted |
 | start-up, reference first | reference on from 3.3 V through 240 kΩ, 10 µs before a 1 µs supply ramp | own row startup_ref_x_err, extracted; the pin's levels below (sequencing) |
@@ -127,13 +127,15 @@ run:
 
 THD at ss_hot over 30 mismatch samples, mean + 3σ: −45.8 dB at 10 µA (thd_mismatch) and
 −41.4 dB at 8 µA (thd_mismatch_8u; `signoff sim signoff/tobresonread.toml thd_mc --corner
-ss_hot --samples 30 --at ibias=8u`, extracted). Supply at tt (supply_budget, ≤ 470 µA):
-449.5 µA. From the offset bench's 100 samples at tt (stretch): the second mirror's bias
-13.1 µA at mean − 3σ (≥ 7 µA), current gain 97.8–102.8 at ±3σ. Headroom (levels,
-schematic): every bias-line device, the pmirror's stacks and the error amplifier's folding
-sinks keep their margin over V_DSsat + 50 mV at 8, 10 and 12 µA at every corner, least the
-pmirror's pc sink (18.1 mV at ss_cold, 12 µA), the kd amplifier (21.9 mV at ss_cold,
-12 µA) and the pmirror's stacks (27.1 mV at ff_cold, 8 µA).
+ss_hot --samples 30 --at ibias=8u`, extracted), both with no DC current into x. With 8 µA
+and +0.1 µA into x together, THD fails −40 dB at mean + 3σ at ss_hot and at ff with 1.71 V
+and 85 °C. Supply at tt (supply_budget, ≤ 470 µA): 449.5 µA. From the offset bench's 100
+samples at tt (stretch): the second mirror's bias 13.1 µA at mean − 3σ (≥ 7 µA), current
+gain 97.8–102.8 at ±3σ. Headroom (levels, schematic): every bias-line device, the
+pmirror's stacks and the error amplifier's folding sinks keep their margin over V_DSsat +
+50 mV at 8, 10 and 12 µA at every corner, least the pmirror's pc sink (18.1 mV at ss_cold,
+12 µA), the kd amplifier (21.9 mV at ss_cold, 12 µA) and the pmirror's stacks (27.1 mV at
+ff_cold, 8 µA).
 
 ## Transimpedance seen by the next stage
 
